@@ -1,0 +1,64 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+SIZES := build/sizes/ia.sizes.toml
+SIZES_TCL := build/sizes/ia.sizes.tcl
+LINCDS := $(wildcard lincds/*.py lincds/*/*.py)
+
+.PHONY: all sizes netlist layout lef signoff test check clean
+
+all: sizes netlist layout lef
+
+# sizes
+sizes: $(SIZES) $(SIZES_TCL)
+
+$(SIZES): design/ia.sizes.toml
+	mkdir -p $(dir $@)
+	cp $< $@
+
+$(SIZES_TCL): $(SIZES) $(LINCDS)
+	$(PYTHON) -m lincds tcl $< $@
+
+# netlists
+include mk/xschem.mk
+
+# layout: unit devices and guard rings from Magic, placed and wired with klayout.db
+layout: build/gds/ota.gds
+
+build/layout/devices.stamp: $(SIZES) $(LINCDS)
+	rm -rf build/layout/devices && mkdir -p build/layout/devices
+	$(PYTHON) -m lincds layout-devices $< build/layout/devices.tcl build/layout/devices
+	$(MAGIC) build/layout/devices.tcl < /dev/null > build/layout/devices.log 2>&1
+	touch $@
+
+build/layout/rings.stamp: build/layout/devices.stamp
+	rm -rf build/layout/rings && mkdir -p build/layout/rings
+	$(PYTHON) -m lincds layout-rings $(SIZES) build/layout/devices build/layout/rings.tcl build/layout/rings
+	$(MAGIC) build/layout/rings.tcl < /dev/null > build/layout/rings.log 2>&1
+	touch $@
+
+build/gds/ota.gds: build/layout/rings.stamp
+	$(PYTHON) -m lincds layout $(SIZES) build/layout/devices build/layout/rings $@
+
+# views
+lef: build/lef/ota.lef
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	mkdir -p $(dir $@)
+	LINCDS_GDS=$< LINCDS_CELL=$* LINCDS_LEF=$@ $(MAGIC) layout/lef.tcl < /dev/null > build/lef/$*.log 2>&1
+	test -s $@
+
+# sign-off
+signoff: all
+	signoff run signoff/ia.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test signoff
+
+clean:
+	rm -rf build

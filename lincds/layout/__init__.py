@@ -1,0 +1,1 @@
+"""Layout generation: Magic device generators, klayout.db placement and wiring."""

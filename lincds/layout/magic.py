@@ -1,0 +1,86 @@
+"""Tcl scripts for Magic's sky130A device generators."""
+
+from pathlib import Path
+
+from lincds import pdk
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def unit_cell_name(device, w, l):
+    def fmt(value):
+        return f"{value:g}".replace(".", "p")
+    return f"lincds_{device}_w{fmt(w)}_l{fmt(l)}"
+
+
+def check_size(kit, device, w, l):
+    facts = kit.DEVICES.get(device)
+    if facts is None:
+        raise LayoutError(f"unknown device '{device}' for kit {kit.NAME}")
+    if w < facts["w_min"] or l < facts["l_min"]:
+        raise LayoutError(f"{device} w={w} l={l} is below the kit minimum "
+                          f"w={facts['w_min']} l={facts['l_min']}")
+
+
+def devices_script(kit_name, units, outdir):
+    """Magic script drawing one unit cell per (device, w, l), each written to OUTDIR/CELL.gds."""
+    kit = pdk.load(kit_name)
+    lines = ["drc off", "snap internal", "",
+             "proc lincds_unit {name device w l} {",
+             "    cellname create $name",
+             "    load $name",
+             "    box 0 0 0 0",
+             "    set parameters [dict merge [sky130::${device}_defaults] "
+             "[dict create w $w l $l nf 1 m 1 guard 0]]",
+             "    sky130::${device}_draw $parameters",
+             "    gds write [file join $::outdir $name.gds]",
+             "}", "",
+             f"set ::outdir {{{outdir}}}"]
+    seen = set()
+    for device, w, l in units:
+        check_size(kit, device, w, l)
+        name = unit_cell_name(device, w, l)
+        if name in seen:
+            continue
+        seen.add(name)
+        lines.append(f"lincds_unit {name} {kit.spice_name(device)} {w:g} {l:g}")
+    lines += ["", "quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+def rings_script(rings, outdir):
+    """Magic script drawing guard rings; `rings` maps a cell name to (kind, width, height) in um.
+
+    The ring's centre line is WIDTH x HEIGHT, centred on the origin. Kind ptap is a
+    substrate ring, ntap an n-well ring that paints the well over its whole inside.
+    """
+    lines = ["drc off", "snap internal", "",
+             "proc lincds_ring {name kind width height} {",
+             "    cellname create $name",
+             "    load $name",
+             "    box 0 0 0 0",
+             "    if {$kind eq \"ptap\"} {",
+             "        set types [dict create plus_diff_type psd plus_contact_type psc sub_type psub]",
+             "    } else {",
+             "        set types [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]",
+             "    }",
+             "    set parameters [dict merge $sky130::ruleset $types [dict create full_metal 1 "
+             "viagb 0 viagt 0 viagl 100 viagr 100 rlcov 100 tbcov 100]]",
+             "    sky130::guard_ring $width $height $parameters",
+             "    gds write [file join $::outdir $name.gds]",
+             "}", "",
+             f"set ::outdir {{{outdir}}}"]
+    for name, (kind, width, height) in sorted(rings.items()):
+        if kind not in ("ptap", "ntap"):
+            raise LayoutError(f"ring {name}: unknown kind {kind}")
+        lines.append(f"lincds_ring {name} {kind} {width:.3f} {height:.3f}")
+    lines += ["", "quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+def write(text, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)

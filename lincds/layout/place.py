@@ -1,0 +1,381 @@
+"""Placement and wiring of unit devices with klayout.db.
+
+Units sit in rows inside guard rings. Every terminal drops a via onto a met2 stub
+that runs vertically to a met3 track in the channel above or below its row; the
+tracks run right to one met2 trunk per net, where the ports are labelled.
+"""
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from lincds.pdk import sky130 as kit
+
+L = kit.LAYERS
+GRID = 0.005
+
+UNIT_GAP = 0.6          # between unit bounding boxes in a row
+RING_CLEARANCE = 0.8    # unit bounding boxes to the inside of a ring's centre line
+RING_STEP = 1.6         # centre line of an inner ring to that of the outer ring
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.4
+STUB_WIDTH = 0.3
+CHANNEL_MARGIN = 0.6
+GROUP_GAP = 1.2
+TRUNK_PITCH = 0.8
+TRUNK_WIDTH = 0.3
+TRUNK_OFFSET = 2.0
+
+VIA1 = 0.15
+VIA2 = 0.2
+
+
+class PlacementError(ValueError):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+@dataclass
+class UnitGeometry:
+    """Where a unit cell keeps its pads, relative to its origin (um)."""
+    cell: str
+    bbox: tuple
+    source: tuple      # centre of the left source/drain strip
+    drain: tuple       # centre of the right one
+    gate_top: tuple    # centre of the upper gate strip
+    gate_bottom: tuple
+    strap: tuple       # met1 box joining both strips and the upper gate strip (dummies)
+
+    @property
+    def width(self):
+        return self.bbox[2] - self.bbox[0]
+
+    @property
+    def height(self):
+        return self.bbox[3] - self.bbox[1]
+
+
+def read_unit(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    met1 = layout.find_layer(*L["met1"])
+    if met1 is None:
+        raise PlacementError(f"{path}: no met1 in the unit cell")
+    dbu = layout.dbu
+    boxes = [shape.bbox().to_dtype(dbu) for shape in top.shapes(met1).each()]
+    tall = sorted((b for b in boxes if b.height() > b.width()), key=lambda b: b.center().x)
+    wide = sorted((b for b in boxes if b.width() >= b.height()), key=lambda b: b.center().y)
+    if len(tall) != 2 or len(wide) != 2:
+        raise PlacementError(f"{path}: expected two source/drain strips and two gate strips on met1, "
+                             f"found {len(tall)} and {len(wide)}")
+    left, right = tall
+    bottom, upper = wide
+    bbox = top.bbox().to_dtype(dbu)
+
+    def centre(box):
+        return (snap(box.center().x), snap(box.center().y))
+
+    strap = (left.left, left.top - 0.3, right.right, upper.top)
+    return UnitGeometry(top.name, (bbox.left, bbox.bottom, bbox.right, bbox.top),
+                        centre(left), centre(right), centre(upper), centre(bottom),
+                        tuple(snap(v) for v in strap))
+
+
+@dataclass
+class Unit:
+    device: str         # schematic device name, or "dummy"
+    cell: str
+    nets: dict          # d, g, s
+    x: float = 0.0
+    y: float = 0.0
+
+
+@dataclass
+class Row:
+    units: list
+    top_gate: str = None
+    y: float = 0.0
+
+
+@dataclass
+class Group:
+    name: str
+    rail: str           # VDD or VSS
+    ring: str           # ptap, ntap or double (ntap inside ptap)
+    rows: list
+    rings: list = field(default_factory=list)   # (cell, kind, centre box)
+
+
+def terminals(row, unit, geometry):
+    """(net, x, y, direction) of every pad of a unit that is wired."""
+    g = geometry
+    pads = []
+    if unit.device == "dummy":
+        pads.append((unit.nets["d"], unit.x + g.drain[0], unit.y + g.drain[1], "up"))
+        return pads
+    pads.append((unit.nets["d"], unit.x + g.drain[0], unit.y + g.drain[1], "up"))
+    pads.append((unit.nets["s"], unit.x + g.source[0], unit.y + g.source[1], "down"))
+    if unit.nets["g"] == row.top_gate:
+        pads.append((unit.nets["g"], unit.x + g.gate_top[0], unit.y + g.gate_top[1], "up"))
+    else:
+        pads.append((unit.nets["g"], unit.x + g.gate_bottom[0], unit.y + g.gate_bottom[1], "down"))
+    return pads
+
+
+def assign_gates(row):
+    gates = []
+    for unit in row.units:
+        if unit.device != "dummy" and unit.nets["g"] not in gates:
+            gates.append(unit.nets["g"])
+    if len(gates) > 2:
+        raise PlacementError(f"a row can serve two gate nets, this one has {', '.join(gates)}")
+    row.top_gate = gates[0] if gates else None
+
+
+def ordered(nets):
+    seen = []
+    for net in nets:
+        if net not in seen:
+            seen.append(net)
+    return seen
+
+
+class Floorplan:
+    def __init__(self, geometries):
+        self.geometries = geometries
+        self.groups = []
+        self.channels = []      # list of dicts: y of each track, nets
+        self.stubs = []         # (net, x, y_pad, y_track, pad layer kind)
+        self.ring_taps = []     # (net, x, y)
+        self.bbox = None
+
+    def place(self, groups):
+        self.groups = groups
+        y = 0.0
+        for group in groups:
+            y = self._place_group(group, y) + GROUP_GAP
+        right = max(ring[2][2] for group in groups for ring in group.rings) + 0.5
+        left = min(ring[2][0] for group in groups for ring in group.rings) - 0.5
+        self.trunk_x0 = snap(right + TRUNK_OFFSET)
+        self._wire()
+        self.bbox = (snap(left - 1.0), -1.0, None, snap(y))
+        return self
+
+    def _row_width(self, row):
+        return sum(self.geometries[u.cell].width for u in row.units) + UNIT_GAP * (len(row.units) - 1)
+
+    def _place_group(self, group, y):
+        rows = group.rows
+        for row in rows:
+            assign_gates(row)
+        pads = []
+
+        # channel nets per boundary: below row 0, between rows, above the last
+        def nets_of(row, direction):
+            out = []
+            for unit in row.units:
+                geometry = self.geometries[unit.cell]
+                for net, _, _, way in terminals(row, unit, geometry):
+                    if way == direction:
+                        out.append(net)
+            return ordered(out)
+
+        boundaries = [nets_of(rows[0], "down")]
+        for lower, upper in zip(rows, rows[1:]):
+            up, down = nets_of(lower, "up"), nets_of(upper, "down")
+            shared = [n for n in up if n in down]
+            boundaries.append([n for n in up if n not in shared] + shared + [n for n in down if n not in shared])
+        boundaries.append(nets_of(rows[-1], "up"))
+
+        rings = 2 if group.ring == "double" else 1
+        ring_band = RING_STEP * (rings - 1) + 0.6
+
+        width = max(self._row_width(row) for row in rows)
+        channel = lambda count: count * TRACK_PITCH + CHANNEL_MARGIN
+
+        # outer channel below
+        tracks_below = self._channel(boundaries[0], y + CHANNEL_MARGIN / 2)
+        y += channel(len(boundaries[0]))
+        y += ring_band
+        ring_bottom = y
+        y += RING_CLEARANCE
+        for index, row in enumerate(rows):
+            height = max(self.geometries[u.cell].height for u in row.units)
+            row.y = snap(y - min(self.geometries[u.cell].bbox[1] for u in row.units))
+            x = -self._row_width(row) / 2
+            for unit in row.units:
+                geometry = self.geometries[unit.cell]
+                unit.x = snap(x - geometry.bbox[0])
+                unit.y = row.y
+                x += geometry.width + UNIT_GAP
+            y += height
+            if index + 1 < len(rows):
+                inner = boundaries[index + 1]
+                self._channel(inner, y + CHANNEL_MARGIN / 2)
+                y += channel(len(inner))
+        y += RING_CLEARANCE
+        ring_top = y
+        half = width / 2 + RING_CLEARANCE
+        box = (snap(-half), snap(ring_bottom), snap(half), snap(ring_top))
+        kinds = ["ntap", "ptap"] if group.ring == "double" else [group.ring]
+        for step, kind in enumerate(kinds):
+            grow = step * RING_STEP
+            centre = (snap(box[0] - grow), snap(box[1] - grow), snap(box[2] + grow), snap(box[3] + grow))
+            name = f"lincds_ring_{kind}_{group.name}"
+            rail = "VDD" if kind == "ntap" else "VSS"
+            group.rings.append((name, kind, centre, rail))
+            self.ring_taps.append((rail, centre[2], snap(centre[1] + 0.6)))
+        y += ring_band
+        self._channel(boundaries[-1], y + CHANNEL_MARGIN / 2)
+        y += channel(len(boundaries[-1]))
+        return y
+
+    def _channel(self, nets, y0):
+        tracks = {net: snap(y0 + TRACK_PITCH * (index + 0.5)) for index, net in enumerate(nets)}
+        self.channels.append(tracks)
+        return tracks
+
+    def _wire(self):
+        # stubs from each pad to its track in the nearest channel on its side
+        for group in self.groups:
+            for row in group.rows:
+                for unit in row.units:
+                    geometry = self.geometries[unit.cell]
+                    for net, x, y, way in terminals(row, unit, geometry):
+                        track = self._track_for(net, y, way)
+                        self.stubs.append((net, snap(x), snap(y), track))
+        nets = ordered([stub[0] for stub in self.stubs] + [tap[0] for tap in self.ring_taps])
+        self.trunks = {net: snap(self.trunk_x0 + TRUNK_PITCH * index) for index, net in enumerate(nets)}
+
+    def _track_for(self, net, y, way):
+        best = None
+        for tracks in self.channels:
+            if net not in tracks:
+                continue
+            ty = tracks[net]
+            if (way == "up" and ty > y) or (way == "down" and ty < y):
+                distance = abs(ty - y)
+                if best is None or distance < best[0]:
+                    best = (distance, ty)
+        if best is None:
+            raise PlacementError(f"no track for {net} {way} of y={y}")
+        return best[1]
+
+    def to_json(self):
+        return {
+            "groups": [{"name": g.name, "rings": g.rings,
+                        "units": [{"device": u.device, "cell": u.cell, "x": u.x, "y": u.y, "nets": u.nets}
+                                  for row in g.rows for u in row.units]} for g in self.groups],
+            "stubs": self.stubs, "ring_taps": self.ring_taps, "trunks": self.trunks,
+            "channels": self.channels,
+        }
+
+
+def ring_cells(floorplan):
+    """Magic ring cells: name -> (kind, centre-line width, height)."""
+    out = {}
+    for group in floorplan.groups:
+        for name, kind, box, _ in group.rings:
+            out[name] = (kind, snap(box[2] - box[0]), snap(box[3] - box[1]))
+    return out
+
+
+# drawing
+
+class Drawer:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.layers = {name: layout.layer(*spec) for name, spec in L.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(self.layers[layer]).insert(box)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y, pad_x=0.26, pad_y=0.32):
+        self.square("via1", x, y, VIA1)
+        self.box("met1", x - pad_x / 2, y - pad_y / 2, x + pad_x / 2, y + pad_y / 2)
+        self.box("met2", x - pad_x / 2, y - pad_y / 2, x + pad_x / 2, y + pad_y / 2)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, VIA2)
+        self.square("met2", x, y, VIA2 + 2 * 0.085)
+        self.square("met3", x, y, VIA2 + 2 * 0.065)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layers[layer]).insert(db.DText(text, db.DTrans(db.DPoint(snap(x), snap(y)))))
+
+
+def draw(floorplan, cell_files, top_name, ports, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for file in cell_files:
+        layout.read(str(file))
+    top = layout.create_cell(top_name)
+    drawer = Drawer(layout, top)
+
+    def place(cell_name, x, y):
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise PlacementError(f"cell {cell_name} was not drawn")
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    geometries = floorplan.geometries
+    for group in floorplan.groups:
+        for name, kind, box, _ in group.rings:
+            place(name, snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2))
+        for row in group.rows:
+            for unit in row.units:
+                place(unit.cell, unit.x, unit.y)
+                if unit.device == "dummy":
+                    strap = geometries[unit.cell].strap
+                    drawer.box("met1", unit.x + strap[0], unit.y + strap[1], unit.x + strap[2], unit.y + strap[3])
+
+    # stubs: via1 at the pad, met2 to the track, via2 onto it
+    track_spans = {}
+    for net, x, y, track in floorplan.stubs:
+        gate_pad = False
+        drawer.via1(x, y)
+        extend = VIA2 / 2 + 0.085
+        drawer.box("met2", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, track + (extend if track > y else -extend))
+        drawer.via2(x, track)
+        track_spans.setdefault((net, track), []).append(x)
+
+    # ring taps: via1 and via2 on the ring's right side, met3 to the trunk
+    for net, x, y in floorplan.ring_taps:
+        drawer.via1(x, y)
+        drawer.via2(x, y)
+        track_spans.setdefault((net, y), []).append(x)
+
+    trunk_spans = {}
+    for (net, y), xs in track_spans.items():
+        trunk = floorplan.trunks[net]
+        drawer.box("met3", min(xs) - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2, trunk + TRACK_WIDTH / 2, y + TRACK_WIDTH / 2)
+        drawer.via2(trunk, y)
+        trunk_spans.setdefault(net, []).append(y)
+
+    for net, ys in trunk_spans.items():
+        x = floorplan.trunks[net]
+        low, high = min(ys) - 0.3, max(ys) + 0.3
+        if high - low < 2.0:
+            high = low + 2.0
+        drawer.box("met2", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
+        if net in ports:
+            drawer.label("met2_label", net, x, high - 0.3)
+            drawer.box("met2_pin", x - TRUNK_WIDTH / 2, high - 0.6, x + TRUNK_WIDTH / 2, high)
+    missing = [port for port in ports if port not in trunk_spans]
+    if missing:
+        raise PlacementError(f"ports with no wiring: {', '.join(missing)}")
+
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return layout

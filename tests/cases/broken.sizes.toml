@@ -1,0 +1,3 @@
+kit = "sky130"
+[ota.pair
+device = "pfet_01v8"

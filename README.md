@@ -1,0 +1,45 @@
+# lincds
+
+lincds sizes switched-capacitor front ends on the SkyWater 130 nm process (sky130A). It comes with
+the blocks it has sized, drawn and signed off for a battery-powered biopotential sensor chip
+(1.62 V to 1.98 V, -40 C to 125 C): a three-phase correlated double sampling (CDS)
+instrumentation amplifier with a gain of 10, and the bootstrapped sample-and-hold that drives a
+10-bit ADC.
+
+So far the instrumentation amplifier's OTA is drawn in xschem, laid out from Magic's sky130A device
+generators and placed and wired with klayout.db, and its drc, lvs, pex and lef checks pass. The
+rest of the amplifier, the sizing tool and the sample-and-hold follow. Everything not met or not
+built yet is listed in signoff/pending.
+
+## Commands
+
+Set up and run the main job (netlists, layout, views and sign-off):
+
+    python3.11 -m venv .venv && .venv/bin/pip install -e ".[test]" && make PYTHON=.venv/bin/python signoff
+
+Run the tests (unit tests, then the whole build and sign-off, as CI does):
+
+    make PYTHON=.venv/bin/python check
+
+CI runs `.ci/run`, which installs what it needs into .venv and then runs the second command.
+
+## Tools
+
+The machine must have ngspice, xschem, Magic, Netgen and KLayout, the sky130A kit under
+`$PDK_ROOT` (default /opt/pdk), and `signoff`, the sign-off command that judges the blocks. Only
+the last line `SIGNOFF PASS` of `signoff run` means signed off; `SIGNOFF OPEN` means that all
+that failed is listed in signoff/pending.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| lincds/ | the Python package: kit facts (lincds/pdk/sky130.py), sizes, layout generator |
+| design/ | the design's inputs and the sizes record (design/ia.sizes.toml) |
+| xschem/ | schematics, symbols and testbenches |
+| layout/ | Magic scripts used by the build |
+| signoff/ | the locked limits, the project's sign-off configuration and the pending list |
+| doc/ | design notes, bench results and the design review table |
+| tests/ | unit tests, their inputs (tests/cases) and planted faults (tests/faults) |
+
+Build output goes to build/ and is never committed.
