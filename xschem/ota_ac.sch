@@ -1,0 +1,382 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/vsource.sym} 0 0 0 0 {name=VDD value=\{vdd\}}
+N 0 -30 0 -50 {}
+C {devices/lab_pin.sym} 0 -50 0 0 {name=l1 sig_type=std_logic lab=vdd}
+N 0 30 0 50 {}
+C {devices/lab_pin.sym} 0 50 0 0 {name=l2 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 120 0 0 0 {name=VDDO value=\{vdd\}}
+N 120 -30 120 -50 {}
+C {devices/lab_pin.sym} 120 -50 0 0 {name=l3 sig_type=std_logic lab=vddo}
+N 120 30 120 50 {}
+C {devices/lab_pin.sym} 120 50 0 0 {name=l4 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 240 0 0 0 {name=VDDC value=\{vdd\}}
+N 240 -30 240 -50 {}
+C {devices/lab_pin.sym} 240 -50 0 0 {name=l5 sig_type=std_logic lab=vddc}
+N 240 30 240 50 {}
+C {devices/lab_pin.sym} 240 50 0 0 {name=l6 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 360 0 0 0 {name=VREF value=\{vdd/2\}}
+N 360 -30 360 -50 {}
+C {devices/lab_pin.sym} 360 -50 0 0 {name=l7 sig_type=std_logic lab=vref}
+N 360 30 360 50 {}
+C {devices/lab_pin.sym} 360 50 0 0 {name=l8 sig_type=std_logic lab=0}
+C {devices/bsource.sym} 480 0 0 0 {name=BREFI VAR=V FUNC="0.28*(temper+273.15)/300.15"}
+N 480 -30 480 -50 {}
+C {devices/lab_pin.sym} 480 -50 0 0 {name=l9 sig_type=std_logic lab=refi}
+N 480 30 480 50 {}
+C {devices/lab_pin.sym} 480 50 0 0 {name=l10 sig_type=std_logic lab=0}
+T {VDDO feeds xota alone and gives the OTA supply current. VREFI and the bias currents are PTAT.} -60 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -30 0 0 {name=MB1
+W=tcleval($::ota_source_w)
+L=tcleval($::ota_source_l)
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 680 -30 680 0 {}
+N 680 0 720 0 {}
+N 720 -60 720 -80 {}
+C {devices/lab_pin.sym} 720 -80 0 0 {name=l11 sig_type=std_logic lab=vdd}
+N 720 -30 740 -30 {}
+C {devices/lab_pin.sym} 740 -30 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l13 sig_type=std_logic lab=vbp}
+C {devices/bsource.sym} 720 110 0 0 {name=BIBP VAR=I FUNC="0.15u*(temper+273.15)/300.15"}
+N 720 80 720 60 {}
+C {devices/lab_pin.sym} 720 60 0 0 {name=l14 sig_type=std_logic lab=vbp}
+N 720 140 720 160 {}
+C {devices/lab_pin.sym} 720 160 0 0 {name=l15 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 970 -110 0 0 {name=VSBPC value=0.22}
+N 970 -140 970 -160 {}
+C {devices/lab_pin.sym} 970 -160 0 0 {name=l16 sig_type=std_logic lab=vdd}
+N 970 -80 970 -60 {}
+C {devices/lab_pin.sym} 970 -60 0 0 {name=l17 sig_type=std_logic lab=sbpc}
+C {sky130_fd_pr/pfet_01v8.sym} 950 -30 0 0 {name=MB2
+W=tcleval($::ota_pcascode_w)
+L=tcleval($::ota_pcascode_l)
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 930 -30 930 0 {}
+N 930 0 970 0 {}
+N 970 -30 990 -30 {}
+C {devices/lab_pin.sym} 990 -30 0 1 {name=l18 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 970 0 0 1 {name=l19 sig_type=std_logic lab=vbpc}
+C {devices/bsource.sym} 970 110 0 0 {name=BIBPC VAR=I FUNC="3*0.15u*(temper+273.15)/300.15"}
+N 970 80 970 60 {}
+C {devices/lab_pin.sym} 970 60 0 0 {name=l20 sig_type=std_logic lab=vbpc}
+N 970 140 970 160 {}
+C {devices/lab_pin.sym} 970 160 0 0 {name=l21 sig_type=std_logic lab=0}
+C {devices/bsource.sym} 1220 -110 0 0 {name=BIBNC VAR=I FUNC="3*0.15u*(temper+273.15)/300.15"}
+N 1220 -140 1220 -160 {}
+C {devices/lab_pin.sym} 1220 -160 0 0 {name=l22 sig_type=std_logic lab=vdd}
+N 1220 -80 1220 -60 {}
+C {devices/lab_pin.sym} 1220 -60 0 0 {name=l23 sig_type=std_logic lab=vbnc}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -30 0 0 {name=MB3
+W=tcleval($::ota_ncascode_w)
+L=tcleval($::ota_ncascode_l)
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 1180 -30 1180 -60 {}
+N 1180 -60 1220 -60 {}
+N 1220 -30 1240 -30 {}
+C {devices/lab_pin.sym} 1240 -30 0 1 {name=l24 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l25 sig_type=std_logic lab=sbnc}
+C {devices/vsource.sym} 1220 110 0 0 {name=VSBNC value=0.28}
+N 1220 80 1220 60 {}
+C {devices/lab_pin.sym} 1220 60 0 0 {name=l26 sig_type=std_logic lab=sbnc}
+N 1220 140 1220 160 {}
+C {devices/lab_pin.sym} 1220 160 0 0 {name=l27 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -200 400 0 0 {name=VIP value="dc 0 ac 0.5"}
+N -200 370 -200 350 {}
+C {devices/lab_pin.sym} -200 350 0 0 {name=l28 sig_type=std_logic lab=inp}
+N -200 430 -200 450 {}
+C {devices/lab_pin.sym} -200 450 0 0 {name=l29 sig_type=std_logic lab=refi}
+C {devices/vsource.sym} -80 400 0 0 {name=VIN value="dc 0 ac -0.5"}
+N -80 370 -80 350 {}
+C {devices/lab_pin.sym} -80 350 0 0 {name=l30 sig_type=std_logic lab=inn}
+N -80 430 -80 450 {}
+C {devices/lab_pin.sym} -80 450 0 0 {name=l31 sig_type=std_logic lab=refi}
+C {ota.sym} 200 400 0 0 {name=xota}
+N 200 260 200 240 {}
+C {devices/lab_pin.sym} 200 240 0 0 {name=l32 sig_type=std_logic lab=vddo}
+N 200 540 200 560 {}
+C {devices/lab_pin.sym} 200 560 0 0 {name=l33 sig_type=std_logic lab=0}
+N 100 320 80 320 {}
+C {devices/lab_pin.sym} 80 320 0 0 {name=l34 sig_type=std_logic lab=inp}
+N 100 340 80 340 {}
+C {devices/lab_pin.sym} 80 340 0 0 {name=l35 sig_type=std_logic lab=inn}
+N 300 380 320 380 {}
+C {devices/lab_pin.sym} 320 380 0 1 {name=l36 sig_type=std_logic lab=outp}
+N 300 420 320 420 {}
+C {devices/lab_pin.sym} 320 420 0 1 {name=l37 sig_type=std_logic lab=outn}
+N 100 380 80 380 {}
+C {devices/lab_pin.sym} 80 380 0 0 {name=l38 sig_type=std_logic lab=auxp}
+N 100 400 80 400 {}
+C {devices/lab_pin.sym} 80 400 0 0 {name=l39 sig_type=std_logic lab=auxn}
+N 100 440 80 440 {}
+C {devices/lab_pin.sym} 80 440 0 0 {name=l40 sig_type=std_logic lab=vref}
+N 100 460 80 460 {}
+C {devices/lab_pin.sym} 80 460 0 0 {name=l41 sig_type=std_logic lab=vbp}
+N 100 480 80 480 {}
+C {devices/lab_pin.sym} 80 480 0 0 {name=l42 sig_type=std_logic lab=vbnc}
+N 100 500 80 500 {}
+C {devices/lab_pin.sym} 80 500 0 0 {name=l43 sig_type=std_logic lab=vbpc}
+C {devices/res.sym} 450 340 0 0 {name=RAP value=1T footprint=1206 device=resistor m=1}
+N 450 310 450 290 {}
+C {devices/lab_pin.sym} 450 290 0 0 {name=l44 sig_type=std_logic lab=outp}
+N 450 370 450 390 {}
+C {devices/lab_pin.sym} 450 390 0 0 {name=l45 sig_type=std_logic lab=auxp}
+C {devices/capa.sym} 550 340 0 0 {name=CAP value=1 footprint=1206 device=capacitor m=1}
+N 550 310 550 290 {}
+C {devices/lab_pin.sym} 550 290 0 0 {name=l46 sig_type=std_logic lab=auxp}
+N 550 370 550 390 {}
+C {devices/lab_pin.sym} 550 390 0 0 {name=l47 sig_type=std_logic lab=0}
+C {devices/res.sym} 450 500 0 0 {name=RAN value=1T footprint=1206 device=resistor m=1}
+N 450 470 450 450 {}
+C {devices/lab_pin.sym} 450 450 0 0 {name=l48 sig_type=std_logic lab=outn}
+N 450 530 450 550 {}
+C {devices/lab_pin.sym} 450 550 0 0 {name=l49 sig_type=std_logic lab=auxn}
+C {devices/capa.sym} 550 500 0 0 {name=CAN value=1 footprint=1206 device=capacitor m=1}
+N 550 470 550 450 {}
+C {devices/lab_pin.sym} 550 450 0 0 {name=l50 sig_type=std_logic lab=auxn}
+N 550 530 550 550 {}
+C {devices/lab_pin.sym} 550 550 0 0 {name=l51 sig_type=std_logic lab=0}
+C {devices/capa.sym} 700 340 0 0 {name=CLP value=2.8p footprint=1206 device=capacitor m=1}
+N 700 310 700 290 {}
+C {devices/lab_pin.sym} 700 290 0 0 {name=l52 sig_type=std_logic lab=outp}
+N 700 370 700 390 {}
+C {devices/lab_pin.sym} 700 390 0 0 {name=l53 sig_type=std_logic lab=0}
+C {devices/capa.sym} 700 500 0 0 {name=CLN value=2.8p footprint=1206 device=capacitor m=1}
+N 700 470 700 450 {}
+C {devices/lab_pin.sym} 700 450 0 0 {name=l54 sig_type=std_logic lab=outn}
+N 700 530 700 550 {}
+C {devices/lab_pin.sym} 700 550 0 0 {name=l55 sig_type=std_logic lab=0}
+T {Phase-2 load per side: S/H 2.0 pF, ADC 0.2 pF, feedback branch 0.46 pF, wiring 0.1 pF} -200 200 0 0 0.4 0.4 {}
+C {devices/vsource.sym} -200 800 0 0 {name=VIPH value="dc 0 ac 0.5"}
+N -200 770 -200 750 {}
+C {devices/lab_pin.sym} -200 750 0 0 {name=l56 sig_type=std_logic lab=inph}
+N -200 830 -200 850 {}
+C {devices/lab_pin.sym} -200 850 0 0 {name=l57 sig_type=std_logic lab=refi}
+C {devices/vsource.sym} -80 800 0 0 {name=VINH value="dc 0 ac -0.5"}
+N -80 770 -80 750 {}
+C {devices/lab_pin.sym} -80 750 0 0 {name=l58 sig_type=std_logic lab=innh}
+N -80 830 -80 850 {}
+C {devices/lab_pin.sym} -80 850 0 0 {name=l59 sig_type=std_logic lab=refi}
+C {ota.sym} 200 800 0 0 {name=xotah}
+N 200 660 200 640 {}
+C {devices/lab_pin.sym} 200 640 0 0 {name=l60 sig_type=std_logic lab=vddc}
+N 200 940 200 960 {}
+C {devices/lab_pin.sym} 200 960 0 0 {name=l61 sig_type=std_logic lab=0}
+N 100 720 80 720 {}
+C {devices/lab_pin.sym} 80 720 0 0 {name=l62 sig_type=std_logic lab=inph}
+N 100 740 80 740 {}
+C {devices/lab_pin.sym} 80 740 0 0 {name=l63 sig_type=std_logic lab=innh}
+N 300 780 320 780 {}
+C {devices/lab_pin.sym} 320 780 0 1 {name=l64 sig_type=std_logic lab=outph}
+N 300 820 320 820 {}
+C {devices/lab_pin.sym} 320 820 0 1 {name=l65 sig_type=std_logic lab=outnh}
+N 100 780 80 780 {}
+C {devices/lab_pin.sym} 80 780 0 0 {name=l66 sig_type=std_logic lab=auxph}
+N 100 800 80 800 {}
+C {devices/lab_pin.sym} 80 800 0 0 {name=l67 sig_type=std_logic lab=auxnh}
+N 100 840 80 840 {}
+C {devices/lab_pin.sym} 80 840 0 0 {name=l68 sig_type=std_logic lab=vref}
+N 100 860 80 860 {}
+C {devices/lab_pin.sym} 80 860 0 0 {name=l69 sig_type=std_logic lab=vbp}
+N 100 880 80 880 {}
+C {devices/lab_pin.sym} 80 880 0 0 {name=l70 sig_type=std_logic lab=vbnc}
+N 100 900 80 900 {}
+C {devices/lab_pin.sym} 80 900 0 0 {name=l71 sig_type=std_logic lab=vbpc}
+C {devices/res.sym} 450 740 0 0 {name=RAPH value=1T footprint=1206 device=resistor m=1}
+N 450 710 450 690 {}
+C {devices/lab_pin.sym} 450 690 0 0 {name=l72 sig_type=std_logic lab=outph}
+N 450 770 450 790 {}
+C {devices/lab_pin.sym} 450 790 0 0 {name=l73 sig_type=std_logic lab=auxph}
+C {devices/capa.sym} 550 740 0 0 {name=CAPH value=1 footprint=1206 device=capacitor m=1}
+N 550 710 550 690 {}
+C {devices/lab_pin.sym} 550 690 0 0 {name=l74 sig_type=std_logic lab=auxph}
+N 550 770 550 790 {}
+C {devices/lab_pin.sym} 550 790 0 0 {name=l75 sig_type=std_logic lab=0}
+C {devices/res.sym} 450 900 0 0 {name=RANH value=1T footprint=1206 device=resistor m=1}
+N 450 870 450 850 {}
+C {devices/lab_pin.sym} 450 850 0 0 {name=l76 sig_type=std_logic lab=outnh}
+N 450 930 450 950 {}
+C {devices/lab_pin.sym} 450 950 0 0 {name=l77 sig_type=std_logic lab=auxnh}
+C {devices/capa.sym} 550 900 0 0 {name=CANH value=1 footprint=1206 device=capacitor m=1}
+N 550 870 550 850 {}
+C {devices/lab_pin.sym} 550 850 0 0 {name=l78 sig_type=std_logic lab=auxnh}
+N 550 930 550 950 {}
+C {devices/lab_pin.sym} 550 950 0 0 {name=l79 sig_type=std_logic lab=0}
+C {devices/capa.sym} 700 740 0 0 {name=CLPH value=2.0p footprint=1206 device=capacitor m=1}
+N 700 710 700 690 {}
+C {devices/lab_pin.sym} 700 690 0 0 {name=l80 sig_type=std_logic lab=outph}
+N 700 770 700 790 {}
+C {devices/lab_pin.sym} 700 790 0 0 {name=l81 sig_type=std_logic lab=0}
+C {devices/capa.sym} 700 900 0 0 {name=CLNH value=2.0p footprint=1206 device=capacitor m=1}
+N 700 870 700 850 {}
+C {devices/lab_pin.sym} 700 850 0 0 {name=l82 sig_type=std_logic lab=outnh}
+N 700 930 700 950 {}
+C {devices/lab_pin.sym} 700 950 0 0 {name=l83 sig_type=std_logic lab=0}
+T {C_H load, 2.0 pF per side} -200 600 0 0 0.4 0.4 {}
+C {ota.sym} 200 1200 0 0 {name=xotaa}
+N 200 1060 200 1040 {}
+C {devices/lab_pin.sym} 200 1040 0 0 {name=l84 sig_type=std_logic lab=vddc}
+N 200 1340 200 1360 {}
+C {devices/lab_pin.sym} 200 1360 0 0 {name=l85 sig_type=std_logic lab=0}
+N 100 1120 80 1120 {}
+C {devices/lab_pin.sym} 80 1120 0 0 {name=l86 sig_type=std_logic lab=refi}
+N 100 1140 80 1140 {}
+C {devices/lab_pin.sym} 80 1140 0 0 {name=l87 sig_type=std_logic lab=refi}
+N 300 1180 320 1180 {}
+C {devices/lab_pin.sym} 320 1180 0 1 {name=l88 sig_type=std_logic lab=outpa}
+N 300 1220 320 1220 {}
+C {devices/lab_pin.sym} 320 1220 0 1 {name=l89 sig_type=std_logic lab=outna}
+N 100 1180 80 1180 {}
+C {devices/lab_pin.sym} 80 1180 0 0 {name=l90 sig_type=std_logic lab=auxpa}
+N 100 1200 80 1200 {}
+C {devices/lab_pin.sym} 80 1200 0 0 {name=l91 sig_type=std_logic lab=auxna}
+N 100 1240 80 1240 {}
+C {devices/lab_pin.sym} 80 1240 0 0 {name=l92 sig_type=std_logic lab=vref}
+N 100 1260 80 1260 {}
+C {devices/lab_pin.sym} 80 1260 0 0 {name=l93 sig_type=std_logic lab=vbp}
+N 100 1280 80 1280 {}
+C {devices/lab_pin.sym} 80 1280 0 0 {name=l94 sig_type=std_logic lab=vbnc}
+N 100 1300 80 1300 {}
+C {devices/lab_pin.sym} 80 1300 0 0 {name=l95 sig_type=std_logic lab=vbpc}
+C {devices/res.sym} 450 1140 0 0 {name=RAPA value=1T footprint=1206 device=resistor m=1}
+N 450 1110 450 1090 {}
+C {devices/lab_pin.sym} 450 1090 0 0 {name=l96 sig_type=std_logic lab=outpa}
+N 450 1170 450 1190 {}
+C {devices/lab_pin.sym} 450 1190 0 0 {name=l97 sig_type=std_logic lab=holdpa}
+C {devices/capa.sym} 550 1140 0 0 {name=CAPA value=1 footprint=1206 device=capacitor m=1}
+N 550 1110 550 1090 {}
+C {devices/lab_pin.sym} 550 1090 0 0 {name=l98 sig_type=std_logic lab=holdpa}
+N 550 1170 550 1190 {}
+C {devices/lab_pin.sym} 550 1190 0 0 {name=l99 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 650 1140 0 0 {name=VAP value="dc 0 ac 0.5"}
+N 650 1110 650 1090 {}
+C {devices/lab_pin.sym} 650 1090 0 0 {name=l100 sig_type=std_logic lab=auxpa}
+N 650 1170 650 1190 {}
+C {devices/lab_pin.sym} 650 1190 0 0 {name=l101 sig_type=std_logic lab=holdpa}
+C {devices/res.sym} 450 1300 0 0 {name=RANA value=1T footprint=1206 device=resistor m=1}
+N 450 1270 450 1250 {}
+C {devices/lab_pin.sym} 450 1250 0 0 {name=l102 sig_type=std_logic lab=outna}
+N 450 1330 450 1350 {}
+C {devices/lab_pin.sym} 450 1350 0 0 {name=l103 sig_type=std_logic lab=holdna}
+C {devices/capa.sym} 550 1300 0 0 {name=CANA value=1 footprint=1206 device=capacitor m=1}
+N 550 1270 550 1250 {}
+C {devices/lab_pin.sym} 550 1250 0 0 {name=l104 sig_type=std_logic lab=holdna}
+N 550 1330 550 1350 {}
+C {devices/lab_pin.sym} 550 1350 0 0 {name=l105 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 650 1300 0 0 {name=VAN value="dc 0 ac -0.5"}
+N 650 1270 650 1250 {}
+C {devices/lab_pin.sym} 650 1250 0 0 {name=l106 sig_type=std_logic lab=auxna}
+N 650 1330 650 1350 {}
+C {devices/lab_pin.sym} 650 1350 0 0 {name=l107 sig_type=std_logic lab=holdna}
+C {devices/capa.sym} 800 1140 0 0 {name=CLPA value=2.8p footprint=1206 device=capacitor m=1}
+N 800 1110 800 1090 {}
+C {devices/lab_pin.sym} 800 1090 0 0 {name=l108 sig_type=std_logic lab=outpa}
+N 800 1170 800 1190 {}
+C {devices/lab_pin.sym} 800 1190 0 0 {name=l109 sig_type=std_logic lab=0}
+C {devices/capa.sym} 800 1300 0 0 {name=CLNA value=2.8p footprint=1206 device=capacitor m=1}
+N 800 1270 800 1250 {}
+C {devices/lab_pin.sym} 800 1250 0 0 {name=l110 sig_type=std_logic lab=outna}
+N 800 1330 800 1350 {}
+C {devices/lab_pin.sym} 800 1350 0 0 {name=l111 sig_type=std_logic lab=0}
+T {A3, from the auxiliary inputs} -200 1000 0 0 0.4 0.4 {}
+C {devices/vsource.sym} -80 1600 0 0 {name=VCMW value=0}
+N -80 1570 -80 1550 {}
+C {devices/lab_pin.sym} -80 1550 0 0 {name=l112 sig_type=std_logic lab=cmw}
+N -80 1630 -80 1650 {}
+C {devices/lab_pin.sym} -80 1650 0 0 {name=l113 sig_type=std_logic lab=0}
+C {ota.sym} 200 1600 0 0 {name=xotaw}
+N 200 1460 200 1440 {}
+C {devices/lab_pin.sym} 200 1440 0 0 {name=l114 sig_type=std_logic lab=vddc}
+N 200 1740 200 1760 {}
+C {devices/lab_pin.sym} 200 1760 0 0 {name=l115 sig_type=std_logic lab=0}
+N 100 1520 80 1520 {}
+C {devices/lab_pin.sym} 80 1520 0 0 {name=l116 sig_type=std_logic lab=cmw}
+N 100 1540 80 1540 {}
+C {devices/lab_pin.sym} 80 1540 0 0 {name=l117 sig_type=std_logic lab=cmw}
+N 300 1580 320 1580 {}
+C {devices/lab_pin.sym} 320 1580 0 1 {name=l118 sig_type=std_logic lab=outpw}
+N 300 1620 320 1620 {}
+C {devices/lab_pin.sym} 320 1620 0 1 {name=l119 sig_type=std_logic lab=outnw}
+N 100 1580 80 1580 {}
+C {devices/lab_pin.sym} 80 1580 0 0 {name=l120 sig_type=std_logic lab=outpw}
+N 100 1600 80 1600 {}
+C {devices/lab_pin.sym} 80 1600 0 0 {name=l121 sig_type=std_logic lab=outnw}
+N 100 1640 80 1640 {}
+C {devices/lab_pin.sym} 80 1640 0 0 {name=l122 sig_type=std_logic lab=vref}
+N 100 1660 80 1660 {}
+C {devices/lab_pin.sym} 80 1660 0 0 {name=l123 sig_type=std_logic lab=vbp}
+N 100 1680 80 1680 {}
+C {devices/lab_pin.sym} 80 1680 0 0 {name=l124 sig_type=std_logic lab=vbnc}
+N 100 1700 80 1700 {}
+C {devices/lab_pin.sym} 80 1700 0 0 {name=l125 sig_type=std_logic lab=vbpc}
+T {VREFI window, DC sweep of VCMW with each output on its own auxiliary gate} -200 1400 0 0 0.4 0.4 {}
+C {devices/code_shown.sym} 1000 300 0 0 {name=MEASURE
+only_toplevel=false
+value=".param vdd=1.8
+.control
+* operating point
+op
+let vrefi = v(refi)
+let tail_vsd = v(vddo) - v(xota.tail)
+let supply_ua = -1e6 * i(vddo)
+print vrefi tail_vsd supply_ua
+
+* open loop, auxiliary gates held
+ac dec 100 0.01 100meg
+let gain_ph2 = mag(v(outp) - v(outn))
+let gain_ch = mag(v(outph) - v(outnh))
+let gain_aux = mag(v(outpa) - v(outna))
+let margin_ph2 = 180 + 180 / pi * cph(v(outp) - v(outn))
+let margin_ch = 180 + 180 / pi * cph(v(outph) - v(outnh))
+let ratio = gain_ph2 / gain_aux
+meas ac a1_ph2 find gain_ph2 at=0.01
+meas ac a3_ph2 find gain_aux at=0.01
+meas ac a1_over_a3 find ratio at=0.01
+meas ac gbw_ph2 when gain_ph2=1 fall=1
+meas ac pm_ph2 find margin_ph2 when gain_ph2=1 fall=1
+meas ac a1_ch find gain_ch at=0.01
+meas ac gbw_ch when gain_ch=1 fall=1
+meas ac pm_ch find margin_ch when gain_ch=1 fall=1
+
+* The window edges are taken only where the sweep brackets them. A figure
+* that lies outside 0 V to 1.4 V is left out rather than printed wrong.
+dc vcmw 0 1.4 0.02
+let tail_sd = v(vddc) - v(xotaw.tail)
+let pair_sd1 = v(xotaw.tail) - v(xotaw.d1)
+let pair_sd2 = v(xotaw.tail) - v(xotaw.d2)
+let pair_sd = (pair_sd1 + pair_sd2 - abs(pair_sd1 - pair_sd2)) / 2
+let last = length(tail_sd) - 1
+if tail_sd[0] lt 0.15
+  echo no VREFI window, the tail is below 0.15 V at 0 V common mode
+else
+  if tail_sd[last] ge 0.15
+    echo vrefi_max lies above the 1.4 V sweep
+  else
+    meas dc vrefi_max when tail_sd=0.15 fall=last
+  end
+end
+if pair_sd[0] ge 0.15
+  echo vrefi_min = 0
+else
+  if pair_sd[last] lt 0.15
+    echo no VREFI window, the input pair is below 0.15 V across the sweep
+  else
+    meas dc vrefi_min when pair_sd=0.15 rise=last
+  end
+end
+.endc"}
