@@ -10,10 +10,11 @@ both output branches. Its offset is nulled by the auxiliary pair (M13, M14) in
 the mirror degeneration, whose gates follow the outputs in phases 1 and 3 and
 are held on C_H in phase 2. The sample-and-hold tracks the outputs in phase 2.
 
-Before design work the plan was read for failures, and each failure was
-checked by hand or with a short ngspice run (Design review of the plan,
-findings 1 to 9). A second reading added three cases (issue 8, Cases from a
-second review of the plan). Every one is a row below, R1 to R9 and S1 to S3.
+The plan's review (Design review of the plan, findings 1 to 9) backs each
+finding with a hand calculation or a short ngspice run on the kit models. A
+second reading of the plan added three cases, found without simulation (issue 8,
+Cases from a second review of the plan). We probed S1 and S2 once in ngspice. Every
+one is a row below, R1 to R9 and S1 to S3.
 
 A row stays open until its last column names a run that CI makes. When that
 run lands, the row is updated and its pending key leaves signoff/pending in

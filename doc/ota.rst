@@ -287,6 +287,53 @@ The bench's bias currents are ideal PTAT sources, so these figures do not yet ca
 the resistor corner and temperature coefficient of the future current reference.
 That comes with the bias block.
 
+Over the full ranges
+--------------------
+
+We ran the same bench once outside CI at the 25 corners of the release
+configuration (``signoff run signoff/ia_pvt.toml --only spec``, on the extracted
+netlist, logs in build/signoff/ia_pvt/spec/ota/). The IA's rows of that run fail
+because the IA is not built, and the OTA's three rows are met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Where
+     - Greatest
+     - Where
+   * - A1
+     - 35550
+     - ff, 1.62 V, 125 C
+     - 47445
+     - ss, 1.62 V, -40 C
+   * - GBW, 2.8 pF (kHz)
+     - 436.1
+     - ss, 1.62 V, -40 C
+     - 498.3
+     - fs, 1.98 V, 125 C
+   * - phase margin, 2.8 pF (deg)
+     - 71.9
+     - ss, 1.62 V, 125 C
+     - 76.4
+     - ff, 1.98 V, -40 C
+   * - A1/A3
+     - 7.6
+     - fs, 1.62 V, 125 C
+     - 67.9
+     - ff, 1.98 V, -40 C
+   * - VREFI window margin (V)
+     - 0.138
+     - sf, 1.62 V, -40 C
+     - 0.729
+     - fs, 1.98 V, 125 C
+
+The window margin is vrefi_max less the bench's VREFI. The resistor and capacitor
+corners do not move any figure, because the OTA holds no passive device and the
+bench's bias is ideal. A1/A3 spreads by a factor of 9, mostly with the supply,
+since VREF = VDD/2 sets the overdrive of the triode devices.
+
 Hand calculations
 -----------------
 

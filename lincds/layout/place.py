@@ -5,7 +5,6 @@ that runs vertically to a met3 track in the channel above or below its row; the
 tracks run right to one met2 trunk per net, where the ports are labelled.
 """
 
-import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -151,9 +150,8 @@ class Floorplan:
         self.geometries = geometries
         self.groups = []
         self.channels = []      # list of dicts: y of each track, nets
-        self.stubs = []         # (net, x, y_pad, y_track, pad layer kind)
+        self.stubs = []         # (net, x, y of the pad, y of the track)
         self.ring_taps = []     # (net, x, y)
-        self.bbox = None
 
     def place(self, groups):
         self.groups = groups
@@ -161,10 +159,8 @@ class Floorplan:
         for group in groups:
             y = self._place_group(group, y) + GROUP_GAP
         right = max(ring[2][2] for group in groups for ring in group.rings) + 0.5
-        left = min(ring[2][0] for group in groups for ring in group.rings) - 0.5
         self.trunk_x0 = snap(right + TRUNK_OFFSET)
         self._wire()
-        self.bbox = (snap(left - 1.0), -1.0, None, snap(y))
         return self
 
     def _row_width(self, row):
@@ -174,8 +170,6 @@ class Floorplan:
         rows = group.rows
         for row in rows:
             assign_gates(row)
-        pads = []
-
         # channel nets per boundary: below row 0, between rows, above the last
         def nets_of(row, direction):
             out = []
@@ -200,7 +194,7 @@ class Floorplan:
         channel = lambda count: count * TRACK_PITCH + CHANNEL_MARGIN
 
         # outer channel below
-        tracks_below = self._channel(boundaries[0], y + CHANNEL_MARGIN / 2)
+        self._channel(boundaries[0], y + CHANNEL_MARGIN / 2)
         y += channel(len(boundaries[0]))
         y += ring_band
         ring_bottom = y
@@ -266,15 +260,6 @@ class Floorplan:
         if best is None:
             raise PlacementError(f"no track for {net} {way} of y={y}")
         return best[1]
-
-    def to_json(self):
-        return {
-            "groups": [{"name": g.name, "rings": g.rings,
-                        "units": [{"device": u.device, "cell": u.cell, "x": u.x, "y": u.y, "nets": u.nets}
-                                  for row in g.rows for u in row.units]} for g in self.groups],
-            "stubs": self.stubs, "ring_taps": self.ring_taps, "trunks": self.trunks,
-            "channels": self.channels,
-        }
 
 
 def ring_cells(floorplan):
@@ -343,7 +328,6 @@ def draw(floorplan, cell_files, top_name, ports, path):
     # stubs: via1 at the pad, met2 to the track, via2 onto it
     track_spans = {}
     for net, x, y, track in floorplan.stubs:
-        gate_pad = False
         drawer.via1(x, y)
         extend = VIA2 / 2 + 0.085
         drawer.box("met2", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, track + (extend if track > y else -extend))
