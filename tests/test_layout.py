@@ -56,3 +56,20 @@ def test_devices_script_refuses_unknown_device_and_kit():
 def test_rings_script_refuses_unknown_kind():
     with pytest.raises(magic.LayoutError, match="unknown kind"):
         magic.rings_script({"ring": ("pwell", 5, 5)}, "out")
+
+
+def test_stubs_of_different_nets_must_not_meet():
+    from lincds.layout import place
+    place.check_stubs([("D1", 1.0, 0.0, 3.0), ("D2", 3.0, 0.0, 3.0), ("D1", 1.2, 5.0, 3.0)])
+    with pytest.raises(place.PlacementError, match="D1 and D2"):
+        place.check_stubs([("D1", 1.0, 0.0, 3.0), ("D2", 1.3, 5.0, 2.0)])
+    with pytest.raises(place.PlacementError, match="D1 and D2"):
+        place.check_stubs([("D2", 1.3, 5.0, 2.0), ("D1", 1.0, 0.0, 3.0)])
+
+
+def test_stub_spacing_limit():
+    from lincds.layout import place
+    reach = place.STUB_WIDTH + 0.14
+    place.check_stubs([("D1", 1.0, 0.0, 3.0), ("D2", 1.0 + reach, 0.0, 3.0)])
+    with pytest.raises(place.PlacementError):
+        place.check_stubs([("D1", 1.0, 0.0, 3.0), ("D2", 1.0 + reach - 0.005, 0.0, 3.0)])

@@ -244,6 +244,7 @@ class Floorplan:
                     for net, x, y, way in terminals(row, unit, geometry):
                         track = self._track_for(net, y, way)
                         self.stubs.append((net, snap(x), snap(y), track))
+        check_stubs(self.stubs)
         nets = ordered([stub[0] for stub in self.stubs] + [tap[0] for tap in self.ring_taps])
         self.trunks = {net: snap(self.trunk_x0 + TRUNK_PITCH * index) for index, net in enumerate(nets)}
 
@@ -260,6 +261,19 @@ class Floorplan:
         if best is None:
             raise PlacementError(f"no track for {net} {way} of y={y}")
         return best[1]
+
+
+def check_stubs(stubs):
+    """Refuse two stubs of different nets that would touch on met2."""
+    reach = STUB_WIDTH + 0.14
+    extend = VIA2 / 2 + 0.085 + 0.14
+    spans = sorted((x, min(y, track) - extend, max(y, track) + extend, net) for net, x, y, track in stubs)
+    for index, (x, low, high, net) in enumerate(spans):
+        for other_x, other_low, other_high, other_net in spans[index + 1:]:
+            if other_x - x >= reach:
+                break
+            if other_net != net and other_low < high and low < other_high:
+                raise PlacementError(f"met2 stubs of {net} and {other_net} meet near x={x:.3f}")
 
 
 def ring_cells(floorplan):
