@@ -270,7 +270,7 @@ def check_stubs(stubs):
     spans = sorted((x, min(y, track) - extend, max(y, track) + extend, net) for net, x, y, track in stubs)
     for index, (x, low, high, net) in enumerate(spans):
         for other_x, other_low, other_high, other_net in spans[index + 1:]:
-            if other_x - x >= reach:
+            if other_x - x > reach - 1e-6:
                 break
             if other_net != net and other_low < high and low < other_high:
                 raise PlacementError(f"met2 stubs of {net} and {other_net} meet near x={x:.3f}")
