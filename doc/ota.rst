@@ -160,7 +160,9 @@ below VDD. These two offsets put 0.28 V across the mirror and degeneration and
 0.22 V across each source, which keeps them saturated at 125 C. The bias block must
 deliver the same.
 
-The figures are these:
+To run it on the schematic while designing, use
+``signoff sim signoff/ia.toml ota --schematic --corner tt``, which adds the
+models, the temperature and the cells to the deck. The figures are these:
 
 .. list-table::
    :header-rows: 1

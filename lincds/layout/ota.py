@@ -53,13 +53,11 @@ def _units(groups, names, rail):
     return units
 
 
-def _count(groups, device):
-    return groups[DEVICES[device][0]]["units"]
-
-
 def groups(sizes):
     g = sizes["cells"]["ota"]
-    count = lambda device: _count(g, device)
+
+    def count(device):
+        return g[DEVICES[device][0]]["units"]
 
     def rows(patterns, rail):
         return [place.Row(_units(g, pattern, rail)) for pattern in patterns]
@@ -77,12 +75,12 @@ def groups(sizes):
     sources = centroid.interdigitated(([("M6", count("M6")), ("M9", tail // 2)],
                                        [("M7", count("M7")), ("M9", tail // 2)]))
     return [
-        place.Group("triode", "VSS", "ptap", rows(degeneration + aux, "VSS")),
-        place.Group("mirror", "VSS", "ptap", rows(mirror, "VSS")),
-        place.Group("ncascode", "VSS", "ptap", rows([["M15", "M16"]], "VSS")),
-        place.Group("pcascode", "VDD", "ntap", rows([["M17", "M18"]], "VDD")),
-        place.Group("sources", "VDD", "ntap", rows(sources, "VDD")),
-        place.Group("pair", "VDD", "double", rows(pair, "VDD")),
+        place.Group("triode", "ptap", rows(degeneration + aux, "VSS")),
+        place.Group("mirror", "ptap", rows(mirror, "VSS")),
+        place.Group("ncascode", "ptap", rows([["M15", "M16"]], "VSS")),
+        place.Group("pcascode", "ntap", rows([["M17", "M18"]], "VDD")),
+        place.Group("sources", "ntap", rows(sources, "VDD")),
+        place.Group("pair", "double", rows(pair, "VDD")),
     ]
 
 

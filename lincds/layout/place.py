@@ -105,7 +105,6 @@ class Row:
 @dataclass
 class Group:
     name: str
-    rail: str           # VDD or VSS
     ring: str           # ptap, ntap or double (ntap inside ptap)
     rows: list
     rings: list = field(default_factory=list)   # (cell, kind, centre box)
@@ -114,11 +113,9 @@ class Group:
 def terminals(row, unit, geometry):
     """(net, x, y, direction) of every pad of a unit that is wired."""
     g = geometry
-    pads = []
+    pads = [(unit.nets["d"], unit.x + g.drain[0], unit.y + g.drain[1], "up")]
     if unit.device == "dummy":
-        pads.append((unit.nets["d"], unit.x + g.drain[0], unit.y + g.drain[1], "up"))
         return pads
-    pads.append((unit.nets["d"], unit.x + g.drain[0], unit.y + g.drain[1], "up"))
     pads.append((unit.nets["s"], unit.x + g.source[0], unit.y + g.source[1], "down"))
     if unit.nets["g"] == row.top_gate:
         pads.append((unit.nets["g"], unit.x + g.gate_top[0], unit.y + g.gate_top[1], "up"))
