@@ -4,13 +4,27 @@ export PDK_ROOT
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+TABLES := build/gmid/tables.stamp
+TABLE_SOURCES := lincds/__main__.py lincds/tables.py lincds/gmid.py lincds/spice.py lincds/plots.py \
+	lincds/pdk/__init__.py lincds/pdk/sky130.py
 SIZES := build/sizes/ia.sizes.toml
 SIZES_TCL := build/sizes/ia.sizes.tcl
 LINCDS := $(wildcard lincds/*.py lincds/*/*.py)
 
-.PHONY: all sizes netlist layout lef signoff test check clean
+.PHONY: all tables tables-check sizes netlist layout lef signoff test check clean
 
-all: sizes netlist layout lef
+all: tables sizes netlist layout lef
+
+# gm/ID tables, rebuilt whole whenever their code changes
+tables: $(TABLES)
+
+$(TABLES): $(TABLE_SOURCES)
+	rm -f $@
+	$(PYTHON) -m lincds tables build/gmid
+	touch $@
+
+tables-check: $(TABLES)
+	$(PYTHON) -m lincds tables-check build/gmid build/gmid/check
 
 # sizes
 sizes: $(SIZES) $(SIZES_TCL)
@@ -58,7 +72,7 @@ signoff: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test signoff
+check: test tables-check signoff
 
 clean:
 	rm -rf build

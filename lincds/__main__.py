@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from lincds import sizes
+from lincds import gmid, sizes, spice
 
 
 def cmd_tcl(args):
@@ -30,6 +30,49 @@ def cmd_layout(args):
     plan = ota.floorplan(design, args.devices)
     files = sorted(Path(args.devices).glob("*.gds")) + sorted(Path(args.rings).glob("*.gds"))
     place.draw(plan, files, args.cell, ota.PORTS, args.output)
+
+
+def cmd_tables(args):
+    from lincds import plots, tables
+    outdir = Path(args.outdir)
+    results = tables.build(outdir, args.kit, args.jobs)
+    summary = tables.write_summary(results, outdir / tables.SUMMARY)
+    for device, vdd, temp, slow, fast, weak in tables.slowest(summary):
+        print(f"tables: {device} at {vdd:g} V {temp:g} C: least drive {slow}, most drive {fast}, "
+              f"largest weak-inversion VGS {weak}")
+    for path in plots.write(outdir, args.kit):
+        print(f"tables: plot {path}")
+
+
+def cmd_tables_check(args):
+    from lincds import tables_check
+    rows = tables_check.survey(args.tables, args.rundir, args.kit) if args.survey \
+        else tables_check.second_simulation(args.tables, args.rundir, args.kit)
+    if not rows:
+        raise tables_check.CheckError("no figure was compared")
+    misses = 0
+    print(f"{'device':10} {'L um':>5} {'gm/ID':>6} {'VGS V':>7} {'figure':7} {'table':>11} {'ngspice':>11} {'error':>7}")
+    for device, length, target, vgs, figure, table, simulated, error, passed in rows:
+        miss = not passed
+        misses += miss
+        print(f"{device:10} {length:5g} {target:6g} {vgs:7.4f} {figure:7} {table:11.5g} {simulated:11.5g} "
+              f"{100 * error:+6.2f}%{'  MISS' if miss else ''}")
+    if args.survey:
+        print(f"tables-check: survey of {len(rows)} figures, {misses} beyond "
+              f"{100 * tables_check.TOLERANCE:g} %")
+        return 0
+    low, high = tables_check.SLOPE_RANGE
+    slopes = tables_check.slopes(args.tables, args.kit)
+    if not slopes:
+        raise tables_check.CheckError("no slope factor was taken")
+    for device, corner, vdd, temp, length, n, passed in slopes:
+        misses += not passed
+        print(f"{device:10} {corner} {vdd:g} V {temp:g} C L = {length:g} um: n = {n:.3f} "
+              f"(from the peak gm/ID, {low:g} to {high:g}){'' if passed else '  MISS'}")
+    if misses:
+        raise tables_check.CheckError(f"{misses} table figures miss their limits")
+    print("tables-check: every figure within its limits")
+    return 0
 
 
 def main(argv=None):
@@ -62,13 +105,26 @@ def main(argv=None):
     layout.add_argument("--cell", default="ota")
     layout.set_defaults(run=cmd_layout)
 
+    build = commands.add_parser("tables", help="build the gm/ID tables from ngspice sweeps")
+    build.add_argument("outdir")
+    build.add_argument("--kit", default="sky130")
+    build.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: usable cores)")
+    build.set_defaults(run=cmd_tables)
+
+    check = commands.add_parser("tables-check", help="compare the tables with a second simulation")
+    check.add_argument("tables")
+    check.add_argument("rundir")
+    check.add_argument("--kit", default="sky130")
+    check.add_argument("--survey", action="store_true",
+                       help="compare at lengths between the grid points instead, and print only")
+    check.set_defaults(run=cmd_tables_check)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
-    except (sizes.SizesError, ValueError, OSError) as error:
+        return args.run(args) or 0
+    except (sizes.SizesError, gmid.TableError, spice.SpiceError, RuntimeError, ValueError, OSError) as error:
         print(f"lincds: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

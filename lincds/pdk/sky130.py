@@ -55,3 +55,47 @@ LAYERS = {
     "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5), "met3_pin": (70, 16),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "prbndry": (235, 4),
 }
+
+
+# an operating-point value of a kit transistor, which is a subcircuit around one M
+def op_vector(device, instance, parameter):
+    return f"@m.{instance}.m{spice_name(device)}[{parameter}]"
+
+
+# What the kit's xschem symbols write for one finger. The tables and their check use
+# the same, so that they see the series resistance of our netlists (0.29/W squares,
+# twice the subcircuit's default).
+def instance_parameters(w):
+    return {"ad": w * 0.29, "as": w * 0.29, "pd": 2 * (w + 0.29), "ps": 2 * (w + 0.29),
+            "nrd": 0.29 / w, "nrs": 0.29 / w}
+
+
+def instance_line(name, drain, gate, source, body, device, w, l):
+    extra = " ".join(f"{key}={value:.6g}" for key, value in instance_parameters(w).items())
+    return f"{name} {drain} {gate} {source} {body} {spice_name(device)} w={w:g} l={l:g} nf=1 {extra}"
+
+
+# gm/ID tables: every process corner at both supply ends and both temperature ends,
+# and the nominal condition
+TABLE_DEVICES = ("nfet_01v8", "pfet_01v8")
+SUPPLY_ENDS = (1.62, 1.98)
+TEMPERATURE_ENDS = (-40, 125)
+NOMINAL = ("tt", 1.80, 27)
+TABLE_WIDTH_UM = 5.0
+# The model's length bins. The table holds every edge and points inside, and the
+# lookup interpolates within one bin, because the model's slopes jump at the edges.
+# Below 0.25 um gm/gds moves too fast with L for that (up to 20 % off between grid
+# points), so lengths there are looked up on the grid only.
+LENGTH_BINS_UM = (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
+TABLE_LENGTHS_UM = (0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5, 0.55, 0.6, 0.7, 0.85, 1.0, 1.5, 2.0, 3.0,
+                    4.0, 6.0, 8.0)
+GRID_LENGTHS_ONLY_BELOW_UM = 0.25
+TABLE_BODY_BIASES = (0.0, 0.3, 0.6)
+TABLE_VGS_STEP = 0.03
+TABLE_VDS_STEP = 0.06
+
+
+def table_conditions():
+    conditions = [(corner, vdd, temp) for corner in PROCESS_CORNERS
+                  for vdd in SUPPLY_ENDS for temp in TEMPERATURE_ENDS]
+    return conditions + [NOMINAL]

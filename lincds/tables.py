@@ -1,0 +1,261 @@
+"""Build the gm/ID tables from batch ngspice sweeps, one deck per device and condition."""
+
+import concurrent.futures
+import math
+import os
+import shutil
+import time
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from lincds import gmid, pdk, spice
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat",
+              "vgs", "vds")
+POSITIVE = ("id", "gm", "gds", "cgg", "vdsat")
+
+# the OTA's mirror (4/4) and pair (20/2) at 0.25 uA, for the weak-inversion summary
+WEAK_INVERSION = {"nfet_01v8": {"l_um": 4.0, "id_w": 62.5e-9}, "pfet_01v8": {"l_um": 2.0, "id_w": 12.5e-9}}
+WEAK_INVERSION_VDS = 0.9
+
+
+def steps(vdd, step):
+    count = vdd / step
+    if abs(count - round(count)) > 1e-9:
+        raise BuildError(f"a step of {step:g} V does not divide {vdd:g} V")
+    return round(count)
+
+
+def gate_grid(kit, vdd):
+    return np.arange(steps(vdd, kit.TABLE_VGS_STEP) + 1) * kit.TABLE_VGS_STEP
+
+
+# VDS = 0 carries no drain current, so the sweep starts one step up
+def drain_grid(kit, vdd):
+    return np.arange(1, steps(vdd, kit.TABLE_VDS_STEP) + 1) * kit.TABLE_VDS_STEP
+
+
+def deck(kit, device, corner, vdd, temp):
+    polarity = kit.DEVICES[device]["polarity"]
+    vgs_step, vds_step = kit.TABLE_VGS_STEP, kit.TABLE_VDS_STEP
+
+    # a supply the steps do not divide is refused here
+    for step in (vgs_step, vds_step):
+        steps(vdd, step)
+    lines = [f"* gm/ID sweep of {device}, {corner}, {vdd:g} V, {temp:g} C",
+             f".lib {kit.model_library()} {corner}",
+             f".temp {temp:g}",
+             ""]
+
+    # the sources hold magnitudes: VGS, VDS and VSB, or VSG, VSD and VBS
+    if polarity == "n":
+        lines += ["vg g 0 0", "vd d 0 0", "vb 0 b 0"]
+    else:
+        lines += ["vg 0 g 0", "vd 0 d 0", "vb b 0 0"]
+    for index, length in enumerate(kit.TABLE_LENGTHS_UM):
+        lines.append(kit.instance_line(f"x{index}", "d", "g", "0", "b", device, kit.TABLE_WIDTH_UM, length))
+    lines.append("")
+    lines.append(".save v(g) v(d)")
+    for index in range(len(kit.TABLE_LENGTHS_UM)):
+        vectors = " ".join(kit.op_vector(device, f"x{index}", name) for name in PARAMETERS)
+        lines.append(f".save {vectors}")
+
+    lines += ["", ".control", "set filetype=binary"]
+    for index, bias in enumerate(kit.TABLE_BODY_BIASES):
+        lines += [f"alter vb dc = {bias:g}",
+                  f"dc vg 0 {vdd:g} {vgs_step:g} vd {vds_step:g} {vdd:g} {vds_step:g}",
+                  f"write bias{index}.raw"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _vector(raw, name, path):
+    for key in (name, f"i({name})", f"v({name})"):
+        if key in raw:
+            return raw[key]
+    raise BuildError(f"{path}: no vector {name}")
+
+
+def frame(kit, device, vdd, folder):
+    """Read the sweeps of one deck into a table of every length, body bias, VDS and VGS."""
+    gates, drains = gate_grid(kit, vdd), drain_grid(kit, vdd)
+    width = kit.TABLE_WIDTH_UM
+    pieces = []
+    for index, bias in enumerate(kit.TABLE_BODY_BIASES):
+        path = Path(folder) / f"bias{index}.raw"
+        raw = spice.read_raw(path)
+        vgs, vds = np.abs(_vector(raw, "v(g)", path)), np.abs(_vector(raw, "v(d)", path))
+        expected_vgs, expected_vds = np.meshgrid(gates, drains)
+        if vgs.size != expected_vgs.size or not (np.allclose(vgs, expected_vgs.ravel(), atol=1e-6)
+                                                  and np.allclose(vds, expected_vds.ravel(), atol=1e-6)):
+            raise BuildError(f"{path}: the sweep does not cover VGS 0 to {vdd:g} V and VDS "
+                             f"{drains[0]:g} to {vdd:g} V on the table grid")
+        for number, length in enumerate(kit.TABLE_LENGTHS_UM):
+            values = {name: _vector(raw, kit.op_vector(device, f"x{number}", name), path)
+                      for name in PARAMETERS}
+            # the model reports p-type values as magnitudes too, so a sign is an error
+            for name in POSITIVE:
+                bad = ~(np.isfinite(values[name]) & (values[name] > 0))
+                if bad.any():
+                    first = int(np.flatnonzero(bad)[0])
+                    raise BuildError(f"{path}: {name} of L = {length:g} um is {values[name][first]:g} "
+                                     f"at VGS {vgs[first]:g} V, VDS {vds[first]:g} V")
+            current = values["id"]
+
+            # The model's gm, gds and capacitances belong to the device inside its source
+            # and drain resistance. The drops across them give the terminal values, which
+            # are several percent lower at short L in strong inversion: the resistance
+            # degenerates gm, and the inner source follows the gate by gm Rs.
+            source_resistance = (vgs - values["vgs"]) / current
+            drain_resistance = (vds - values["vds"]) / current - source_resistance
+            degeneration = 1 + (source_resistance * (values["gm"] + values["gmbs"] + values["gds"])
+                                + drain_resistance * values["gds"])
+            if not (np.isfinite(degeneration) & (degeneration > 1 - 1e-6)).all():
+                raise BuildError(f"{path}: internal voltages of L = {length:g} um exceed the terminal ones")
+            gm = values["gm"] / degeneration
+            gate_source = values["cgso"] - values["cgs"]
+            gate_drain = values["cgdo"] - values["cgd"]
+            gate = (values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]
+                    - gm * (source_resistance * gate_source - drain_resistance * gate_drain))
+            pieces.append(pd.DataFrame({
+                "l_um": length, "vsb": bias,
+                "vds": np.round(vds, 6), "vgs": np.round(vgs, 6),
+                "id_w": current / width,
+                "gm_id": gm / current,
+                "gm_gds": values["gm"] / values["gds"],
+                "ft": gm / (2 * math.pi * gate),
+                "vth": values["vth"],
+                "vdsat": values["vdsat"],
+                "cgg_w": gate / width,
+            }))
+    table = pd.concat(pieces, ignore_index=True).sort_values(list(gmid.GRID), ignore_index=True)
+    return table[list(gmid.COLUMNS)]
+
+
+def write(table, path, header):
+    path = Path(path)
+    partial = path.with_name(path.name + ".part")
+    try:
+        with partial.open("w") as stream:
+            stream.write(header + "\n" + ",".join(table.columns) + "\n")
+            np.savetxt(stream, table.to_numpy(), fmt="%.6g", delimiter=",")
+        partial.replace(path)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def drive(kit, table, vdd):
+    """ID/W at the shortest length with VGS = VDS = VDD and no body bias."""
+    row = table[(table.l_um == min(kit.TABLE_LENGTHS_UM)) & (table.vsb == 0)
+                & np.isclose(table.vgs, vdd) & np.isclose(table.vds, vdd)]
+    if len(row) != 1:
+        raise BuildError(f"no single full-drive point at {vdd:g} V")
+    return float(row.id_w.iloc[0])
+
+
+def build_one(kit_name, device, corner, vdd, temp, outdir):
+    kit = pdk.load(kit_name)
+    start = time.monotonic()
+    name = gmid.table_name(device, corner, vdd, temp)
+    folder = Path(outdir) / "runs" / name
+    spice.run(deck(kit, device, corner, vdd, temp), folder)
+    table = frame(kit, device, vdd, folder)
+    write(table, Path(outdir) / PARTIAL / f"{name}.csv",
+          gmid.header(kit_name, device, corner, vdd, temp, kit.TABLE_WIDTH_UM))
+    for raw in folder.glob("*.raw"):
+        raw.unlink()
+    meta = {"kit": kit_name, "device": device, "corner": corner, "vdd": vdd, "temp": temp,
+            "w_um": kit.TABLE_WIDTH_UM}
+    weak = WEAK_INVERSION[device]
+    vgs_weak = gmid.Table(meta, table, name).lookup(weak["l_um"], WEAK_INVERSION_VDS, id_w=weak["id_w"])["vgs"]
+    return {"device": device, "corner": corner, "vdd": vdd, "temp": temp,
+            "id_w_drive": drive(kit, table, vdd), "vgs_weak": vgs_weak, "seconds": time.monotonic() - start}
+
+
+# tables are written here and moved into place only when every sweep has succeeded
+PARTIAL = "partial"
+SUMMARY = "summary.csv"
+
+
+def workers():
+    return len(os.sched_getaffinity(0))
+
+
+def build(outdir, kit_name="sky130", jobs=None, log=print):
+    """Every table of the kit, in parallel; all of them or none are left in outdir."""
+    try:
+        kit = pdk.load(kit_name)
+    except pdk.KitError as error:
+        raise BuildError(str(error)) from None
+    outdir = Path(outdir)
+    tasks = [(device, *condition) for device in kit.TABLE_DEVICES for condition in kit.table_conditions()]
+    names = [gmid.table_name(*task) for task in tasks]
+    outdir.mkdir(parents=True, exist_ok=True)
+    for old in [outdir / f"{name}.csv" for name in names] + [outdir / SUMMARY]:
+        old.unlink(missing_ok=True)
+    for folder in ("runs", PARTIAL):
+        shutil.rmtree(outdir / folder, ignore_errors=True)
+    (outdir / PARTIAL).mkdir()
+
+    jobs = jobs or workers()
+    log(f"tables: {len(tasks)} sweeps of {kit_name} on {jobs} workers")
+    start = time.monotonic()
+    results, failures = [], []
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(build_one, kit_name, *task, outdir): task for task in tasks}
+        for future in concurrent.futures.as_completed(futures):
+            device, corner, vdd, temp = futures[future]
+            name = gmid.table_name(device, corner, vdd, temp)
+            try:
+                result = future.result()
+            except Exception as error:
+                failures.append(f"{name}: {error}")
+                log(f"tables: [{len(results) + len(failures)}/{len(tasks)}] {name} FAILED: {error}")
+                continue
+            results.append(result)
+            log(f"tables: [{len(results) + len(failures)}/{len(tasks)}] {name} {result['seconds']:.1f} s")
+    if failures:
+        shutil.rmtree(outdir / PARTIAL)
+        raise BuildError(f"{len(failures)} of {len(tasks)} sweeps failed, no table kept:\n  "
+                         + "\n  ".join(failures))
+    for name in names:
+        (outdir / PARTIAL / f"{name}.csv").replace(outdir / f"{name}.csv")
+    (outdir / PARTIAL).rmdir()
+    log(f"tables: {len(tasks)} tables in {time.monotonic() - start:.0f} s")
+    return results
+
+
+def write_summary(results, path):
+    """Full-drive current and weak-inversion gate voltage of each device at each condition."""
+    summary = pd.DataFrame(results).drop(columns="seconds")
+    summary = summary.sort_values(["device", "vdd", "temp", "id_w_drive"], ignore_index=True)
+    path = Path(path)
+    partial = path.with_name(path.name + ".part")
+    weak = ", ".join(f"{device} L = {point['l_um']:g} um at {point['id_w'] * 1e9:g} nA/um"
+                     for device, point in WEAK_INVERSION.items())
+    with partial.open("w") as stream:
+        stream.write("# generated by lincds tables: id_w_drive is ID/W (A/um) at the least L with VGS = VDS = VDD; "
+                     f"vgs_weak is VGS (V) of {weak}, VDS = {WEAK_INVERSION_VDS:g} V; VSB = 0 and magnitudes throughout\n")
+        summary.to_csv(stream, index=False, float_format="%.6g")
+    partial.replace(path)
+    return summary
+
+
+def slowest(summary):
+    """For each device, supply end and temperature end: the corner of least drive, of most
+    drive, and of the largest weak-inversion gate voltage."""
+    rows = []
+    for (device, vdd, temp), group in summary.groupby(["device", "vdd", "temp"]):
+        if len(group) < 2:
+            continue
+        by_drive = group.sort_values("id_w_drive")
+        by_gate = group.sort_values("vgs_weak")
+        rows.append((device, vdd, temp, by_drive.corner.iloc[0], by_drive.corner.iloc[-1], by_gate.corner.iloc[-1]))
+    return rows
