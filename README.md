@@ -8,20 +8,26 @@ instrumentation amplifier with a gain of 10, and the bootstrapped sample-and-hol
 
 So far the instrumentation amplifier's OTA is drawn in xschem, laid out from Magic's sky130A device
 generators and placed and wired with klayout.db, and its drc, lvs, pex and lef checks pass. The
-rest of the amplifier, the sizing tool and the sample-and-hold follow. Everything not met or not
-built yet is listed in signoff/pending.
+gm/ID tables of nfet_01v8 and pfet_01v8 that the sizing tool will stand on are built from ngspice
+sweeps at every process corner, supply end and temperature end (doc/gmid.rst). The rest of the
+amplifier, the sizing itself and the sample-and-hold follow. Everything not met or not built yet
+is listed in signoff/pending.
 
 ## Commands
 
-Set up and run the main job (netlists, layout, views and sign-off):
+Set up and run the main job (gm/ID tables, netlists, layout, views and sign-off):
 
     python3.11 -m venv .venv && .venv/bin/pip install -e ".[test]" && make PYTHON=.venv/bin/python signoff
 
-Run the tests (unit tests, then the whole build and sign-off, as CI does):
+Run the tests (unit tests, the tables and their check against a second simulation, then the whole
+build and sign-off, as CI does):
 
     make PYTHON=.venv/bin/python check
 
 CI runs `.ci/run`, which installs what it needs into .venv and then runs the second command.
+The tables alone are `make PYTHON=.venv/bin/python tables` (about 3 minutes on 2 cores), and
+`.venv/bin/python -m lincds tables-check --survey build/gmid build/gmid/survey` measures the
+lookup between grid lengths.
 
 ## Tools
 
@@ -34,7 +40,7 @@ that failed is listed in signoff/pending.
 
 | Path | Contents |
 |---|---|
-| lincds/ | the Python package: kit facts (lincds/pdk/sky130.py), sizes, layout generator |
+| lincds/ | the Python package: kit facts (lincds/pdk/sky130.py), gm/ID tables and lookup, sizes, layout generator |
 | design/ | the design's inputs and the sizes record (design/ia.sizes.toml) |
 | xschem/ | schematics, symbols and testbenches |
 | layout/ | Magic scripts used by the build |
