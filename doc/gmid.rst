@@ -48,8 +48,10 @@ Conditions and grid
 That makes 21 conditions per device and 42 tables. The lengths hold every edge of
 the model's length bins (0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um) and points
 inside them. VDS starts one step above 0, since the drain current there is zero.
-The VGS step was 20 mV at first. At 30 mV the build is a third shorter, and the
-check below moved from at most 0.27 % to at most 0.58 %.
+The VGS step was 20 mV at first. At 30 mV the sweeps and files have a third fewer
+points, and the check below moved from at most 0.27 % to at most 0.58 %. Quiet
+builds on two cores took 184 s at 20 mV and 175 s at 30 mV, a difference smaller
+than the host's spread, while the files shrank from about 510 MB to 340 MB.
 
 Columns
 -------
@@ -344,5 +346,6 @@ with nothing else running. It took 175 s, of which 167 s were the 42 sweeps and
 their tables and the rest the plots. A sweep took 7.8 s on average (5.8 to 10.6 s),
 and loading the kit's model library is most of it. That load alone took 3.4 s at the
 start of the work and 4.1 to 7.4 s on the same host at the end, so the build time
-moves with the host and keeps little margin on 3 minutes. The CSV files come to 7
-to 10 MB each and about 340 MB in all.
+moves with the host and keeps little margin on 3 minutes. In the CI run of this
+change on a fresh clone, also held to two cores, the sweeps took 145 s. The CSV
+files come to 7 to 10 MB each and about 340 MB in all.
