@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from lincds import gmid, sizes, spice
+from lincds import sizes
 
 
 def cmd_tcl(args):
@@ -122,7 +122,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (sizes.SizesError, gmid.TableError, spice.SpiceError, RuntimeError, ValueError, OSError) as error:
+    # every lincds error is a ValueError or a RuntimeError
+    except (ValueError, RuntimeError, OSError) as error:
         print(f"lincds: {error}", file=sys.stderr)
         return 1
 

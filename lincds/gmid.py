@@ -33,6 +33,11 @@ IC_ONE_RATIO = 1.0 / (0.5 + math.sqrt(1.25))
 HEADER_KEYS = ("kit", "device", "corner", "vdd", "temp", "w_um")
 
 
+def positive_number(value):
+    return (not isinstance(value, bool) and isinstance(value, numbers.Real) and math.isfinite(value)
+            and value > 0)
+
+
 def thermal_voltage(temp):
     return BOLTZMANN * (temp + 273.15) / CHARGE
 
@@ -269,7 +274,7 @@ class Table:
         if len(given) != 1:
             raise TableError("give exactly one of gm_id, ic and id_w")
         (name, value), = given.items()
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+        if not positive_number(value):
             raise TableError(f"{name} must be a positive number, got {value!r}")
         value = float(value)
         blend = sum(weight * self._point(self._values[index], name, value)

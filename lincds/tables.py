@@ -42,6 +42,14 @@ def drain_grid(kit, vdd):
     return np.arange(1, steps(vdd, kit.TABLE_VDS_STEP) + 1) * kit.TABLE_VDS_STEP
 
 
+def bias_sources(polarity, vgs=0.0, vds=0.0, vsb=0.0, gate_ac=False):
+    """Gate, drain and body sources that hold magnitudes: VGS, VDS and VSB, or VSG, VSD and VBS."""
+    gate = f"dc {vgs:.9g} ac 1" if gate_ac else f"{vgs:.9g}"
+    if polarity == "n":
+        return [f"vg g 0 {gate}", f"vd d 0 {vds:.9g}", f"vb 0 b {vsb:.9g}"]
+    return [f"vg 0 g {gate}", f"vd 0 d {vds:.9g}", f"vb b 0 {vsb:.9g}"]
+
+
 def deck(kit, device, corner, vdd, temp):
     polarity = kit.DEVICES[device]["polarity"]
     vgs_step, vds_step = kit.TABLE_VGS_STEP, kit.TABLE_VDS_STEP
@@ -54,11 +62,7 @@ def deck(kit, device, corner, vdd, temp):
              f".temp {temp:g}",
              ""]
 
-    # the sources hold magnitudes: VGS, VDS and VSB, or VSG, VSD and VBS
-    if polarity == "n":
-        lines += ["vg g 0 0", "vd d 0 0", "vb 0 b 0"]
-    else:
-        lines += ["vg 0 g 0", "vd 0 d 0", "vb b 0 0"]
+    lines += bias_sources(polarity)
     for index, length in enumerate(kit.TABLE_LENGTHS_UM):
         lines.append(kit.instance_line(f"x{index}", "d", "g", "0", "b", device, kit.TABLE_WIDTH_UM, length))
     lines.append("")

@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from lincds import gmid, pdk, spice
+from lincds import gmid, pdk, spice, tables
 
 
 class CheckError(ValueError):
@@ -42,7 +42,7 @@ READINGS = ("id_0", "id_gate_up", "id_gate_down", "id_drain_up", "id_drain_down"
 
 def relative_error(table_value, simulated):
     for name, value in (("table", table_value), ("simulated", simulated)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not gmid.positive_number(value):
             raise CheckError(f"{name} value {value!r} is not a positive number")
     return table_value / simulated - 1
 
@@ -52,8 +52,7 @@ def agrees(table_value, simulated, tolerance=TOLERANCE):
 
 
 def slope_factor(peak_gm_id, temp):
-    if isinstance(peak_gm_id, bool) or not isinstance(peak_gm_id, (int, float)) \
-            or not math.isfinite(peak_gm_id) or peak_gm_id <= 0:
+    if not gmid.positive_number(peak_gm_id):
         raise CheckError(f"peak gm/ID {peak_gm_id!r} is not a positive number")
     return 1.0 / (gmid.thermal_voltage(temp) * peak_gm_id)
 
@@ -69,10 +68,7 @@ def op_deck(kit, device, corner, temp, l_um, vgs, vds, vsb):
     lines = [f"* second simulation of {device} at one bias",
              f".lib {kit.model_library()} {corner}",
              f".temp {temp:g}", ""]
-    if polarity == "n":
-        lines += [f"vg g 0 dc {vgs:.9g} ac 1", f"vd d 0 {vds:.9g}", f"vb 0 b {vsb:.9g}"]
-    else:
-        lines += [f"vg 0 g dc {vgs:.9g} ac 1", f"vd 0 d {vds:.9g}", f"vb b 0 {vsb:.9g}"]
+    lines += tables.bias_sources(polarity, vgs, vds, vsb, gate_ac=True)
     # The table leaves out ngspice's GMIN of 1e-12 S across each junction, which is
     # about 9 % of gds for a 5/4 pfet at 0.7 nA, so it is taken out here too.
     lines += [kit.instance_line("x0", "d", "g", "0", "b", device, kit.TABLE_WIDTH_UM, l_um), "",
