@@ -70,7 +70,7 @@ signoff: all
 	signoff run signoff/ia.toml
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 check: test tables-check signoff
 

@@ -13,8 +13,9 @@ are held on C_H in phase 2. The sample-and-hold tracks the outputs in phase 2.
 The plan's review (Design review of the plan, findings 1 to 9) backs each
 finding with a hand calculation or a short ngspice run on the kit models. A
 second reading of the plan added three cases, found without simulation (issue 8,
-Cases from a second review of the plan). We probed S1 and S2 once in ngspice. Every
-one is a row below, R1 to R9 and S1 to S3.
+Cases from a second review of the plan). We probed S1 and S2 once in ngspice. Writing
+the reference's equations as code and recomputing its Table I (doc/equations.rst)
+added E1 and E2. Every one is a row below, R1 to R9, S1 to S3, E1 and E2.
 
 A row stays open until its last column names a run that CI makes. When that
 run lands, the row is updated and its pending key leaves signoff/pending in
@@ -148,6 +149,29 @@ the same change.
        VDD ramp (10 us, 1 ms) ends more than 10 % from it.
      - Comes with the bias block and its startup bench
        (``lincds:review:startup_final_value``).
+   * - E1
+     - Table I's charge-transfer inaccuracy of 0.13 % does not follow from
+       its own values. Eq. 7b at the table's 420 kHz and 45 us gives
+       0.0020 %, and the static error (1 + a)/A1 0.031 %.
+     - low
+     - None in the design, which takes 0.13 % as its settling target and
+       sizes by eq. 7b and 8 at the worst corner. The test stays in as a
+       listed miss.
+     - test_table1_epsilon in tests/test_equations.py, a strict xfail
+       (``lincds:miss:table1_epsilon``).
+   * - E2
+     - Eq. 5 as printed leaves out the factor 1 + 1/a of eq. 3, so at the
+       optimum A3 eq. 3 is 1.1 times the bound (100.4 uV against 91.3 uV
+       for Table I), and an offset-bound check that forgot this would spend
+       a tenth of its factor of 2.
+     - low
+     - The check compares eq. 3 with twice eq. 5 as the plan states. At the
+       optimum the ratio is 1.1, and it passes 2 where A1/A3 is 3.3 times
+       the optimum or 0.30 times it.
+     - test_eq5_is_the_minimum_of_eq3 and
+       test_table1_offset_of_eq3_at_the_printed_gains in
+       tests/test_equations.py. The check itself comes with the prediction
+       check (``lincds:review:offset_bound_cases``).
 
 Probe runs for the second review
 --------------------------------

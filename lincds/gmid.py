@@ -2,7 +2,6 @@
 
 import itertools
 import math
-import numbers
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +9,7 @@ import pandas as pd
 from scipy.interpolate import RegularGridInterpolator
 
 from lincds import pdk
+from lincds.units import positive_number, thermal_voltage
 
 
 class TableError(ValueError):
@@ -24,22 +24,10 @@ QUANTITIES = COLUMNS[4:]
 LOG_QUANTITIES = ("id_w", "gm_gds", "ft", "cgg_w")
 POSITIVE = LOG_QUANTITIES + ("gm_id", "vdsat")
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-
 # IC = 1 where gm/ID has fallen to 1/(0.5 + sqrt(1.25)) of its weak-inversion value
 IC_ONE_RATIO = 1.0 / (0.5 + math.sqrt(1.25))
 
 HEADER_KEYS = ("kit", "device", "corner", "vdd", "temp", "w_um")
-
-
-def positive_number(value):
-    return (not isinstance(value, bool) and isinstance(value, numbers.Real) and math.isfinite(value)
-            and value > 0)
-
-
-def thermal_voltage(temp):
-    return BOLTZMANN * (temp + 273.15) / CHARGE
 
 
 def voltage_label(vdd):

@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from lincds import gmid, pdk, spice, tables
+from lincds import gmid, pdk, spice, tables, units
 
 
 class CheckError(ValueError):
@@ -42,7 +42,7 @@ READINGS = ("id_0", "id_gate_up", "id_gate_down", "id_drain_up", "id_drain_down"
 
 def relative_error(table_value, simulated):
     for name, value in (("table", table_value), ("simulated", simulated)):
-        if not gmid.positive_number(value):
+        if not units.positive_number(value):
             raise CheckError(f"{name} value {value!r} is not a positive number")
     return table_value / simulated - 1
 
@@ -52,9 +52,9 @@ def agrees(table_value, simulated, tolerance=TOLERANCE):
 
 
 def slope_factor(peak_gm_id, temp):
-    if not gmid.positive_number(peak_gm_id):
+    if not units.positive_number(peak_gm_id):
         raise CheckError(f"peak gm/ID {peak_gm_id!r} is not a positive number")
-    return 1.0 / (gmid.thermal_voltage(temp) * peak_gm_id)
+    return 1.0 / (units.thermal_voltage(temp) * peak_gm_id)
 
 
 def slope_in_range(n, limits=SLOPE_RANGE):

@@ -1,0 +1,103 @@
+"""The three-phase clock of a design file, in seconds."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from lincds.units import positive_number
+
+US = 1e-6
+NS = 1e-9
+KEYS = ("period_us", "edge_ns", "gap_us", "phi2_us", "phi1_us", "phi3_us", "phi1d_us")
+PHASES = ("PHI2", "PHI1", "PHI3", "PHI1D")
+
+
+class ClockError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Clock:
+    period: float
+    edge: float
+    gap: float
+    phi2: float
+    phi1: float
+    phi3: float
+    phi1d: float
+
+    @property
+    def t1(self):
+        return self.phi1
+
+    @property
+    def t2(self):
+        return self.phi2
+
+    @property
+    def sample_rate(self):
+        return 1 / self.period
+
+    @property
+    def closing_gap(self):
+        return self.period - self.phi2 - self.gap - self.phi1d
+
+    def width(self, phase):
+        return getattr(self, self._key(phase))
+
+    def rise(self, phase):
+        return 0.0 if self._key(phase) == "phi2" else self.phi2 + self.gap
+
+    def duty(self, phase):
+        return self.width(phase) / self.period
+
+    @staticmethod
+    def _key(phase):
+        if phase not in PHASES:
+            raise ClockError(f"unknown phase {phase!r} (known: {', '.join(PHASES)})")
+        return phase.lower()
+
+
+def from_table(table, where="clock"):
+    if not isinstance(table, dict):
+        raise ClockError(f"{where}: expected a table of {', '.join(KEYS)}")
+    missing = [key for key in KEYS if key not in table]
+    if missing:
+        raise ClockError(f"{where}: missing {', '.join(missing)}")
+    unknown = sorted(table.keys() - set(KEYS))
+    if unknown:
+        raise ClockError(f"{where}: unknown key {', '.join(unknown)}")
+
+    values = {}
+    for key in KEYS:
+        value = table[key]
+        if not positive_number(value):
+            raise ClockError(f"{where}.{key}: expected a positive number, got {value!r}")
+        values[key.rsplit("_", 1)[0]] = value * (NS if key.endswith("_ns") else US)
+    clock = Clock(**values)
+
+    for phase in PHASES:
+        if clock.width(phase) >= clock.period:
+            raise ClockError(f"{where}: {phase} is {clock.width(phase) / US:g} us wide, a duty of "
+                             f"{clock.duty(phase):.3g}, but the period is {clock.period / US:g} us")
+    if not clock.phi1 < clock.phi3 < clock.phi1d:
+        raise ClockError(f"{where}: PHI1, PHI3 and PHI1D must fall in that order, got widths "
+                         f"{clock.phi1 / US:g}, {clock.phi3 / US:g} and {clock.phi1d / US:g} us")
+    for name, gap in (("gap after PHI2", clock.gap), ("gap before PHI2", clock.closing_gap)):
+        if gap <= clock.edge:
+            raise ClockError(f"{where}: the {name} is {gap / US:.4g} us, not more than one "
+                             f"{clock.edge / NS:g} ns edge, so the phases overlap")
+    return clock
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ClockError(f"{path}: design file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ClockError(f"{path}: not valid TOML ({error})") from None
+    if "clock" not in data:
+        raise ClockError(f"{path}: no [clock] table")
+    return from_table(data["clock"], f"{path}: clock")

@@ -1,0 +1,1 @@
+clock = 125.0

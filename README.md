@@ -9,8 +9,10 @@ instrumentation amplifier with a gain of 10, and the bootstrapped sample-and-hol
 So far the instrumentation amplifier's OTA is drawn in xschem, laid out from Magic's sky130A device
 generators and placed and wired with klayout.db, and its drc, lvs, pex and lef checks pass. The
 gm/ID tables of nfet_01v8 and pfet_01v8 that the sizing tool will stand on are built from ngspice
-sweeps at every process corner, supply end and temperature end (doc/gmid.rst). The rest of the
-amplifier, the sizing itself and the sample-and-hold follow. Everything not met or not built yet
+sweeps at every process corner, supply end and temperature end (doc/gmid.rst). The design
+equations of the reference paper are in lincds/equations.py, recomputed against its Table I in
+the unit tests (doc/equations.rst), and the clock is described once in design/ia.toml. The rest
+of the amplifier, the sizing itself and the sample-and-hold follow. Everything not met or not built yet
 is listed in signoff/pending.
 
 ## Commands
@@ -25,6 +27,10 @@ build and sign-off, as CI does):
     make PYTHON=.venv/bin/python check
 
 CI runs `.ci/run`, which installs what it needs into .venv and then runs the second command.
+A test that stands for a listed miss (a lincds:miss row of signoff/pending) is marked as a strict
+expected failure and printed with its row. It fails the run once it starts to pass, and the row
+is then dropped.
+
 The tables alone are `make PYTHON=.venv/bin/python tables` (about 3 minutes on 2 cores), and
 `.venv/bin/python -m lincds tables-check --survey build/gmid build/gmid/survey` measures the
 lookup between grid lengths.
@@ -40,8 +46,8 @@ that failed is listed in signoff/pending.
 
 | Path | Contents |
 |---|---|
-| lincds/ | the Python package: kit facts (lincds/pdk/sky130.py), gm/ID tables and lookup, sizes, layout generator |
-| design/ | the design's inputs and the sizes record (design/ia.sizes.toml) |
+| lincds/ | the Python package: kit facts (lincds/pdk/sky130.py), gm/ID tables and lookup, design equations and clock, sizes, layout generator |
+| design/ | the design's inputs (design/ia.toml) and the sizes record (design/ia.sizes.toml) |
 | xschem/ | schematics, symbols and testbenches |
 | layout/ | Magic scripts used by the build |
 | signoff/ | the locked limits, the project's sign-off configuration and the pending list |
