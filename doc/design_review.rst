@@ -15,7 +15,7 @@ finding with a hand calculation or a short ngspice run on the kit models. A
 second reading of the plan added three cases, found without simulation (issue 8,
 Cases from a second review of the plan). We probed S1 and S2 once in ngspice. Writing
 the reference's equations as code and recomputing its Table I (doc/equations.rst)
-added E1 and E2. Every one is a row below, R1 to R9, S1 to S3, E1 and E2.
+added E1 to E3. Every one is a row below, R1 to R9, S1 to S3 and E1 to E3.
 
 A row stays open until its last column names a run that CI makes. When that
 run lands, the row is updated and its pending key leaves signoff/pending in
@@ -152,7 +152,8 @@ the same change.
    * - E1
      - Table I's charge-transfer inaccuracy of 0.13 % does not follow from
        its own values. Eq. 7b at the table's 420 kHz and 45 us gives
-       0.0020 %, and the static error (1 + a)/A1 0.031 %.
+       0.0020 %, and slewing a 2 V step at the table's 65 mV/us before it
+       gives 0.164 %, the closest of four readings.
      - low
      - None in the design, which takes 0.13 % as its settling target and
        sizes by eq. 7b and 8 at the worst corner. The test stays in as a
@@ -161,17 +162,30 @@ the same change.
        (``lincds:miss:table1_epsilon``).
    * - E2
      - Eq. 5 as printed leaves out the factor 1 + 1/a of eq. 3, so at the
-       optimum A3 eq. 3 is 1.1 times the bound (100.4 uV against 91.3 uV
-       for Table I), and an offset-bound check that forgot this would spend
-       a tenth of its factor of 2.
+       optimum A3 eq. 3 is already 1.1 times the bound (100.4 uV against
+       91.3 uV for Table I). At k times the optimum A1/A3 the ratio is
+       1.1 (k + 1/k)/2, which is 1.375 at k = 2. A pair mis-sized by 2
+       therefore passes a check at twice eq. 5, where the plan's review
+       (finding 5) gives 7 times.
      - low
-     - The check compares eq. 3 with twice eq. 5 as the plan states. At the
-       optimum the ratio is 1.1, and it passes 2 where A1/A3 is 3.3 times
-       the optimum or 0.30 times it.
+     - The check compares eq. 3 with twice eq. 5 as the plan states. It
+       fails beyond k = 3.34 or below 0.30, so the planted fault must lie
+       outside that, as the five times of the statement of work does
+       (ratio 2.86).
      - test_eq5_is_the_minimum_of_eq3 and
        test_table1_offset_of_eq3_at_the_printed_gains in
        tests/test_equations.py. The check itself comes with the prediction
        check (``lincds:review:offset_bound_cases``).
+   * - E3
+     - The PHI1 charge ΔV1 is corrected by the offset loop only in the 8 us
+       between the falls of PHI1 and PHI3. At the eq. 7a floor with
+       A1/A3 = 20 and 1 % in T1 the loop's time constant is 15.2 us, so
+       59 % of ΔV1 is still at the input when PHI3 falls.
+     - low
+     - Not built yet. The sizing tool must check the phase-1 time constant
+       against this window as well as against T1 (``Clock.fall`` gives
+       both falls).
+     - Comes with the sizing tool (``lincds:miss:phi3_window``).
 
 Probe runs for the second review
 --------------------------------

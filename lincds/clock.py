@@ -48,6 +48,9 @@ class Clock:
     def rise(self, phase):
         return 0.0 if self._key(phase) == "phi2" else self.phi2 + self.gap
 
+    def fall(self, phase):
+        return self.rise(phase) + self.width(phase)
+
     def duty(self, phase):
         return self.width(phase) / self.period
 
@@ -75,19 +78,33 @@ def from_table(table, where="clock"):
             raise ClockError(f"{where}.{key}: expected a positive number, got {value!r}")
         values[key.rsplit("_", 1)[0]] = value * (NS if key.endswith("_ns") else US)
     clock = Clock(**values)
+    edge = _picoseconds(clock.edge)
 
     for phase in PHASES:
-        if clock.width(phase) >= clock.period:
+        width = _picoseconds(clock.width(phase))
+        if width >= _picoseconds(clock.period):
             raise ClockError(f"{where}: {phase} is {clock.width(phase) / US:g} us wide, a duty of "
                              f"{clock.duty(phase):.3g}, but the period is {clock.period / US:g} us")
-    if not clock.phi1 < clock.phi3 < clock.phi1d:
-        raise ClockError(f"{where}: PHI1, PHI3 and PHI1D must fall in that order, got widths "
-                         f"{clock.phi1 / US:g}, {clock.phi3 / US:g} and {clock.phi1d / US:g} us")
+        if width <= 2 * edge:
+            raise ClockError(f"{where}: {phase} is {clock.width(phase) / NS:g} ns wide, not more "
+                             f"than its two {clock.edge / NS:g} ns edges")
+
+    # bottom-plate order: each switch opens only after the one before has fully opened
+    falls = [_picoseconds(clock.fall(phase)) for phase in ("PHI1", "PHI3", "PHI1D")]
+    if not falls[0] + edge < falls[1] < falls[2] - edge:
+        raise ClockError(f"{where}: PHI1, PHI3 and PHI1D must fall in that order, more than one "
+                         f"{clock.edge / NS:g} ns edge apart, got falls at "
+                         f"{', '.join(f'{fall / 1e6:g}' for fall in falls)} us")
+
     for name, gap in (("gap after PHI2", clock.gap), ("gap before PHI2", clock.closing_gap)):
-        if gap <= clock.edge:
+        if _picoseconds(gap) <= edge:
             raise ClockError(f"{where}: the {name} is {gap / US:.4g} us, not more than one "
                              f"{clock.edge / NS:g} ns edge, so the phases overlap")
     return clock
+
+
+def _picoseconds(time):
+    return round(time / 1e-12)
 
 
 def load(path):
@@ -96,7 +113,7 @@ def load(path):
         raise ClockError(f"{path}: design file not found")
     try:
         data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ClockError(f"{path}: not valid TOML ({error})") from None
     if "clock" not in data:
         raise ClockError(f"{path}: no [clock] table")

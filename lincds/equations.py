@@ -1,8 +1,4 @@
-"""Design equations of the CDS instrumentation amplifier (reference paper, section II), in SI units.
-
-Offsets are 3-sigma magnitudes in volts, times in seconds, frequencies in hertz,
-capacitances in farads, transconductances in siemens and temperatures in kelvin.
-"""
+"""Design equations of the reference paper's section II, in SI units, with offsets as 3-sigma magnitudes."""
 
 import math
 
@@ -31,6 +27,12 @@ def _fraction(name, value):
     return float(value)
 
 
+def _noise_gain(name, value):
+    if not real_number(value) or value < 1:
+        raise EquationError(f"{name} must be a number of at least 1, got {value!r}")
+    return float(value)
+
+
 def _slope(value):
     if not real_number(value) or value < 1:
         raise EquationError(f"slope factor n must be a number of at least 1, got {value!r}")
@@ -49,8 +51,8 @@ def equivalent_offset(a1, a3, gain, offset_main, feedthrough_aux, offset_buffer=
     a1 = _positive("a1", a1)
     a3 = _positive("a3", a3)
     gain = _positive("gain", gain)
-    offset_main = _positive("offset_main", offset_main)
-    feedthrough_aux = _positive("feedthrough_aux", feedthrough_aux)
+    offset_main = _non_negative("offset_main", offset_main)
+    feedthrough_aux = _non_negative("feedthrough_aux", feedthrough_aux)
     offset_buffer = _non_negative("offset_buffer", offset_buffer)
     offset_aux = _non_negative("offset_aux", offset_aux)
     return (1 + 1 / gain) * (offset_main / a3 + (offset_buffer + offset_aux) / a1
@@ -65,11 +67,11 @@ def optimum_a3(a1, alpha):
 def offset_bound(a1, offset_main, feedthrough_aux):
     """Eq. 5: the offset at the optimum A3.
 
-    As printed it leaves out the factor 1 + 1/a of eq. 3 and the buffer and
-    auxiliary offsets, so the minimum of eq. 3 is (1 + 1/a) times this.
+    As printed it leaves out the factor 1 + 1/a of eq. 3, so with no buffer or
+    auxiliary offset the minimum of eq. 3 is (1 + 1/a) times this.
     """
     a1 = _positive("a1", a1)
-    product = _positive("offset_main", offset_main) * _positive("feedthrough_aux", feedthrough_aux)
+    product = _non_negative("offset_main", offset_main) * _non_negative("feedthrough_aux", feedthrough_aux)
     return 2 * math.sqrt(product / a1)
 
 
@@ -77,7 +79,7 @@ def gain_ratio(gm_main, gm_aux, gamma, slope):
     """Eq. 6: A1/A3 from gm of the input pair (M1) and of the auxiliary pair (M13)."""
     gm_main = _positive("gm_main", gm_main)
     gm_aux = _positive("gm_aux", gm_aux)
-    gamma = _non_negative("gamma", gamma)
+    gamma = _positive("gamma", gamma)
     return gm_main / (_slope(slope) * gm_aux) * (gamma + 1)
 
 
@@ -85,7 +87,7 @@ def aux_transconductance(gm_main, ratio, gamma, slope):
     """Eq. 6 solved for gm of the auxiliary pair at a given A1/A3."""
     gm_main = _positive("gm_main", gm_main)
     ratio = _positive("ratio", ratio)
-    gamma = _non_negative("gamma", gamma)
+    gamma = _positive("gamma", gamma)
     return gm_main * (gamma + 1) / (_slope(slope) * ratio)
 
 
@@ -99,24 +101,28 @@ def gbw_min_phase1(ratio, t1, epsilon):
     return (1 + ratio) / (2 * math.pi * t1) * math.log(1 / epsilon)
 
 
-def gbw_min_phase2(gain, t2, epsilon):
-    """Eq. 7b: least GBW that transfers the charge (noise gain 1 + a) in T2."""
-    gain = _positive("gain", gain)
+def gbw_min_phase2(noise_gain, t2, epsilon):
+    """Eq. 7b: least GBW that transfers the charge in T2.
+
+    noise_gain is 1/beta of phase 2. The paper writes 1 + a, and the OTA's input
+    capacitance raises it.
+    """
+    noise_gain = _noise_gain("noise_gain", noise_gain)
     t2 = _positive("t2", t2)
     epsilon = _fraction("epsilon", epsilon)
-    return (1 + gain) / (2 * math.pi * t2) * math.log(1 / epsilon)
+    return noise_gain / (2 * math.pi * t2) * math.log(1 / epsilon)
 
 
-def gbw_floors(clock, ratio, gain, epsilon_phase1, epsilon_phase2):
+def gbw_floors(clock, ratio, noise_gain, epsilon_phase1, epsilon_phase2):
     """Eq. 7a with T1 and eq. 7b with T2, both taken from one clock."""
     return (gbw_min_phase1(ratio, clock.t1, epsilon_phase1),
-            gbw_min_phase2(gain, clock.t2, epsilon_phase2))
+            gbw_min_phase2(noise_gain, clock.t2, epsilon_phase2))
 
 
 def settling_error(gbw, noise_gain, time):
     """Error left after time in a one-pole loop, the inverse of eq. 7a and 7b."""
     gbw = _positive("gbw", gbw)
-    noise_gain = _positive("noise_gain", noise_gain)
+    noise_gain = _noise_gain("noise_gain", noise_gain)
     time = _positive("time", time)
     return math.exp(-2 * math.pi * gbw * time / noise_gain)
 
@@ -129,7 +135,11 @@ def gbw_from_load(gm, load):
 # slew
 
 def slew_min(signal_bandwidth, sample_rate, amplitude, bandwidth):
-    """Eq. 9: least slew rate in V/s, with bandwidth the closed-loop bandwidth of the phase."""
+    """Eq. 9: least slew rate in V/s.
+
+    amplitude is the largest output swing peak to peak, of which the equation
+    takes half, and bandwidth is the closed-loop bandwidth of the phase.
+    """
     signal_bandwidth = _positive("signal_bandwidth", signal_bandwidth)
     sample_rate = _positive("sample_rate", sample_rate)
     amplitude = _positive("amplitude", amplitude)
@@ -141,8 +151,8 @@ def slew_min(signal_bandwidth, sample_rate, amplitude, bandwidth):
         * 2 * math.pi * bandwidth
 
 
-def slew_weak_inversion(gbw, slope, temperature):
+def slew_weak_inversion(gbw, slope, temperature_kelvin):
     """Eq. 10: slew rate in V/s of a weak-inversion input pair at a given GBW."""
     gbw = _positive("gbw", gbw)
-    temperature = _positive("temperature", temperature)
-    return 4 * math.pi * _slope(slope) * BOLTZMANN * temperature * gbw / CHARGE
+    temperature_kelvin = _positive("temperature_kelvin", temperature_kelvin)
+    return 4 * math.pi * _slope(slope) * BOLTZMANN * temperature_kelvin * gbw / CHARGE

@@ -64,16 +64,38 @@ def test_table1_capacitors():
     assert total == pytest.approx(TABLE_I["total_cap"])
 
 
-@pytest.mark.xfail(strict=True, reason="lincds:miss:table1_epsilon: eq. 7b inverted at the table's "
-                   "420 kHz and T2 = 45 us gives 0.0020 %, and the static error (1 + a)/A1 0.031 %, not 0.13 %")
-def test_table1_epsilon():
-    readings = {
-        "eq. 7b inverted": eq.settling_error(TABLE_I["gbw"], 1 + TABLE_I["gain"], PHASE2),
-        "eq. 7b inverted, noise gain a": eq.settling_error(TABLE_I["gbw"], TABLE_I["gain"], PHASE2),
-        "static (1 + a)/A1": (1 + TABLE_I["gain"]) / TABLE_I["a1"],
+def slew_then_settle(step, slew, noise_gain, gbw, time):
+    """Error left after a step that slews until the linear region, then settles with one pole."""
+    tau = noise_gain / (2 * math.pi * gbw)
+    linear = slew * tau
+    slewing = max(0.0, (step - linear) / slew)
+    return min(step, linear) * math.exp(-(time - slewing) / tau) / step
+
+
+def epsilon_readings():
+    gbw, gain = TABLE_I["gbw"], TABLE_I["gain"]
+    return {
+        "eq. 7b inverted": eq.settling_error(gbw, 1 + gain, PHASE2),
+        "eq. 7b inverted, noise gain a": eq.settling_error(gbw, gain, PHASE2),
+        "static (1 + a)/A1": (1 + gain) / TABLE_I["a1"],
+        "slew at 65 mV/us, then eq. 7b, 2 V step": slew_then_settle(OUTPUT_SWING / 2, TABLE_I["slew"],
+                                                                   1 + gain, gbw, PHASE2),
     }
+
+
+def test_table1_epsilon_readings():
+    readings = epsilon_readings()
     assert readings["eq. 7b inverted"] == pytest.approx(2.05e-5, rel=0.01)
+    assert readings["eq. 7b inverted, noise gain a"] == pytest.approx(6.96e-6, rel=0.01)
     assert readings["static (1 + a)/A1"] == pytest.approx(3.06e-4, rel=0.01)
+    assert readings["slew at 65 mV/us, then eq. 7b, 2 V step"] == pytest.approx(1.64e-3, rel=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="lincds:miss:table1_epsilon: no reading gives 0.13 %. Eq. 7b "
+                   "inverted at 420 kHz and 45 us gives 0.0020 %, and slewing a 2 V step at 65 mV/us "
+                   "before it 0.164 %, the closest")
+def test_table1_epsilon():
+    readings = epsilon_readings()
     assert any(rounds_to(value, TABLE_I["epsilon"]) for value in readings.values()), readings
 
 
@@ -89,7 +111,7 @@ def test_table1_slew():
                          TABLE_I["gbw"] / (1 + TABLE_I["gain"]))
     assert needed == pytest.approx(61.18e3, rel=1e-3)
     assert needed < TABLE_I["slew"]
-    available = eq.slew_weak_inversion(TABLE_I["gbw"], 1.4, 300.0)
+    available = eq.slew_weak_inversion(TABLE_I["gbw"], 1.4, temperature_kelvin=300.0)
     assert available == pytest.approx(191.0e3, rel=1e-3)
 
 
@@ -120,7 +142,7 @@ def test_gbw_from_load():
 
 
 def test_settling_error_inverts_eq7b():
-    gbw = eq.gbw_min_phase2(10, 45e-6, 0.0013)
+    gbw = eq.gbw_min_phase2(11, 45e-6, 0.0013)
     assert eq.settling_error(gbw, 11, 45e-6) == pytest.approx(0.0013)
 
 
@@ -131,16 +153,16 @@ def test_slew_min(ratio, factor):
 
 def test_slew_weak_inversion_from_the_pair():
     # a weak-inversion pair with tail I has gm = I / (2 n kT/q) per side and slews at I / C
-    tail, load, slope, temperature = 0.3e-6, 2.8e-12, 1.4, 300.0
-    ut = 1.380649e-23 * temperature / 1.602176634e-19
+    tail, load, slope, kelvin = 0.3e-6, 2.8e-12, 1.4, 300.0
+    ut = 1.380649e-23 * kelvin / 1.602176634e-19
     gbw = eq.gbw_from_load(tail / (2 * slope * ut), load)
-    assert eq.slew_weak_inversion(gbw, slope, temperature) == pytest.approx(tail / load, rel=1e-9)
+    assert eq.slew_weak_inversion(gbw, slope, kelvin) == pytest.approx(tail / load, rel=1e-9)
 
 
 # the clock: eq. 7a takes T1 = 70 us and eq. 7b T2 = 45 us
 
 def test_gbw_floors_read_their_own_phase():
-    phase1, phase2 = eq.gbw_floors(DESIGN_CLOCK, ratio=20, gain=10, epsilon_phase1=0.01,
+    phase1, phase2 = eq.gbw_floors(DESIGN_CLOCK, ratio=20, noise_gain=11, epsilon_phase1=0.01,
                                    epsilon_phase2=0.0013)
     assert phase1 == pytest.approx(21 / (2 * math.pi * 70e-6) * math.log(100), rel=1e-9)
     assert phase1 == pytest.approx(219.88e3, rel=1e-4)
@@ -184,7 +206,7 @@ def test_eq7b_and_eq8_against_the_phase2_circuit():
     gain, epsilon = 10, 0.0013
     feedback, load = 0.5e-12, 2.8e-12
     source = gain * feedback
-    gbw = eq.gbw_min_phase2(gain, DESIGN_CLOCK.t2, epsilon)
+    _, gbw = eq.gbw_floors(DESIGN_CLOCK, 20, 1 + gain, 0.01, epsilon)
     gm = gbw * 2 * math.pi * (load + source * feedback / (source + feedback))
     assert eq.gbw_from_load(gm, load + source * feedback / (source + feedback)) == pytest.approx(gbw)
 
@@ -193,13 +215,13 @@ def test_eq7b_and_eq8_against_the_phase2_circuit():
     step = 0.1
     start = np.linalg.solve(charges, [-source * step, 0.0])
     settled = time_to_error(np.linalg.solve(charges, currents), start, gain * step, epsilon, 125e-6)
-    assert settled == pytest.approx(DESIGN_CLOCK.t2, rel=0.01)
+    assert settled == pytest.approx(45e-6, rel=0.01)
 
 
 def test_eq7a_against_the_offset_loop():
     # phase 1: one output node of gm1 and r_out, fed back through gm3 = A3 / r_out
     a1, a3, epsilon = 2e4, 1e3, 0.01
-    gbw = eq.gbw_min_phase1(a1 / a3, DESIGN_CLOCK.t1, epsilon)
+    gbw, _ = eq.gbw_floors(DESIGN_CLOCK, a1 / a3, 11, epsilon, 0.0013)
     load = 1e-12
     gm1 = gbw * 2 * math.pi * load
     r_out = a1 / gm1
@@ -210,39 +232,48 @@ def test_eq7a_against_the_offset_loop():
                       [0.0, 0.0, 0.0]])
     settled = time_to_error(rates, [offset, 0.0, 0.0], a1 / (1 + a3) * offset, epsilon, 250e-6)
     # eq. 7a takes the loop's noise gain as 1 + A1/A3, where this loop has A1 / (1 + A3)
-    assert settled / DESIGN_CLOCK.t1 == pytest.approx((a1 / (1 + a3)) / (1 + a1 / a3), rel=1e-3)
+    assert settled / 70e-6 == pytest.approx((a1 / (1 + a3)) / (1 + a1 / a3), rel=1e-3)
 
 
 # refused arguments
 
-GOOD = {
+ARGUMENTS = {
     eq.alpha: {"offset_main": 5e-3, "feedthrough_aux": 1e-4},
     eq.equivalent_offset: {"a1": 2e4, "a3": 1e3, "gain": 10, "offset_main": 5e-3,
                            "feedthrough_aux": 1e-4},
     eq.optimum_a3: {"a1": 2e4, "alpha": 50},
     eq.offset_bound: {"a1": 2e4, "offset_main": 5e-3, "feedthrough_aux": 1e-4},
-    eq.gain_ratio: {"gm_main": 3e-6, "gm_aux": 1e-7},
-    eq.aux_transconductance: {"gm_main": 3e-6, "ratio": 20},
-    eq.gbw_min_phase1: {"ratio": 20, "t1": 70e-6},
-    eq.gbw_min_phase2: {"gain": 10, "t2": 45e-6},
+    eq.gain_ratio: {"gm_main": 3e-6, "gm_aux": 1e-7, "gamma": 2, "slope": 1.4},
+    eq.aux_transconductance: {"gm_main": 3e-6, "ratio": 20, "gamma": 2, "slope": 1.4},
+    eq.gbw_min_phase1: {"ratio": 20, "t1": 70e-6, "epsilon": 0.01},
+    eq.gbw_min_phase2: {"noise_gain": 11, "t2": 45e-6, "epsilon": 0.0013},
     eq.settling_error: {"gbw": 4e5, "noise_gain": 11, "time": 45e-6},
     eq.gbw_from_load: {"gm": 3e-6, "load": 3e-12},
     eq.slew_min: {"signal_bandwidth": 650, "sample_rate": 8e3, "amplitude": 1.2, "bandwidth": 4e4},
-    eq.slew_weak_inversion: {"gbw": 4e5, "temperature": 300},
+    eq.slew_weak_inversion: {"gbw": 4e5, "slope": 1.4, "temperature_kelvin": 300},
 }
-EXTRA = {eq.gain_ratio: {"gamma": 2, "slope": 1.4}, eq.aux_transconductance: {"gamma": 2, "slope": 1.4},
-         eq.gbw_min_phase1: {"epsilon": 0.01}, eq.gbw_min_phase2: {"epsilon": 0.0013},
-         eq.slew_weak_inversion: {"slope": 1.4}}
-POSITIVE = [(function, name) for function, arguments in GOOD.items() for name in arguments]
+# arguments that may be 0, or must be at least 1, or lie in (0, 1)
+NON_NEGATIVE = {(eq.equivalent_offset, "offset_main"), (eq.equivalent_offset, "feedthrough_aux"),
+                (eq.offset_bound, "offset_main"), (eq.offset_bound, "feedthrough_aux")}
+AT_LEAST_ONE = {(eq.gain_ratio, "slope"), (eq.aux_transconductance, "slope"),
+                (eq.slew_weak_inversion, "slope"), (eq.gbw_min_phase2, "noise_gain"),
+                (eq.settling_error, "noise_gain")}
+FRACTIONS = {(eq.gbw_min_phase1, "epsilon"), (eq.gbw_min_phase2, "epsilon")}
+POSITIVE = [(function, name) for function, arguments in ARGUMENTS.items() for name in arguments
+            if (function, name) not in NON_NEGATIVE | AT_LEAST_ONE | FRACTIONS]
 # the least value that each must take, where it is not just above 0
 LEAST = {(eq.slew_min, "sample_rate"): 2 * 650.0}
 
 
 def call(function, **changes):
-    return function(**{**GOOD[function], **EXTRA.get(function, {}), **changes})
+    return function(**{**ARGUMENTS[function], **changes})
 
 
-@pytest.mark.parametrize("function, name", POSITIVE, ids=lambda item: getattr(item, "__name__", item))
+def label(item):
+    return getattr(item, "__name__", str(item))
+
+
+@pytest.mark.parametrize("function, name", POSITIVE, ids=label)
 @pytest.mark.parametrize("value", [0.0, -1e-12, math.nan, math.inf, "1", True, None])
 def test_nonpositive_or_garbled_argument_fails(function, name, value):
     assert call(function) > 0
@@ -251,27 +282,30 @@ def test_nonpositive_or_garbled_argument_fails(function, name, value):
         call(function, **{name: value})
 
 
-@pytest.mark.parametrize("function", [eq.gbw_min_phase1, eq.gbw_min_phase2])
+@pytest.mark.parametrize("function, name", sorted(NON_NEGATIVE, key=str), ids=label)
+@pytest.mark.parametrize("value", [-1e-12, math.nan, "0", None])
+def test_negative_offset_fails(function, name, value):
+    assert call(function, **{name: 0.0}) >= 0
+    with pytest.raises(eq.EquationError, match=f"{name} must be a number of at least 0"):
+        call(function, **{name: value})
+
+
+@pytest.mark.parametrize("function, name", sorted(AT_LEAST_ONE, key=str), ids=label)
+@pytest.mark.parametrize("value", [0.999, 0.0, -2.0, math.inf, "1.4"])
+def test_slope_or_noise_gain_below_one_fails(function, name, value):
+    assert call(function, **{name: 1.0}) > 0
+    message = "slope factor n" if name == "slope" else name
+    with pytest.raises(eq.EquationError, match=f"{message} must be a number of at least 1"):
+        call(function, **{name: value})
+
+
+@pytest.mark.parametrize("function, name", sorted(FRACTIONS, key=str), ids=label)
 @pytest.mark.parametrize("value", [0.0, 1.0, -0.01, 1.01, math.nan, "0.01"])
-def test_epsilon_outside_zero_to_one_fails(function, value):
-    assert call(function, epsilon=1e-12) > 0
-    assert call(function, epsilon=0.999) > 0
-    with pytest.raises(eq.EquationError, match="epsilon must lie between 0 and 1"):
-        call(function, epsilon=value)
-
-
-@pytest.mark.parametrize("function", [eq.gain_ratio, eq.aux_transconductance, eq.slew_weak_inversion])
-def test_slope_below_one_fails(function):
-    assert call(function, slope=1.0) > 0
-    with pytest.raises(eq.EquationError, match="slope factor n must be a number of at least 1"):
-        call(function, slope=0.999)
-
-
-@pytest.mark.parametrize("function", [eq.gain_ratio, eq.aux_transconductance])
-def test_negative_gamma_fails(function):
-    assert call(function, gamma=0.0) > 0
-    with pytest.raises(eq.EquationError, match="gamma must be a number of at least 0"):
-        call(function, gamma=-1e-9)
+def test_epsilon_outside_zero_to_one_fails(function, name, value):
+    assert call(function, **{name: 1e-12}) > 0
+    assert call(function, **{name: 0.999}) > 0
+    with pytest.raises(eq.EquationError, match=f"{name} must lie between 0 and 1"):
+        call(function, **{name: value})
 
 
 @pytest.mark.parametrize("name", ["offset_buffer", "offset_aux"])

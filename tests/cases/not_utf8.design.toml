@@ -1,0 +1,2 @@
+[clock]
+period_us = 125.0 # ÿþ
