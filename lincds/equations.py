@@ -2,41 +2,37 @@
 
 import math
 
-from lincds.units import BOLTZMANN, CHARGE, positive_number, real_number
+from lincds.units import BOLTZMANN, CHARGE, real_number
 
 
 class EquationError(ValueError):
     pass
 
 
-def _positive(name, value):
-    if not positive_number(value):
-        raise EquationError(f"{name} must be a positive number, got {value!r}")
+def _checked(name, value, accepted, wanted):
+    if not real_number(value) or not accepted(value):
+        raise EquationError(f"{name} must {wanted}, got {value!r}")
     return float(value)
+
+
+def _positive(name, value):
+    return _checked(name, value, lambda number: number > 0, "be a positive number")
 
 
 def _non_negative(name, value):
-    if not real_number(value) or value < 0:
-        raise EquationError(f"{name} must be a number of at least 0, got {value!r}")
-    return float(value)
+    return _checked(name, value, lambda number: number >= 0, "be a number of at least 0")
 
 
 def _fraction(name, value):
-    if not real_number(value) or not 0 < value < 1:
-        raise EquationError(f"{name} must lie between 0 and 1 (exclusive), got {value!r}")
-    return float(value)
+    return _checked(name, value, lambda number: 0 < number < 1, "lie between 0 and 1 (exclusive)")
 
 
 def _noise_gain(name, value):
-    if not real_number(value) or value < 1:
-        raise EquationError(f"{name} must be a number of at least 1, got {value!r}")
-    return float(value)
+    return _checked(name, value, lambda number: number >= 1, "be a number of at least 1")
 
 
 def _slope(value):
-    if not real_number(value) or value < 1:
-        raise EquationError(f"slope factor n must be a number of at least 1, got {value!r}")
-    return float(value)
+    return _checked("slope factor n", value, lambda number: number >= 1, "be a number of at least 1")
 
 
 # offset cancellation
