@@ -1,9 +1,9 @@
 """The three-phase clock of a design file, in seconds."""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from lincds import tomlfile
 from lincds.units import positive_number
 
 US = 1e-6
@@ -109,12 +109,7 @@ def _picoseconds(time):
 
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise ClockError(f"{path}: design file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ClockError(f"{path}: not valid TOML ({error})") from None
+    data = tomlfile.read(path, ClockError, "design file")
     if "clock" not in data:
         raise ClockError(f"{path}: no [clock] table")
     return from_table(data["clock"], f"{path}: clock")

@@ -1,10 +1,9 @@
 """Device sizes: read a sizes file, check it against the kit and write the Tcl that xschem reads."""
 
 import math
-import tomllib
 from pathlib import Path
 
-from lincds import pdk
+from lincds import pdk, tomlfile
 
 
 class SizesError(ValueError):
@@ -52,12 +51,7 @@ def check_group(kit, cell, name, group):
 
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise SizesError(f"{path}: sizes file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: not valid TOML ({error})") from None
+    data = tomlfile.read(path, SizesError, "sizes file")
     kit_name = data.get("kit")
     if kit_name is None:
         raise SizesError(f"{path}: no kit named")

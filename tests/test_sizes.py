@@ -33,6 +33,7 @@ def test_committed_sizes_load():
 @pytest.mark.parametrize("case, message", [
     ("missing.sizes.toml", "sizes file not found"),
     ("broken.sizes.toml", "not valid TOML"),
+    ("not_utf8.sizes.toml", "not valid TOML"),
     ("garbled.sizes.toml", "ota.pair.w: expected a number, got 'five'"),
     ("unknown_device.sizes.toml", "unknown device 'pfet_05v0'"),
     ("nokit.sizes.toml", "unknown process kit 'nokit'"),
