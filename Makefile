@@ -10,6 +10,7 @@ TABLE_SOURCES := lincds/__main__.py lincds/tables.py lincds/gmid.py lincds/spice
 SIZES := build/sizes/ia.sizes.toml
 SIZES_TCL := build/sizes/ia.sizes.tcl
 LINCDS := $(wildcard lincds/*.py lincds/*/*.py)
+SIZES_SOURCES := design/ia.toml signoff/ia.limits.toml signoff/ia_pvt.limits.toml $(LINCDS)
 
 .PHONY: all tables tables-check sizes netlist layout lef signoff test check clean
 
@@ -26,15 +27,12 @@ $(TABLES): $(TABLE_SOURCES)
 tables-check: $(TABLES)
 	$(PYTHON) -m lincds tables-check build/gmid build/gmid/check
 
-# sizes
+# sizes, from the design file and the tables; design/ia.sizes.toml is the committed record
 sizes: $(SIZES) $(SIZES_TCL)
 
-$(SIZES): design/ia.sizes.toml
-	mkdir -p $(dir $@)
-	cp $< $@
-
-$(SIZES_TCL): $(SIZES) $(LINCDS)
-	$(PYTHON) -m lincds tcl $< $@
+$(SIZES) $(SIZES_TCL) &: $(TABLES) $(SIZES_SOURCES)
+	$(PYTHON) -m lincds size ia --design design/ia.toml --tables build/gmid --outdir build/sizes
+	cat build/sizes/ia.sizing.md
 
 # netlists
 include mk/xschem.mk
@@ -69,7 +67,7 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 signoff: all
 	signoff run signoff/ia.toml
 
-test:
+test: $(TABLES)
 	$(PYTHON) -m pytest -q -rx tests
 
 check: test tables-check signoff

@@ -15,7 +15,8 @@ finding with a hand calculation or a short ngspice run on the kit models. A
 second reading of the plan added three cases, found without simulation (issue 8,
 Cases from a second review of the plan). We probed S1 and S2 once in ngspice. Writing
 the reference's equations as code and recomputing its Table I (doc/equations.rst)
-added E1 to E3. Every one is a row below, R1 to R9, S1 to S3 and E1 to E3.
+added E1 to E3, and the sizing tool (doc/sizing.rst) E4 to E8. Every one is a row
+below, R1 to R9, S1 to S3 and E1 to E8.
 
 A row stays open until its last column names a run that CI makes. When that
 run lands, the row is updated and its pending key leaves signoff/pending in
@@ -58,18 +59,22 @@ the same change.
      - The tool evaluates eq. 7a, 7b and 8 at every corner with R(T,
        corner), C(corner) and the full load, and applies the margin at the
        worst one.
-     - Comes with the sizing tool and the settling bench: a unit test of the
-       worst-corner evaluation, the GBW prediction check and settling at sf
-       and fs, -40 C (``lincds:review:worst_corner_gbw``).
+     - In part: ``lincds size ia`` evaluates the floors at all 25 corners
+       and holds the margin at the worst (test_every_floor_holds_its_margin_at_every_corner
+       and test_binding_floor_in_both_orders in tests/test_sizing.py). The
+       GBW prediction check and settling at sf and fs, -40 C come later
+       (``lincds:review:worst_corner_gbw``).
    * - R4
      - ngspice reads res_xhigh_po at the same value at -40, 27 and 125 C, so
        every PTAT-bias figure at the temperature ends would be wrong.
      - high
      - The current reference uses res_high_po or no resistor, and the bias
        prediction applies the kit's coefficients.
-     - Comes with the bias block: a probe deck at -40, 27 and 125 C in the
-       tests, keeping the xhigh_po result as a documented case
-       (``lincds:review:resistor_tempco``).
+     - tests/test_resistors.py runs res_high_po and res_xhigh_po at -40, 27
+       and 125 C in tt, hh and ll and holds res_high_po to the kit's
+       coefficients within 0.2 %. The xhigh_po case stays as a documented
+       case. The reference uses res_high_po, and tests/test_reference.py holds
+       its predicted current to a beta multiplier run in ngspice.
    * - R5
      - A mis-sized auxiliary pair raises the offset bound 7 to 60 times but
        stays below the 2 mV row, so its planted fault would pass.
@@ -95,25 +100,27 @@ the same change.
      - medium
      - ``lincds size`` writes build/sizes/, every later step reads that
        copy, and ``[[rebuilt]]`` compares ``design/*.sizes.toml`` with it.
-     - Comes with the sizing tool: a fault that nudges a sizing constant
-       must fail ``[[rebuilt]]`` (``lincds:review:rebuilt_sizes``).
+     - The fault ``nudged_sizing_constant`` of signoff/ia.toml moves the PMOS
+       cascode offset in lincds/sizing.py and fails ``rebuilt``.
    * - R8
      - The noise budget left out the mirrors and the OTA noise held on C_H,
        the largest term. The total is 97 to 112 uV at 125 C.
      - medium
      - The sizing report carries every term at 27 C and 125 C, and C_H is
        chosen between 2 and 4 pF against this term and eq. 7a.
-     - Comes with the sizing report and the noise bench, compared term by
-       term at 27 C and 125 C (``lincds:review:noise_terms``).
+     - In part: the sizing report carries the terms at every CI corner
+       (doc/sizing.rst, 70.5 uV at tt and 96.4 uV at worst). The noise bench
+       that is compared with them comes later (``lincds:review:noise_terms``).
    * - R9
      - At sf, -40 C, 1.62 V a VREFI of 0.45 V leaves the tail 0.05 to 0.09 V
        and it drops into triode.
      - medium
      - VREFI is PTAT, at most 0.33 V at -40 C, and the tool derives the
        window at every corner from the tables.
-     - In part: the OTA bench prints tail Vsd and the VREFI window at sf and
-       fs, -40 C (doc/ota.rst). The tool's test at the window edge comes with
-       the sizing tool (``lincds:review:vrefi_window``).
+     - The OTA bench prints tail Vsd and the VREFI window at sf and fs, -40 C
+       (doc/ota.rst), and the sizing tool places VREFI at least 50 mV inside
+       the window at every corner, with test_vrefi_window_limit at both
+       edges.
    * - S1
      - In phase 2 nothing restores the output common mode. With the
        auxiliary gates held, a rise of the output CM reaches the inputs
@@ -182,10 +189,64 @@ the same change.
        A1/A3 = 20 and 1 % in T1 the loop's time constant is 15.2 us, so
        59 % of ΔV1 is still at the input when PHI3 falls.
      - low
-     - Not built yet. The sizing tool must check the phase-1 time constant
-       against this window as well as against T1 (``Clock.fall`` gives
-       both falls).
-     - Comes with the sizing tool (``lincds:miss:phi3_window``).
+     - The sizing tool holds a third floor, the GBW at which the PHI1 charge
+       left when PHI3 falls is below the eq. 5 bound, with the same margin.
+       The design input is 0.01 mV of PHI1 charge step, to be measured by the
+       plate-switch run of R6.
+     - test_limits_past_the_edge in tests/test_sizing.py. At worst 5.0 uV
+       is left (ff, 1.98 V, -40 C, res and cap high).
+   * - E4
+     - With the gates of M11 to M14 at VREF = VDD/2, A1/A3 spreads from 4 to
+       42 over the 25 corners, so eq. 7a binds at 1.98 V, -40 C at every C_H
+       from 2 to 4 pF. An eq. 7b taken with T1 then moves no size, and the
+       settling bench cannot see it. The bias current is 266 nA per unit
+       instead of the 150 to 200 nA that phase 2 alone needs.
+     - medium
+     - Open. A triode gate voltage that does not follow the supply would
+       narrow the spread, but it moves the phase-1 output common mode off
+       VREF and changes the plan, so it needs the plan's review.
+     - test_eq7b_with_t1_moves_the_sizes, a strict xfail
+       (``lincds:miss:phase1_binds``).
+   * - E5
+     - The PHI3 switch is a transmission gate at VREF. At ss, -40 C, 1.62 V
+       it is nearly off (3.1 MOhm for 0.84/0.15 um, and ngspice gives the
+       same order), so its pole with C_H falls to 0.1 of the offset loop's
+       bandwidth (ss_1v62_m40c_rclow).
+     - high
+     - Open. The PHI3 switches need the bootstrapped cell of the input
+       switches, or another way to conduct at mid-supply at the slow corner.
+     - test_hold_switch_pole_above_the_offset_loop, a strict xfail
+       (``lincds:miss:hold_switch_pole``).
+   * - E6
+     - The gm/ID tables were drawn at W = 5 um only. A 0.42 um device carries
+       about a fifth less current per um, so the tool put A1/A3 at 68 where
+       the extracted OTA showed 146 (ff, 1.98 V, -40 C, res high), and the
+       phase-1 margin there was 0.72 instead of 1.5.
+     - high
+     - Fixed. The tables hold a second width of 0.42 um, and each device is
+       looked up at the nearest width. The tool now predicts A1/A3 within
+       4 % of the extracted bench at the CI corners and 42.3 against 42.0 at
+       the binding corner.
+     - test_narrow_triode_against_ngspice in tests/test_sizing.py, the
+       narrow points of ``lincds tables-check`` and the comparison in
+       doc/ota.rst.
+   * - E7
+     - The same spread puts eq. 3 at up to 6.6 times eq. 5 (ss, 1.62 V,
+       -40 C, res low, A1/A3 of 4 against an optimum of 47), about 28 uV. The
+       offset-bound check at twice eq. 5 will fail there, though the offset is
+       far below the 2 mV row.
+     - low
+     - None in the sizing, which takes the least current. The offset-bound
+       check must face it when it is built.
+     - Comes with the offset-bound check (``lincds:offset_bound``).
+   * - E8
+     - The tool takes the drain of the reference's wide device at 0.6 V. A
+       run with it at 1.0 V, about VDD - VSG at 1.62 V, gave 3 to 4 % more
+       current.
+     - low
+     - The bias block must hold that drain near 0.6 V, or the tool must
+       follow its topology.
+     - Comes with the bias block and its benches.
 
 Probe runs for the second review
 --------------------------------

@@ -35,7 +35,7 @@ Conditions and grid
    * - temperature end
      - -40 C and 125 C at each corner and supply, and tt at 27 C
    * - width
-     - 5 um, nf = 1, for every length
+     - 5 um and 0.42 um, nf = 1, for every length
    * - L (um)
      - 0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5, 0.55, 0.6, 0.7, 0.85, 1, 1.5, 2, 3, 4, 6, 8
    * - VGS
@@ -43,9 +43,14 @@ Conditions and grid
    * - VDS
      - 60 mV to the supply in steps of 60 mV
    * - VSB
-     - 0, 0.3 and 0.6 V (reverse bias)
+     - 0, 0.3, 0.6, 0.9 and 1.2 V (reverse bias)
 
-That makes 21 conditions per device and 42 tables. The lengths hold every edge of
+That makes 21 conditions per device and width, and 84 tables. The 0.42 um tables
+(named like nfet_01v8_w0p42_tt_1v80_27c) are there because a narrow device carries
+about a fifth less current per um than a 5 um one at the same bias: twelve
+0.42/4 um units at sf, -40 C with 0.857 V of gate carry 1.78·10^-7 A/um at 8 mV
+of VDS, where a 5 um device carries 2.22·10^-7 A/um (one run outside CI). The
+sizing tool looks each device up at the table width nearest to its own. The lengths hold every edge of
 the model's length bins (0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um) and points
 inside them. VDS starts one step above 0, since the drain current there is zero.
 The VGS step was 20 mV at first. At 30 mV the sweeps and files have a third fewer
@@ -138,7 +143,8 @@ Checks
 ------
 
 ``lincds tables-check build/gmid build/gmid/check`` runs in CI after the tables. At
-two biases per device it looks up the table at tt, 1.80 V, 27 C and simulates a
+two biases per device in the 5 um tables, and at the first of them again in the
+0.42 um tables, it looks up the table at tt, 1.80 V, 27 C and simulates a
 single transistor there in ngspice, with GMIN taken out. One bias lies between the
 grid points of L, VSB, VDS and VGS. The other is in strong inversion at the least
 length, where the series resistance matters most. The simulated ID, gm and gds come
@@ -181,6 +187,18 @@ this change.
      - -0.27 %
      - +0.02 %
      - -0.12 %
+   * - nfet, W = 0.42 um, L = 3.5 um, VDS = 0.5 V, VSB = 0.2 V, gm/ID = 20
+     - -0.10 %
+     - -0.30 %
+     - -0.29 %
+     - -0.00 %
+     - -0.46 %
+   * - pfet, W = 0.42 um, L = 2.5 um, VSD = 0.5 V, VBS = 0.2 V, gm/ID = 15
+     - -0.04 %
+     - -0.23 %
+     - -0.48 %
+     - -0.00 %
+     - -0.31 %
 
 The errors are the table's value over the simulated one, less 1.
 

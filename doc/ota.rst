@@ -52,11 +52,10 @@ Devices
 -------
 
 Every device is built from equal units of the size below, and the schematic gives
-each device its unit count as its multiplier. The sizes live in
-design/ia.sizes.toml, and the build copies them to build/sizes/, where xschem and the
-layout generator read them. They were chosen from operating-point and AC runs of
-the kit models at the five CI corners, with 0.15 uA per input transistor at 27 C.
-The sizing tool will take this file over.
+each device its unit count as its multiplier. ``lincds size ia`` chooses them
+(doc/sizing.rst) and writes them to build/sizes/, where xschem and the layout
+generator read them. design/ia.sizes.toml is the committed record of that output.
+The unit bias current is 266 nA at tt, 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -147,18 +146,21 @@ Open-loop bench
 The bench (xschem/ota_ac.sch) holds four copies of the OTA. In each, the outputs
 drive their own auxiliary gates through 1 TOhm with 1 F to ground, so the
 operating point has the auxiliary loop closed while the AC analysis sees the gates
-held, as in phase 2. One copy carries the phase-2 load of 2.8 pF per side (S/H
-2.0 pF, ADC 0.2 pF, feedback branch about 0.46 pF, wiring about 0.1 pF), one
-carries C_H = 2.0 pF per side, and one is driven at its auxiliary inputs for A3. The
-fourth is swept in input common mode at DC for the VREFI window.
+held, as in phase 2. One copy carries the phase-2 load, one carries C_H, and one
+is driven at its auxiliary inputs for A3. The fourth is swept in input common mode
+at DC for the VREFI window. The loads are built from the kit's MIM unit, so they
+follow the capacitor corner. Per side, the phase-2 load is the S/H (4 units) and
+the CMFB sensing capacitor (1 unit) to ground, the feedback unit in series with
+the 10 input units, and 0.3 pF of ADC and wiring. The C_H load is 4 hold units,
+the CMFB unit and 0.1 pF of wiring. At tt that is 3.26 pF and 2.60 pF.
 
-The bench biases the OTA the way the bias block will, but with ideal elements. VREF
-is VDD/2, and VREFI is PTAT, 0.28 V at 27 C. Every bias current is PTAT, 0.15 uA per
-unit at 27 C. VBP comes from a diode-connected source unit, VBNC from a diode
+The bench biases the OTA the way the bias block will. An ideal PTAT voltage (the
+beta multiplier's ΔVGS at 27 C, over the segment count) drives one segment of the
+reference resistor (res_high_po), so the bias current follows the resistor's
+corner and temperature coefficient. Every bias current copies it. VREFI is PTAT,
+0.211 V at 27 C. VBP comes from a diode-connected source unit, VBNC from a diode
 cascode unit sitting on 0.28 V, and VBPC from a diode cascode unit hanging 0.22 V
-below VDD. These two offsets put 0.28 V across the mirror and degeneration and
-0.22 V across each source, which keeps them saturated at 125 C. The bias block must
-deliver the same.
+below VDD. These values come from the sizes file.
 
 To run it on the schematic while designing, use
 ``signoff sim signoff/ia.toml ota --schematic --corner tt``, which adds the
@@ -178,6 +180,8 @@ models, the temperature and the cells to the deck. The figures are these:
      - the same with C_H (A3 is a DC gain and does not depend on the load)
    * - supply_ua
      - current of the OTA's own VDD pin
+   * - bias_na
+     - the bias current per unit, as sensed in the reference resistor
    * - tail_vsd
      - source-drain voltage of the tail at the bench's VREFI
    * - vrefi_min, vrefi_max
@@ -190,7 +194,7 @@ Results
 
 These figures were made by ``signoff run signoff/ia.toml`` on the extracted
 netlist (Magic's extraction, 639 fF of wiring capacitance in all), in the
-change that adds this page. Each corner's log is in
+change that makes the sizes with ``lincds size ia``. Each corner's log is in
 build/signoff/ia/spec/ota/CORNER/run.log. The three rows ota_a1, ota_gbw and
 ota_phase_margin of signoff/ia.toml hold the plan's targets (A1 of at least
 2·10^4, GBW of at least 280 kHz with the phase-2 load and at least 60 degrees of
@@ -206,96 +210,101 @@ phase margin) at every CI corner.
      - fs, 1.62 V, -40 C
      - ff, 1.98 V, 125 C
    * - A1
-     - 40206
-     - 39371
-     - 39360
-     - 47444
-     - 36430
+     - 51697
+     - 37987
+     - 51623
+     - 67525
+     - 38111
    * - A3
-     - 2003
-     - 4905
-     - 2047
-     - 5561
-     - 1335
+     - 3925
+     - 6367
+     - 3962
+     - 11413
+     - 2209
    * - A1/A3
-     - 20.1
-     - 8.0
-     - 19.2
-     - 8.5
-     - 27.3
-   * - GBW, 2.8 pF (kHz)
-     - 448.9
-     - 489.0
-     - 437.1
-     - 438.2
-     - 498.2
-   * - phase margin, 2.8 pF (deg)
-     - 75.9
-     - 71.9
-     - 75.2
+     - 13.2
+     - 6.0
+     - 13.0
+     - 5.9
+     - 17.3
+   * - GBW, phase-2 load (kHz)
+     - 684.2
+     - 554.8
+     - 547.4
+     - 545.7
+     - 872.6
+   * - phase margin, phase-2 load (deg)
+     - 74.9
+     - 72.1
+     - 76.3
      - 73.3
-     - 75.7
+     - 73.1
    * - A1, C_H
-     - 40206
-     - 39371
-     - 39360
-     - 47444
-     - 36431
+     - 51697
+     - 37984
+     - 51623
+     - 67525
+     - 38111
    * - GBW, C_H (kHz)
-     - 617.5
-     - 663.9
-     - 600.9
-     - 599.2
-     - 684.9
+     - 845.8
+     - 676.8
+     - 674.3
+     - 668.6
+     - 1083.2
    * - phase margin, C_H (deg)
-     - 70.7
-     - 65.8
-     - 69.8
-     - 67.4
-     - 70.5
+     - 71.4
+     - 68.4
+     - 73.1
+     - 69.7
+     - 69.2
+   * - bias current per unit (nA)
+     - 266.0
+     - 302.2
+     - 186.8
+     - 186.8
+     - 377.2
    * - supply current (uA)
-     - 1.19
-     - 1.57
-     - 0.92
-     - 0.92
-     - 1.58
+     - 2.10
+     - 2.39
+     - 1.47
+     - 1.48
+     - 2.98
    * - VREFI (V)
+     - 0.211
      - 0.280
-     - 0.371
-     - 0.218
-     - 0.218
-     - 0.371
+     - 0.164
+     - 0.164
+     - 0.280
    * - tail Vsd (V)
-     - 0.493
-     - 0.402
-     - 0.262
-     - 0.327
-     - 0.715
+     - 0.524
+     - 0.453
+     - 0.288
+     - 0.354
+     - 0.756
    * - VREFI window (V)
-     - 0 to 0.704
-     - 0 to 0.687
-     - 0 to 0.356
-     - 0 to 0.436
-     - 0 to 1.072
+     - 0 to 0.672
+     - 0 to 0.660
+     - 0 to 0.335
+     - 0 to 0.415
+     - 0 to 1.030
 
-Every target is met at every CI corner. The tightest are GBW at sf, -40 C (437 kHz
-against 280 kHz) and phase margin at ss, 125 C (71.9 degrees against 60). The
-window is narrowest at sf, -40 C, 1.62 V, where VREFI (0.218 V) is 0.14 V below
-its upper edge. Note that A1/A3 moves from 8 to 27 over the corners, because the
-triode conductance of M13 follows VREF minus the NMOS threshold. The sizing tool
-will take this spread into the offset-bound check.
-
-The bench's bias currents are ideal PTAT sources, so these figures do not yet carry
-the resistor corner and temperature coefficient of the future current reference.
-That comes with the bias block.
+Every target is met at every CI corner. The tightest are A1 at ss and ff, 125 C
+(about 3.8·10^4 against 2·10^4), GBW at fs and sf, -40 C (546 kHz against
+280 kHz) and phase margin with C_H at ss, 125 C (68.4 degrees). The bias current
+now follows the resistor, so it ranges from 187 nA at the -40 C corners (res
+high) to 377 nA at ff, 125 C (res low). The window is narrowest at sf, -40 C,
+1.62 V, where VREFI (0.164 V) is 0.17 V below its upper edge. A1/A3 moves from 5.9
+to 17 over the corners, because the triode conductance of M13 follows VREF minus
+the NMOS threshold.
 
 Over the full ranges
 --------------------
 
 We ran the same bench once outside CI at the 25 corners of the release
 configuration (``signoff run signoff/ia_pvt.toml --only spec``, on the extracted
-netlist, logs in build/signoff/ia_pvt/spec/ota/). The IA's rows of that run fail
-because the IA is not built, and the OTA's three rows are met at every corner.
+netlist, logs in build/signoff/ia_pvt/spec/ota/), with the sizes of this change.
+The IA's rows of that run fail because the IA is not built, and the OTA's three
+rows are met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -306,41 +315,94 @@ because the IA is not built, and the OTA's three rows are met at every corner.
      - Greatest
      - Where
    * - A1
-     - 35550
-     - ff, 1.62 V, 125 C
-     - 47445
-     - ss, 1.62 V, -40 C
-   * - GBW, 2.8 pF (kHz)
-     - 436.1
-     - ss, 1.62 V, -40 C
-     - 498.3
-     - fs, 1.98 V, 125 C
-   * - phase margin, 2.8 pF (deg)
-     - 71.9
-     - ss, 1.62 V, 125 C
-     - 76.4
+     - 29487
+     - ss, 1.62 V, 125 C, res and cap low
+     - 85683
+     - ss, 1.62 V, -40 C, res and cap low
+   * - GBW, phase-2 load (kHz)
+     - 532.9
+     - ff, 1.62 V, 125 C, res and cap high
+     - 901.0
      - ff, 1.98 V, -40 C
+   * - phase margin, phase-2 load (deg)
+     - 63.0
+     - ss, 1.62 V, 125 C, res and cap low
+     - 78.1
+     - ff, 1.98 V, -40 C, res and cap high
+   * - phase margin, C_H (deg)
+     - 58.1
+     - ss, 1.62 V, 125 C, res and cap low
+     - 75.3
+     - ff, 1.98 V, -40 C, res and cap high
    * - A1/A3
-     - 7.6
-     - fs, 1.62 V, 125 C
-     - 67.9
-     - ff, 1.98 V, -40 C
+     - 4.8
+     - ss, 1.62 V, 125 C, res and cap low
+     - 42.0
+     - ff, 1.98 V, -40 C, res and cap high
+   * - bias current per unit (nA)
+     - 181
+     - ff, 1.98 V, -40 C, res and cap high
+     - 403
+     - ss, 1.62 V, 125 C, res and cap low
    * - VREFI window margin (V)
-     - 0.138
+     - 0.171
      - sf, 1.62 V, -40 C
-     - 0.729
+     - 0.795
      - fs, 1.98 V, 125 C
 
-The window margin is vrefi_max less the bench's VREFI. The resistor and capacitor
-corners do not move any figure, because the OTA holds no passive device and the
-bench's bias is ideal. A1/A3 spreads by a factor of 9, mostly with the supply,
-since VREF = VDD/2 sets the overdrive of the triode devices.
+The window margin is vrefi_max less the bench's VREFI. With the gates of M13 at
+VREF = VDD/2, A1/A3 spreads by a factor of 9, mostly with the supply. The sizing
+binds on that: at ff, 1.98 V, -40 C with res and cap high, eq. 7a with
+A1/A3 = 42.0 asks for 450 kHz, and the bench's GBW with C_H is 670 kHz, 1.49
+times that (the tool predicted 42.3 and 1.506). Note that the phase margin with
+C_H falls to 58.1 degrees at ss, 1.62 V, 125 C with res and cap low, which no
+row holds yet.
+
+Predictions of the sizing tool
+------------------------------
+
+The sizing report predicts the same figures from the gm/ID tables
+(doc/sizing.rst). At the five CI corners, against the extracted bench above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Tool
+     - Bench, extracted
+     - Difference
+   * - A1/A3, tt / ss 125 C / sf -40 C / fs -40 C / ff 125 C
+     - 13.3 / 6.2 / 12.8 / 5.9 / 17.8
+     - 13.2 / 6.0 / 13.0 / 5.9 / 17.3
+     - -2 to +4 %
+   * - A1, same corners
+     - 54856 / 40286 / 54810 / 72895 / 40157
+     - 51697 / 37987 / 51623 / 67525 / 38111
+     - +5 to +8 %
+   * - GBW, phase-2 load (kHz)
+     - 716 / 614 / 583 / 586 / 886
+     - 684 / 555 / 547 / 546 / 873
+     - +1 to +11 %
+   * - VREFI upper edge (V)
+     - 0.671 / 0.657 / 0.333 / 0.414 / 1.030
+     - 0.672 / 0.660 / 0.335 / 0.415 / 1.030
+     - within 3 mV
+   * - OTA supply current (uA)
+     - 2.13 / 2.46 / 1.53 / 1.52 / 2.89
+     - 2.10 / 2.39 / 1.47 / 1.48 / 2.98
+     - -3 to +4 %
+
+The tool's GBW leaves out the extracted wiring (639 fF in all), which is most of
+its excess at ss, 125 C. The prediction check that holds these figures in CI
+comes with the next change (``lincds:predictions:ia``).
 
 Hand calculations
 -----------------
 
-We compared the tt figures once with a calculation from the operating point of
-the schematic netlist (ngspice ``.op`` of the same bench at tt, one run outside CI).
+Before the sizing tool took over, with the first bias of 0.15 uA per unit and
+2.8 pF of ideal load, we compared the tt figures once with a calculation from the
+operating point of the schematic netlist (ngspice ``.op`` of the bench at tt, one
+run outside CI). The unit sizes were the same as now.
 M1 carries 149 nA with gm = 2.68 uS, and M5 carries 2.98 times the current of M3,
 so the output transconductance is 7.97 uS per side.
 

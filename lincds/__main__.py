@@ -11,6 +11,24 @@ def cmd_tcl(args):
     sizes.write_tcl(sizes.load(args.sizes), args.output)
 
 
+def cmd_size(args):
+    import time
+    from lincds import design, report, sizing
+    start = time.monotonic()
+    inputs = design.load(args.design)
+    choice, reference, rows = sizing.size(inputs, args.tables)
+    seconds = time.monotonic() - start
+    outdir = Path(args.outdir)
+    sizes_path = outdir / f"{args.block}.sizes.toml"
+    report.write(sizes_path, report.sizes_text(inputs, choice, reference))
+    sizes.write_tcl(sizes.load(sizes_path), outdir / f"{args.block}.sizes.tcl")
+    report.write(outdir / f"{args.block}.sizing.md", report.report_text(inputs, choice, reference, rows, seconds))
+    floor, corner, margin = sizing.binding(inputs, rows)
+    print(f"lincds size {args.block}: {choice.current * 1e9:.1f} nA per unit at tt, 27 C; the {floor} floor "
+          f"binds at {corner} with margin {margin:.3f}; {len(rows)} corners in {seconds:.1f} s")
+    return 0
+
+
 def cmd_layout_devices(args):
     from lincds.layout import magic, ota
     design = sizes.load(args.sizes)
@@ -51,11 +69,11 @@ def cmd_tables_check(args):
     if not rows:
         raise tables_check.CheckError("no figure was compared")
     misses = 0
-    print(f"{'device':10} {'L um':>5} {'gm/ID':>6} {'VGS V':>7} {'figure':7} {'table':>11} {'ngspice':>11} {'error':>7}")
+    print(f"{'device':15} {'L um':>5} {'gm/ID':>6} {'VGS V':>7} {'figure':7} {'table':>11} {'ngspice':>11} {'error':>7}")
     for device, length, target, vgs, figure, table, simulated, error, passed in rows:
         miss = not passed
         misses += miss
-        print(f"{device:10} {length:5g} {target:6g} {vgs:7.4f} {figure:7} {table:11.5g} {simulated:11.5g} "
+        print(f"{device:15} {length:5g} {target:6g} {vgs:7.4f} {figure:7} {table:11.5g} {simulated:11.5g} "
               f"{100 * error:+6.2f}%{'  MISS' if miss else ''}")
     if args.survey:
         print(f"tables-check: survey of {len(rows)} figures, {misses} beyond "
@@ -83,6 +101,13 @@ def main(argv=None):
     tcl.add_argument("sizes")
     tcl.add_argument("output")
     tcl.set_defaults(run=cmd_tcl)
+
+    size = commands.add_parser("size", help="size a block from its design file and the gm/ID tables")
+    size.add_argument("block", choices=["ia"])
+    size.add_argument("--design", default="design/ia.toml")
+    size.add_argument("--tables", default="build/gmid")
+    size.add_argument("--outdir", default="build/sizes")
+    size.set_defaults(run=cmd_size)
 
     devices = commands.add_parser("layout-devices", help="write the Magic script for the unit devices")
     devices.add_argument("sizes")

@@ -38,8 +38,10 @@ def temperature_label(temp):
     return f"m{-temp:g}c" if temp < 0 else f"{temp:g}c"
 
 
-def table_name(device, corner, vdd, temp):
-    return f"{device}_{corner}_{voltage_label(vdd)}_{temperature_label(temp)}"
+def table_name(device, corner, vdd, temp, width=None):
+    """Name of a table; width is given only for a width other than the kit's default."""
+    label = "" if width is None else f"_w{width:g}".replace(".", "p")
+    return f"{device}{label}_{corner}_{voltage_label(vdd)}_{temperature_label(temp)}"
 
 
 def header(kit, device, corner, vdd, temp, width):
@@ -47,7 +49,7 @@ def header(kit, device, corner, vdd, temp, width):
             f"corner={corner} vdd={vdd:g} temp={temp:g} w_um={width:g}")
 
 
-def table_path(root, device, corner, vdd, temp, kit="sky130"):
+def table_path(root, device, corner, vdd, temp, kit="sky130", width=None):
     try:
         facts = pdk.load(kit)
     except pdk.KitError as error:
@@ -58,7 +60,11 @@ def table_path(root, device, corner, vdd, temp, kit="sky130"):
     if not any(corner == c and math.isclose(vdd, v) and math.isclose(temp, t) for c, v, t in known):
         listed = ", ".join(f"{c} {v:g} V {t:g} C" for c, v, t in known)
         raise TableError(f"no table for {corner} {vdd:g} V {temp:g} C (tables: {listed})")
-    return Path(root) / f"{table_name(device, corner, vdd, temp)}.csv"
+    if width is not None and not any(math.isclose(width, known) for known in facts.TABLE_WIDTHS_UM):
+        listed = ", ".join(f"{known:g}" for known in facts.TABLE_WIDTHS_UM)
+        raise TableError(f"no tables of W = {width:g} um (tables: {listed} um)")
+    label = None if width is None or math.isclose(width, facts.TABLE_WIDTH_UM) else width
+    return Path(root) / f"{table_name(device, corner, vdd, temp, label)}.csv"
 
 
 def _read_header(path, line):
@@ -93,8 +99,8 @@ def read(path):
     return Table(meta, frame, path)
 
 
-def load(root, device, corner, vdd, temp, kit="sky130"):
-    path = table_path(root, device, corner, vdd, temp, kit)
+def load(root, device, corner, vdd, temp, kit="sky130", width=None):
+    path = table_path(root, device, corner, vdd, temp, kit, width)
     table = read(path)
     expected = {"kit": kit, "device": device, "corner": corner}
     for key, value in expected.items():
@@ -102,6 +108,8 @@ def load(root, device, corner, vdd, temp, kit="sky130"):
             raise TableError(f"{path}: header says {key}={table.meta[key]}, expected {value}")
     if not (math.isclose(table.meta["vdd"], vdd) and math.isclose(table.meta["temp"], temp)):
         raise TableError(f"{path}: header is for {table.meta['vdd']:g} V {table.meta['temp']:g} C")
+    if width is not None and not math.isclose(table.meta["w_um"], width):
+        raise TableError(f"{path}: header is for W = {table.meta['w_um']:g} um, expected {width:g} um")
     return table
 
 

@@ -50,21 +50,22 @@ def bias_sources(polarity, vgs=0.0, vds=0.0, vsb=0.0, gate_ac=False):
     return [f"vg 0 g {gate}", f"vd 0 d {vds:.9g}", f"vb b 0 {vsb:.9g}"]
 
 
-def deck(kit, device, corner, vdd, temp):
+def deck(kit, device, corner, vdd, temp, width=None):
     polarity = kit.DEVICES[device]["polarity"]
+    width = width or kit.TABLE_WIDTH_UM
     vgs_step, vds_step = kit.TABLE_VGS_STEP, kit.TABLE_VDS_STEP
 
     # a supply the steps do not divide is refused here
     for step in (vgs_step, vds_step):
         steps(vdd, step)
-    lines = [f"* gm/ID sweep of {device}, {corner}, {vdd:g} V, {temp:g} C",
+    lines = [f"* gm/ID sweep of {device}, {corner}, {vdd:g} V, {temp:g} C, W = {width:g} um",
              f".lib {kit.model_library()} {corner}",
              f".temp {temp:g}",
              ""]
 
     lines += bias_sources(polarity)
     for index, length in enumerate(kit.TABLE_LENGTHS_UM):
-        lines.append(kit.instance_line(f"x{index}", "d", "g", "0", "b", device, kit.TABLE_WIDTH_UM, length))
+        lines.append(kit.instance_line(f"x{index}", "d", "g", "0", "b", device, width, length))
     lines.append("")
     lines.append(".save v(g) v(d)")
     for index in range(len(kit.TABLE_LENGTHS_UM)):
@@ -87,10 +88,10 @@ def _vector(raw, name, path):
     raise BuildError(f"{path}: no vector {name}")
 
 
-def frame(kit, device, vdd, folder):
+def frame(kit, device, vdd, folder, width=None):
     """Read the sweeps of one deck into a table of every length, body bias, VDS and VGS."""
     gates, drains = gate_grid(kit, vdd), drain_grid(kit, vdd)
-    width = kit.TABLE_WIDTH_UM
+    width = width or kit.TABLE_WIDTH_UM
     pieces = []
     for index, bias in enumerate(kit.TABLE_BODY_BIASES):
         path = Path(folder) / f"bias{index}.raw"
@@ -164,22 +165,26 @@ def drive(kit, table, vdd):
     return float(row.id_w.iloc[0])
 
 
-def build_one(kit_name, device, corner, vdd, temp, outdir):
+def _name(kit, device, corner, vdd, temp, width):
+    return gmid.table_name(device, corner, vdd, temp, None if width == kit.TABLE_WIDTH_UM else width)
+
+
+def build_one(kit_name, device, corner, vdd, temp, width, outdir):
     kit = pdk.load(kit_name)
     start = time.monotonic()
-    name = gmid.table_name(device, corner, vdd, temp)
+    name = _name(kit, device, corner, vdd, temp, width)
     folder = Path(outdir) / "runs" / name
-    spice.run(deck(kit, device, corner, vdd, temp), folder)
-    table = frame(kit, device, vdd, folder)
+    spice.run(deck(kit, device, corner, vdd, temp, width), folder)
+    table = frame(kit, device, vdd, folder, width)
     write(table, Path(outdir) / PARTIAL / f"{name}.csv",
-          gmid.header(kit_name, device, corner, vdd, temp, kit.TABLE_WIDTH_UM))
+          gmid.header(kit_name, device, corner, vdd, temp, width))
     for raw in folder.glob("*.raw"):
         raw.unlink()
     meta = {"kit": kit_name, "device": device, "corner": corner, "vdd": vdd, "temp": temp,
-            "w_um": kit.TABLE_WIDTH_UM}
+            "w_um": width}
     weak = WEAK_INVERSION[device]
     vgs_weak = gmid.Table(meta, table, name).lookup(weak["l_um"], WEAK_INVERSION_VDS, id_w=weak["id_w"])["vgs"]
-    return {"device": device, "corner": corner, "vdd": vdd, "temp": temp,
+    return {"device": device, "corner": corner, "vdd": vdd, "temp": temp, "w_um": width,
             "id_w_drive": drive(kit, table, vdd), "vgs_weak": vgs_weak, "seconds": time.monotonic() - start}
 
 
@@ -199,8 +204,9 @@ def build(outdir, kit_name="sky130", jobs=None, log=print):
     except pdk.KitError as error:
         raise BuildError(str(error)) from None
     outdir = Path(outdir)
-    tasks = [(device, *condition) for device in kit.TABLE_DEVICES for condition in kit.table_conditions()]
-    names = [gmid.table_name(*task) for task in tasks]
+    tasks = [(device, *condition, width) for width in kit.TABLE_WIDTHS_UM for device in kit.TABLE_DEVICES
+             for condition in kit.table_conditions()]
+    names = [_name(kit, *task) for task in tasks]
     outdir.mkdir(parents=True, exist_ok=True)
     for old in [outdir / f"{name}.csv" for name in names] + [outdir / SUMMARY]:
         old.unlink(missing_ok=True)
@@ -215,8 +221,7 @@ def build(outdir, kit_name="sky130", jobs=None, log=print):
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(build_one, kit_name, *task, outdir): task for task in tasks}
         for future in concurrent.futures.as_completed(futures):
-            device, corner, vdd, temp = futures[future]
-            name = gmid.table_name(device, corner, vdd, temp)
+            name = _name(kit, *futures[future])
             try:
                 result = future.result()
             except Exception as error:
@@ -239,6 +244,7 @@ def build(outdir, kit_name="sky130", jobs=None, log=print):
 def write_summary(results, path):
     """Full-drive current and weak-inversion gate voltage of each device at each condition."""
     summary = pd.DataFrame(results).drop(columns="seconds")
+    summary = summary[summary.w_um == summary.w_um.max()].drop(columns="w_um")
     summary = summary.sort_values(["device", "vdd", "temp", "id_w_drive"], ignore_index=True)
     path = Path(path)
     partial = path.with_name(path.name + ".part")

@@ -62,6 +62,21 @@ def test_names_follow_the_condition():
     assert gmid.table_name("nfet_01v8", "tt", 1.62, -40) == "nfet_01v8_tt_1v62_m40c"
     assert gmid.table_name("pfet_01v8", "ff", 1.98, 125) == "pfet_01v8_ff_1v98_125c"
     assert gmid.table_path("build/gmid", "pfet_01v8", "tt", 1.8, 27).name == "pfet_01v8_tt_1v80_27c.csv"
+    assert gmid.table_path("build/gmid", "pfet_01v8", "tt", 1.8, 27, width=5.0).name == "pfet_01v8_tt_1v80_27c.csv"
+    assert gmid.table_path("build/gmid", "nfet_01v8", "ss", 1.62, -40, width=0.42).name == \
+        "nfet_01v8_w0p42_ss_1v62_m40c.csv"
+
+
+def test_unknown_width_is_refused():
+    with pytest.raises(gmid.TableError, match=r"no tables of W = 1 um \(tables: 5, 0.42 um\)"):
+        gmid.table_path("build/gmid", "nfet_01v8", "tt", 1.8, 27, width=1.0)
+
+
+def test_load_checks_the_width(tmp_path):
+    write_table(tmp_path / "nfet_01v8_w0p42_tt_1v80_27c.csv", synthetic(),
+                gmid.header("sky130", "nfet_01v8", "tt", 1.8, 27, 5))
+    with pytest.raises(gmid.TableError, match="header is for W = 5 um, expected 0.42 um"):
+        gmid.load(tmp_path, "nfet_01v8", "tt", 1.8, 27, width=0.42)
 
 
 @pytest.mark.parametrize("device, corner, vdd, temp, message", [

@@ -9,6 +9,8 @@ from lincds.__main__ import main
 
 KIT = pdk.load("sky130")
 
+# every device at every condition and table width
+TOTAL = len(KIT.TABLE_DEVICES) * len(KIT.table_conditions()) * len(KIT.TABLE_WIDTHS_UM)
 
 def write_raw(path, vectors, points=None):
     names = list(vectors)
@@ -178,7 +180,7 @@ if not deck.startswith("* gm/ID sweep of nfet_01v8, tt, 1.8 V"):
 sys.path.insert(0, {tests!r})
 from test_tables import sweep, write_raw
 vdd = float(deck.splitlines()[0].split(", ")[2].split()[0])
-for index in range(3):
+for index in range({biases}):
     write_raw(Path(f"bias{{index}}.raw"), sweep("nfet_01v8", vdd))
 """
 
@@ -192,11 +194,12 @@ def test_partly_failed_build_leaves_no_table(tmp_path, monkeypatch):
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake = bin_dir / "ngspice"
-    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, tests=str(Path(__file__).parent)))
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, tests=str(Path(__file__).parent),
+                                        biases=len(KIT.TABLE_BODY_BIASES)))
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
     lines = []
-    with pytest.raises(tables.BuildError, match="41 of 42 sweeps failed, no table kept"):
+    with pytest.raises(tables.BuildError, match=f"{TOTAL - len(KIT.TABLE_WIDTHS_UM)} of {TOTAL} sweeps failed, no table kept"):
         tables.build(outdir, jobs=2, log=lines.append)
     assert [line for line in lines if "nfet_01v8_tt_1v80_27c" in line and "FAILED" not in line]
     assert not list(outdir.glob("*_*_*.csv")) and not (outdir / "partial").exists()
@@ -210,7 +213,7 @@ def test_failed_build_leaves_no_table(tmp_path, monkeypatch):
     # exits 0 on some decks and writes no raw file, and fails on the others
     bin_dir = fake_ngspice(tmp_path / "bin", 'grep -q "pfet" "$2" && exit 1\nexit 0\n')
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    with pytest.raises(tables.BuildError, match="42 of 42 sweeps failed, no table kept"):
+    with pytest.raises(tables.BuildError, match=f"{TOTAL} of {TOTAL} sweeps failed, no table kept"):
         tables.build(outdir, jobs=2, log=lambda line: None)
     assert not list(outdir.glob("*.csv")) and not list(outdir.glob("*.part"))
 

@@ -24,12 +24,13 @@ N 360 -30 360 -50 {}
 C {devices/lab_pin.sym} 360 -50 0 0 {name=l7 sig_type=std_logic lab=vref}
 N 360 30 360 50 {}
 C {devices/lab_pin.sym} 360 50 0 0 {name=l8 sig_type=std_logic lab=0}
-C {devices/bsource.sym} 480 0 0 0 {name=BREFI VAR=V FUNC="0.28*(temper+273.15)/300.15"}
+C {devices/bsource.sym} 480 0 0 0 {name=BREFI VAR=V FUNC="tcleval([set ::vrefi_mv]e-3*(temper+273.15)/300.15)"}
 N 480 -30 480 -50 {}
 C {devices/lab_pin.sym} 480 -50 0 0 {name=l9 sig_type=std_logic lab=refi}
 N 480 30 480 50 {}
 C {devices/lab_pin.sym} 480 50 0 0 {name=l10 sig_type=std_logic lab=0}
-T {VDDO feeds xota alone and gives the OTA supply current. VREFI and the bias currents are PTAT.} -60 -120 0 0 0.4 0.4 {}
+T {VDDO feeds xota alone and gives the OTA supply current. VREFI is PTAT, and the bias currents copy
+the current of a PTAT voltage through a res_high_po chain, so they follow the resistor corner.} -60 -170 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -30 0 0 {name=MB1
 W=tcleval($::ota_source_w)
 L=tcleval($::ota_source_l)
@@ -45,12 +46,12 @@ C {devices/lab_pin.sym} 720 -80 0 0 {name=l11 sig_type=std_logic lab=vdd}
 N 720 -30 740 -30 {}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l13 sig_type=std_logic lab=vbp}
-C {devices/bsource.sym} 720 110 0 0 {name=BIBP VAR=I FUNC="0.15u*(temper+273.15)/300.15"}
+C {devices/bsource.sym} 720 110 0 0 {name=BIBP VAR=I FUNC="i(VSENSE)"}
 N 720 80 720 60 {}
 C {devices/lab_pin.sym} 720 60 0 0 {name=l14 sig_type=std_logic lab=vbp}
 N 720 140 720 160 {}
 C {devices/lab_pin.sym} 720 160 0 0 {name=l15 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 970 -110 0 0 {name=VSBPC value=0.22}
+C {devices/vsource.sym} 970 -110 0 0 {name=VSBPC value="tcleval([set ::pcascode_offset_mv]e-3)"}
 N 970 -140 970 -160 {}
 C {devices/lab_pin.sym} 970 -160 0 0 {name=l16 sig_type=std_logic lab=vdd}
 N 970 -80 970 -60 {}
@@ -68,12 +69,12 @@ N 930 0 970 0 {}
 N 970 -30 990 -30 {}
 C {devices/lab_pin.sym} 990 -30 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 970 0 0 1 {name=l19 sig_type=std_logic lab=vbpc}
-C {devices/bsource.sym} 970 110 0 0 {name=BIBPC VAR=I FUNC="3*0.15u*(temper+273.15)/300.15"}
+C {devices/bsource.sym} 970 110 0 0 {name=BIBPC VAR=I FUNC="3*i(VSENSE)"}
 N 970 80 970 60 {}
 C {devices/lab_pin.sym} 970 60 0 0 {name=l20 sig_type=std_logic lab=vbpc}
 N 970 140 970 160 {}
 C {devices/lab_pin.sym} 970 160 0 0 {name=l21 sig_type=std_logic lab=0}
-C {devices/bsource.sym} 1220 -110 0 0 {name=BIBNC VAR=I FUNC="3*0.15u*(temper+273.15)/300.15"}
+C {devices/bsource.sym} 1220 -110 0 0 {name=BIBNC VAR=I FUNC="3*i(VSENSE)"}
 N 1220 -140 1220 -160 {}
 C {devices/lab_pin.sym} 1220 -160 0 0 {name=l22 sig_type=std_logic lab=vdd}
 N 1220 -80 1220 -60 {}
@@ -91,11 +92,31 @@ N 1180 -60 1220 -60 {}
 N 1220 -30 1240 -30 {}
 C {devices/lab_pin.sym} 1240 -30 0 1 {name=l24 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l25 sig_type=std_logic lab=sbnc}
-C {devices/vsource.sym} 1220 110 0 0 {name=VSBNC value=0.28}
+C {devices/vsource.sym} 1220 110 0 0 {name=VSBNC value="tcleval([set ::ncascode_offset_mv]e-3)"}
 N 1220 80 1220 60 {}
 C {devices/lab_pin.sym} 1220 60 0 0 {name=l26 sig_type=std_logic lab=sbnc}
 N 1220 140 1220 160 {}
 C {devices/lab_pin.sym} 1220 160 0 0 {name=l27 sig_type=std_logic lab=0}
+C {devices/bsource.sym} 1400 0 0 0 {name=BPTAT VAR=V FUNC="tcleval([expr $::ptat_mv / $::bias_resistor_units]e-3*(temper+273.15)/300.15)"}
+N 1400 -30 1400 -80 {}
+N 1400 -80 1470 -80 {}
+N 1400 30 1400 50 {}
+C {devices/lab_pin.sym} 1400 50 0 0 {name=l126 sig_type=std_logic lab=0}
+C {sky130_fd_pr/res_high_po.sym} 1500 -80 3 0 {name=RB1
+W=tcleval($::bias_resistor_w)
+L=tcleval($::bias_resistor_l)
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1500 -60 1500 -40 {}
+C {devices/lab_pin.sym} 1500 -40 0 0 {name=l127 sig_type=std_logic lab=0}
+N 1530 -80 2000 -80 {}
+N 2000 -80 2000 -30 {}
+C {devices/vsource.sym} 2000 0 0 0 {name=VSENSE value=0}
+N 2000 30 2000 50 {}
+C {devices/lab_pin.sym} 2000 50 0 0 {name=l132 sig_type=std_logic lab=0}
+T {One segment of the reference resistor carries the PTAT voltage over the segment count,
+so the current is that of the whole chain with its corner and temperature coefficient.} 1380 -170 0 0 0.4 0.4 {}
 C {devices/vsource.sym} -200 400 0 0 {name=VIP value="dc 0 ac 0.5"}
 N -200 370 -200 350 {}
 C {devices/lab_pin.sym} -200 350 0 0 {name=l28 sig_type=std_logic lab=inp}
@@ -151,17 +172,100 @@ N 550 470 550 450 {}
 C {devices/lab_pin.sym} 550 450 0 0 {name=l50 sig_type=std_logic lab=auxn}
 N 550 530 550 550 {}
 C {devices/lab_pin.sym} 550 550 0 0 {name=l51 sig_type=std_logic lab=0}
-C {devices/capa.sym} 700 340 0 0 {name=CLP value=2.8p footprint=1206 device=capacitor m=1}
+C {devices/capa.sym} 700 340 0 0 {name=CLP value="tcleval([format %g [expr $::adc_pf + $::wiring_pf]]p)" footprint=1206 device=capacitor m=1}
 N 700 310 700 290 {}
-C {devices/lab_pin.sym} 700 290 0 0 {name=l52 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 700 290 0 0 {name=l133 sig_type=std_logic lab=outp}
 N 700 370 700 390 {}
-C {devices/lab_pin.sym} 700 390 0 0 {name=l53 sig_type=std_logic lab=0}
-C {devices/capa.sym} 700 500 0 0 {name=CLN value=2.8p footprint=1206 device=capacitor m=1}
+C {devices/lab_pin.sym} 700 390 0 0 {name=l134 sig_type=std_logic lab=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 340 0 0 {name=CSHP model=cap_mim_m3_1
+W=tcleval($::capacitors_input_w)
+L=tcleval($::capacitors_input_l)
+MF=tcleval($::sample_hold_units)
+spiceprefix=X}
+N 800 310 800 290 {}
+C {devices/lab_pin.sym} 800 290 0 0 {name=l135 sig_type=std_logic lab=outp}
+N 800 370 800 390 {}
+C {devices/lab_pin.sym} 800 390 0 0 {name=l136 sig_type=std_logic lab=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 340 0 0 {name=CCMP model=cap_mim_m3_1
+W=tcleval($::capacitors_input_w)
+L=tcleval($::capacitors_input_l)
+MF=tcleval($::capacitors_cmfb_units)
+spiceprefix=X}
+N 900 310 900 290 {}
+C {devices/lab_pin.sym} 900 290 0 0 {name=l137 sig_type=std_logic lab=outp}
+N 900 370 900 390 {}
+C {devices/lab_pin.sym} 900 390 0 0 {name=l138 sig_type=std_logic lab=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 340 0 0 {name=CFP model=cap_mim_m3_1
+W=tcleval($::capacitors_input_w)
+L=tcleval($::capacitors_input_l)
+MF=tcleval($::capacitors_feedback_units)
+spiceprefix=X}
+N 1000 310 1000 290 {}
+C {devices/lab_pin.sym} 1000 290 0 0 {name=l139 sig_type=std_logic lab=outp}
+N 1000 370 1000 390 {}
+C {devices/lab_pin.sym} 1000 390 0 0 {name=l140 sig_type=std_logic lab=fbp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 340 0 0 {name=CIP model=cap_mim_m3_1
+W=tcleval($::capacitors_input_w)
+L=tcleval($::capacitors_input_l)
+MF=tcleval($::capacitors_input_units)
+spiceprefix=X}
+N 1100 310 1100 290 {}
+C {devices/lab_pin.sym} 1100 290 0 0 {name=l141 sig_type=std_logic lab=fbp}
+N 1100 370 1100 390 {}
+C {devices/lab_pin.sym} 1100 390 0 0 {name=l142 sig_type=std_logic lab=0}
+C {devices/res.sym} 1200 340 0 0 {name=RFP value=1T footprint=1206 device=resistor m=1}
+N 1200 310 1200 290 {}
+C {devices/lab_pin.sym} 1200 290 0 0 {name=l165 sig_type=std_logic lab=fbp}
+N 1200 370 1200 390 {}
+C {devices/lab_pin.sym} 1200 390 0 0 {name=l166 sig_type=std_logic lab=0}
+C {devices/capa.sym} 700 500 0 0 {name=CLN value="tcleval([format %g [expr $::adc_pf + $::wiring_pf]]p)" footprint=1206 device=capacitor m=1}
 N 700 470 700 450 {}
-C {devices/lab_pin.sym} 700 450 0 0 {name=l54 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 700 450 0 0 {name=l143 sig_type=std_logic lab=outn}
 N 700 530 700 550 {}
-C {devices/lab_pin.sym} 700 550 0 0 {name=l55 sig_type=std_logic lab=0}
-T {Phase-2 load per side: S/H 2.0 pF, ADC 0.2 pF, feedback branch 0.46 pF, wiring 0.1 pF} -200 200 0 0 0.4 0.4 {}
+C {devices/lab_pin.sym} 700 550 0 0 {name=l144 sig_type=std_logic lab=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 500 0 0 {name=CSHN model=cap_mim_m3_1
+W=tcleval($::capacitors_input_w)
+L=tcleval($::capacitors_input_l)
+MF=tcleval($::sample_hold_units)
+spiceprefix=X}
+N 800 470 800 450 {}
+C {devices/lab_pin.sym} 800 450 0 0 {name=l145 sig_type=std_logic lab=outn}
+N 800 530 800 550 {}
+C {devices/lab_pin.sym} 800 550 0 0 {name=l146 sig_type=std_logic lab=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=CCMN model=cap_mim_m3_1
+W=tcleval($::capacitors_input_w)
+L=tcleval($::capacitors_input_l)
+MF=tcleval($::capacitors_cmfb_units)
+spiceprefix=X}
+N 900 470 900 450 {}
+C {devices/lab_pin.sym} 900 450 0 0 {name=l147 sig_type=std_logic lab=outn}
+N 900 530 900 550 {}
+C {devices/lab_pin.sym} 900 550 0 0 {name=l148 sig_type=std_logic lab=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 500 0 0 {name=CFN model=cap_mim_m3_1
+W=tcleval($::capacitors_input_w)
+L=tcleval($::capacitors_input_l)
+MF=tcleval($::capacitors_feedback_units)
+spiceprefix=X}
+N 1000 470 1000 450 {}
+C {devices/lab_pin.sym} 1000 450 0 0 {name=l149 sig_type=std_logic lab=outn}
+N 1000 530 1000 550 {}
+C {devices/lab_pin.sym} 1000 550 0 0 {name=l150 sig_type=std_logic lab=fbn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=CIN model=cap_mim_m3_1
+W=tcleval($::capacitors_input_w)
+L=tcleval($::capacitors_input_l)
+MF=tcleval($::capacitors_input_units)
+spiceprefix=X}
+N 1100 470 1100 450 {}
+C {devices/lab_pin.sym} 1100 450 0 0 {name=l151 sig_type=std_logic lab=fbn}
+N 1100 530 1100 550 {}
+C {devices/lab_pin.sym} 1100 550 0 0 {name=l152 sig_type=std_logic lab=0}
+C {devices/res.sym} 1200 500 0 0 {name=RFN value=1T footprint=1206 device=resistor m=1}
+N 1200 470 1200 450 {}
+C {devices/lab_pin.sym} 1200 450 0 0 {name=l167 sig_type=std_logic lab=fbn}
+N 1200 530 1200 550 {}
+C {devices/lab_pin.sym} 1200 550 0 0 {name=l168 sig_type=std_logic lab=0}
+T {Phase-2 load per side: S/H and CMFB MIM units to ground, the feedback unit in series with the
+input units (1 TOhm gives their node a DC path), and the ADC and wiring as one ideal capacitor} -200 200 0 0 0.4 0.4 {}
 C {devices/vsource.sym} -200 800 0 0 {name=VIPH value="dc 0 ac 0.5"}
 N -200 770 -200 750 {}
 C {devices/lab_pin.sym} -200 750 0 0 {name=l56 sig_type=std_logic lab=inph}
@@ -217,17 +321,53 @@ N 550 870 550 850 {}
 C {devices/lab_pin.sym} 550 850 0 0 {name=l78 sig_type=std_logic lab=auxnh}
 N 550 930 550 950 {}
 C {devices/lab_pin.sym} 550 950 0 0 {name=l79 sig_type=std_logic lab=0}
-C {devices/capa.sym} 700 740 0 0 {name=CLPH value=2.0p footprint=1206 device=capacitor m=1}
+C {devices/capa.sym} 700 740 0 0 {name=CLPH value="tcleval([set ::wiring_pf]p)" footprint=1206 device=capacitor m=1}
 N 700 710 700 690 {}
-C {devices/lab_pin.sym} 700 690 0 0 {name=l80 sig_type=std_logic lab=outph}
+C {devices/lab_pin.sym} 700 690 0 0 {name=l153 sig_type=std_logic lab=outph}
 N 700 770 700 790 {}
-C {devices/lab_pin.sym} 700 790 0 0 {name=l81 sig_type=std_logic lab=0}
-C {devices/capa.sym} 700 900 0 0 {name=CLNH value=2.0p footprint=1206 device=capacitor m=1}
+C {devices/lab_pin.sym} 700 790 0 0 {name=l154 sig_type=std_logic lab=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 740 0 0 {name=CHPH model=cap_mim_m3_1
+W=tcleval($::capacitors_input_w)
+L=tcleval($::capacitors_input_l)
+MF=tcleval($::capacitors_hold_units)
+spiceprefix=X}
+N 800 710 800 690 {}
+C {devices/lab_pin.sym} 800 690 0 0 {name=l155 sig_type=std_logic lab=outph}
+N 800 770 800 790 {}
+C {devices/lab_pin.sym} 800 790 0 0 {name=l156 sig_type=std_logic lab=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 740 0 0 {name=CCMPH model=cap_mim_m3_1
+W=tcleval($::capacitors_input_w)
+L=tcleval($::capacitors_input_l)
+MF=tcleval($::capacitors_cmfb_units)
+spiceprefix=X}
+N 900 710 900 690 {}
+C {devices/lab_pin.sym} 900 690 0 0 {name=l157 sig_type=std_logic lab=outph}
+N 900 770 900 790 {}
+C {devices/lab_pin.sym} 900 790 0 0 {name=l158 sig_type=std_logic lab=0}
+C {devices/capa.sym} 700 900 0 0 {name=CLNH value="tcleval([set ::wiring_pf]p)" footprint=1206 device=capacitor m=1}
 N 700 870 700 850 {}
-C {devices/lab_pin.sym} 700 850 0 0 {name=l82 sig_type=std_logic lab=outnh}
+C {devices/lab_pin.sym} 700 850 0 0 {name=l159 sig_type=std_logic lab=outnh}
 N 700 930 700 950 {}
-C {devices/lab_pin.sym} 700 950 0 0 {name=l83 sig_type=std_logic lab=0}
-T {C_H load, 2.0 pF per side} -200 600 0 0 0.4 0.4 {}
+C {devices/lab_pin.sym} 700 950 0 0 {name=l160 sig_type=std_logic lab=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=CHNH model=cap_mim_m3_1
+W=tcleval($::capacitors_input_w)
+L=tcleval($::capacitors_input_l)
+MF=tcleval($::capacitors_hold_units)
+spiceprefix=X}
+N 800 870 800 850 {}
+C {devices/lab_pin.sym} 800 850 0 0 {name=l161 sig_type=std_logic lab=outnh}
+N 800 930 800 950 {}
+C {devices/lab_pin.sym} 800 950 0 0 {name=l162 sig_type=std_logic lab=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=CCMNH model=cap_mim_m3_1
+W=tcleval($::capacitors_input_w)
+L=tcleval($::capacitors_input_l)
+MF=tcleval($::capacitors_cmfb_units)
+spiceprefix=X}
+N 900 870 900 850 {}
+C {devices/lab_pin.sym} 900 850 0 0 {name=l163 sig_type=std_logic lab=outnh}
+N 900 930 900 950 {}
+C {devices/lab_pin.sym} 900 950 0 0 {name=l164 sig_type=std_logic lab=0}
+T {C_H load per side: hold and CMFB MIM units to ground, wiring ideal} -200 600 0 0 0.4 0.4 {}
 C {ota.sym} 200 1200 0 0 {name=xotaa}
 N 200 1060 200 1040 {}
 C {devices/lab_pin.sym} 200 1040 0 0 {name=l84 sig_type=std_logic lab=vddc}
@@ -325,7 +465,7 @@ C {devices/lab_pin.sym} 80 1680 0 0 {name=l124 sig_type=std_logic lab=vbnc}
 N 100 1700 80 1700 {}
 C {devices/lab_pin.sym} 80 1700 0 0 {name=l125 sig_type=std_logic lab=vbpc}
 T {VREFI window, DC sweep of VCMW with each output on its own auxiliary gate} -200 1400 0 0 0.4 0.4 {}
-C {devices/code_shown.sym} 1000 300 0 0 {name=MEASURE
+C {devices/code_shown.sym} 1300 300 0 0 {name=MEASURE
 only_toplevel=false
 value=".param vdd=1.8
 .control
@@ -334,7 +474,8 @@ op
 let vrefi = v(refi)
 let tail_vsd = v(vddo) - v(xota.tail)
 let supply_ua = -1e6 * i(vddo)
-print vrefi tail_vsd supply_ua
+let bias_na = 1e9 * i(vsense)
+print vrefi tail_vsd supply_ua bias_na
 
 * open loop, auxiliary gates held
 ac dec 100 0.01 100meg

@@ -28,6 +28,8 @@ PASSIVE_CORNERS = {("low", "low"): "ll", ("high", "high"): "hh",
 DEVICES = {
     "nfet_01v8": {"polarity": "n", "w_min": 0.42, "l_min": 0.15},
     "pfet_01v8": {"polarity": "p", "w_min": 0.42, "l_min": 0.15},
+    "res_high_po": {"polarity": None, "w_min": 0.35, "l_min": 0.5},
+    "cap_mim_m3_1": {"polarity": None, "w_min": 2.0, "l_min": 2.0},
 }
 CAP_UNIT = "cap_mim_m3_1"
 
@@ -82,6 +84,10 @@ SUPPLY_ENDS = (1.62, 1.98)
 TEMPERATURE_ENDS = (-40, 125)
 NOMINAL = ("tt", 1.80, 27)
 TABLE_WIDTH_UM = 5.0
+# A 0.42 um device carries about a fifth less current per um than a 5 um one at the same
+# bias (narrow-width effect), so narrow devices have tables of their own.
+NARROW_WIDTH_UM = 0.42
+TABLE_WIDTHS_UM = (TABLE_WIDTH_UM, NARROW_WIDTH_UM)
 # The model's length bins. The table holds every edge and points inside, and the
 # lookup interpolates within one bin, because the model's slopes jump at the edges.
 # Below 0.25 um gm/gds moves too fast with L for that (up to 20 % off between grid
@@ -90,7 +96,7 @@ LENGTH_BINS_UM = (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
 TABLE_LENGTHS_UM = (0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5, 0.55, 0.6, 0.7, 0.85, 1.0, 1.5, 2.0, 3.0,
                     4.0, 6.0, 8.0)
 GRID_LENGTHS_ONLY_BELOW_UM = 0.25
-TABLE_BODY_BIASES = (0.0, 0.3, 0.6)
+TABLE_BODY_BIASES = (0.0, 0.3, 0.6, 0.9, 1.2)
 TABLE_VGS_STEP = 0.03
 TABLE_VDS_STEP = 0.06
 
@@ -99,3 +105,48 @@ def table_conditions():
     conditions = [(corner, vdd, temp) for corner in PROCESS_CORNERS
                   for vdd in SUPPLY_ENDS for temp in TEMPERATURE_ENDS]
     return conditions + [NOMINAL]
+
+
+# Passive devices, from the kit's continuous models. Corners are "low", "nominal" and
+# "high"; the process corner moves the poly width as well.
+RESISTORS = {
+    "res_high_po": {
+        "sheet": {"low": 277.0, "nominal": 325.0, "high": 370.0},
+        "head_sheet": 345.8312,
+        "head_factor": {"low": 0.875, "nominal": 1.0, "high": 1.125},
+        "tc1": 0.514e-3, "tc2": 0.122e-5, "tnom": 30.0,
+        "widths": (0.35, 0.69, 1.41, 2.85, 5.73),
+    },
+}
+POLY_CD_UM = {"ss": 0.011, "ff": -0.011}
+MIM = {"cap_mim_m3_1": {"area_f_um2": {"low": 1.77e-15, "nominal": 2.0e-15, "high": 2.23e-15},
+                        "grow_um": {"low": 0.055, "nominal": 0.15, "high": 0.245},
+                        "side_min": 2.0, "side_max": 30.0}}
+PASSIVE_LEVELS = ("low", "nominal", "high")
+
+
+def _level(level):
+    if level not in PASSIVE_LEVELS:
+        raise ValueError(f"unknown passive corner {level!r} (known: {', '.join(PASSIVE_LEVELS)})")
+    return level
+
+
+def resistance(device, w, l, level="nominal", temp=27.0, process="tt"):
+    """Resistance in ohms of one poly resistor body and its head, as the kit's model computes it."""
+    facts = RESISTORS[device]
+    level = _level(level)
+    if process not in PROCESS_CORNERS:
+        raise ValueError(f"unknown process corner {process!r}")
+    width = w - 0.001 + 2 * POLY_CD_UM.get(process, 0.0) - 0.0672 * max(0.69 - w, 0.0)
+    delta = temp - facts["tnom"]
+    body = facts["sheet"][level] * (l + 0.247) / width * (1 + facts["tc1"] * delta + facts["tc2"] * delta ** 2)
+    head = facts["head_sheet"] * facts["head_factor"][level] / (width + 0.1558)
+    return body + head
+
+
+def capacitance(device, w, l, level="nominal"):
+    """Capacitance in farads of one MIM capacitor of w by l um."""
+    facts = MIM[device]
+    level = _level(level)
+    grow = facts["grow_um"][level]
+    return facts["area_f_um2"][level] * (w + grow) * (l + grow)

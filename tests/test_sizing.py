@@ -1,0 +1,263 @@
+import math
+from dataclasses import replace
+import re
+from pathlib import Path
+
+import pytest
+
+from lincds import design, devices, pdk, report, sizes, sizing, spice
+from lincds.units import BOLTZMANN, ZERO_CELSIUS
+
+ROOT = Path(__file__).parents[1]
+CASES = ROOT / "tests" / "cases"
+TABLES = ROOT / "build" / "gmid"
+
+
+def tables_or_fail():
+    if not (TABLES / "tables.stamp").is_file():
+        pytest.fail(f"the gm/ID tables are not built in {TABLES} (make tables)")
+    return sizing.Tables(TABLES)
+
+
+@pytest.fixture(scope="module")
+def sized():
+    tables_or_fail()
+    inputs = design.load(ROOT / "design" / "ia.toml", ROOT)
+    choice, reference, rows = sizing.size(inputs, TABLES)
+    return inputs, choice, reference, rows
+
+
+# design file
+
+def test_design_file_reads():
+    inputs = design.load(ROOT / "design" / "ia.toml", ROOT)
+    assert len(inputs.corners) == 25
+    assert [corner.name for corner in inputs.ci_corners] == [
+        "tt", "ss_1v62_125c", "sf_1v62_m40c", "fs_1v62_m40c", "ff_1v98_125c"]
+    assert inputs["settling.epsilon_phase2"] == pytest.approx(0.0013)
+    assert inputs.unit == pytest.approx(0.5e-12)
+    assert inputs["offsets.main_mv"] == pytest.approx(5e-3)
+    assert inputs.clock.t2 == pytest.approx(45e-6)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ia_missing_key.design.toml", r"\[settling\]: missing margin"),
+    ("ia_garbled.design.toml", r"epsilon_phase2: expected a positive number, got '0.13 %'"),
+    ("ia_gain_mismatch.design.toml", r"9 input units over 1 feedback units is not the gain of 10"),
+    ("ia_no_limits.design.toml", r"nokit.limits.toml: limits file not found"),
+    ("missing.design.toml", r"design file not found"),
+    ("not_utf8.design.toml", r"not valid TOML"),
+])
+def test_bad_design_files_fail(case, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load(CASES / case, ROOT)
+
+
+@pytest.mark.parametrize("width, table_width", [(0.42, 0.42), (0.84, 0.42), (2.0, 5.0), (8.0, 5.0)])
+def test_devices_use_the_nearest_table_width(width, table_width):
+    tables = tables_or_fail()
+    corner = design.Corner("tt", "tt", 1.8, 27)
+    assert tables.get(sizing.NFET, corner, width).meta["w_um"] == table_width
+
+
+# limits that the sizing enforces, each just inside and just past
+
+@pytest.mark.parametrize("efficiency, passes", [(0.5, True), (0.4999, False)])
+def test_weak_inversion_limit(efficiency, passes):
+    if passes:
+        sizing.check_weak_inversion(efficiency, "case")
+    else:
+        with pytest.raises(sizing.SizingError, match="weak-inversion limit"):
+            sizing.check_weak_inversion(efficiency, "case")
+
+
+@pytest.mark.parametrize("vrefi, passes", [(0.15, True), (0.1499, False), (0.35, True), (0.3501, False)])
+def test_vrefi_window_limit(vrefi, passes):
+    if passes:
+        sizing.check_vrefi(vrefi, 0.1, 0.4, 0.05, "case")
+    else:
+        with pytest.raises(sizing.SizingError, match="not 50 mV inside its window"):
+            sizing.check_vrefi(vrefi, 0.1, 0.4, 0.05, "case")
+
+
+@pytest.mark.parametrize("output, passes", [(0.41, True), (0.4101, False)])
+def test_phase1_swing_limit(output, passes):
+    if passes:
+        sizing.check_phase1_swing(output, 0.41, "case")
+    else:
+        with pytest.raises(sizing.SizingError, match="phase-1 output"):
+            sizing.check_phase1_swing(output, 0.41, "case")
+
+
+@pytest.mark.parametrize("check, at, past, message", [
+    (sizing.check_supply, 10e-6, 10.01e-6, "above the 10 uA limit"),
+    (sizing.check_phi3_window, 6e-6, 6.01e-6, "left when PHI3 falls"),
+])
+def test_limits_past_the_edge(check, at, past, message):
+    limit = {"check_supply": 10e-6, "check_phi3_window": 6e-6}[check.__name__]
+    check(at, limit, "case")
+    with pytest.raises(sizing.SizingError, match=message):
+        check(past, limit, "case")
+
+
+def test_a1_target():
+    sizing.check_a1(20000, 20000, "case")
+    with pytest.raises(sizing.SizingError, match="below the target"):
+        sizing.check_a1(19999, 20000, "case")
+
+
+# the worst corner, picked from rows in both orders
+
+def fake_rows(first, second):
+    rows = []
+    for name, factors in (("one", first), ("two", second)):
+        row = sizing.Figures(design.Corner(name, "tt", 1.8, 27))
+        for floor, (gbw, least) in zip(sizing.FLOORS, factors):
+            gbw_key, floor_key = sizing.FLOORS[floor]
+            row.values.setdefault(gbw_key, gbw)
+            row.values[floor_key] = least
+        rows.append(row)
+    return rows
+
+
+class Margin:
+    def __getitem__(self, key):
+        return {"settling.margin": 1.5}[key]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_binding_floor_in_both_orders(order):
+    weak = ((300e3, 200e3), (400e3, 100e3), (400e3, 0.0))
+    strong = ((900e3, 200e3), (900e3, 100e3), (900e3, 0.0))
+    pair = (weak, strong) if order == 0 else (strong, weak)
+    factor, floor, corner = sizing._required_current(Margin(), fake_rows(*pair), sizing.ALL_FLOORS)
+    assert floor == "phase 2"
+    assert corner == ("one" if order == 0 else "two")
+    assert factor == pytest.approx(1.5 * 200 / 300)
+
+
+def test_phase1_binds_when_its_floor_is_higher():
+    rows = fake_rows(((900e3, 200e3), (400e3, 350e3), (400e3, 0.0)),
+                     ((900e3, 200e3), (400e3, 100e3), (400e3, 360e3)))
+    _, floor, corner = sizing._required_current(Margin(), rows, sizing.ALL_FLOORS)
+    assert (floor, corner) == ("PHI3 window", "two")
+
+
+# the sizing of design/ia.toml
+
+def test_every_floor_holds_its_margin_at_every_corner(sized):
+    inputs, _, _, rows = sized
+    margin = inputs["settling.margin"]
+    for row in rows:
+        for floor, (gbw, least) in sizing.FLOORS.items():
+            assert row[gbw] >= 0.999 * margin * row[least], (row.corner.name, floor)
+
+
+def test_binding_floor_sits_at_the_margin(sized):
+    inputs, _, _, rows = sized
+    floor, corner, margin = sizing.binding(inputs, rows)
+    assert floor in sizing.FLOORS
+    assert corner in {row.corner.name for row in rows}
+    assert margin == pytest.approx(inputs["settling.margin"], rel=0.01)
+
+
+def test_sizes_record_loads(sized, tmp_path):
+    inputs, choice, reference, _ = sized
+    path = tmp_path / "ia.sizes.toml"
+    path.write_text(report.sizes_text(inputs, choice, reference))
+    loaded = sizes.load(path)
+    assert set(loaded["cells"]) == {"ota", "bias", "switches", "capacitors"}
+    assert loaded["cells"]["ota"]["aux"]["units"] == sizing.MIRROR_RATIO * loaded["cells"]["ota"]["degeneration"]["units"]
+    assert loaded["values"]["bias_current_na"] == pytest.approx(choice.current * 1e9, abs=1e-3)
+    assert path.read_text().startswith("# generated by `lincds size ia`")
+
+
+def test_vrefi_is_ptat(sized):
+    inputs, _, _, rows = sized
+    by_name = {row.corner.name: row for row in rows}
+    cold, warm, hot = by_name["tt_1v62_m40c"], by_name["tt"], by_name["tt_1v62_125c"]
+    assert cold["vrefi"] < warm["vrefi"] < hot["vrefi"]
+    # the reference's VGS difference grows a little slower than absolute temperature
+    assert hot["vrefi"] / cold["vrefi"] == pytest.approx((125 + ZERO_CELSIUS) / (-40 + ZERO_CELSIUS), rel=0.1)
+
+
+def test_sampling_noise_by_hand(sized):
+    inputs, _, _, rows = sized
+    row = next(row for row in rows if row.corner.name == "ss_1v62_125c")
+    # kT/C of the summing node at 125 C, high MIM corner, referred through a C
+    unit = 0.5e-12 * 1.1284
+    summing = 11 * unit + row["cin"] + 0.05e-12
+    expected = 2 * BOLTZMANN * 398.15 * summing / (10 * unit) ** 2
+    assert row["noise_sampling"] == pytest.approx(expected, rel=0.002)
+    assert math.sqrt(row["noise_sampling"]) == pytest.approx(47e-6, rel=0.05)
+
+
+def test_low_supply_limit_fails():
+    tables_or_fail()
+    inputs = design.load(CASES / "ia_low_supply.design.toml", ROOT)
+    with pytest.raises(sizing.SizingError, match=r"no bias current that meets the settling floors stays "
+                                                 r"under the supply limit: .* above the 5 uA limit"):
+        sizing.size(inputs, TABLES)
+
+
+# triode model against ngspice
+
+def triode_against_ngspice(tmp_path, corner_name, section, gate, current, units, split):
+    tables = tables_or_fail()
+    inputs = design.load(ROOT / "design" / "ia.toml", ROOT)
+    corner = next(corner for corner in inputs.corners if corner.name == corner_name)
+    width, length = 0.42 * units, 4.0
+    table = tables.get(sizing.NFET, corner, 0.42 if split else width)
+    model = devices.triode(table, length, width, current, gate, 0.0, devices.Notes(), "probe")
+    kit = pdk.load("sky130")
+    if split:
+        device = "\n".join(kit.instance_line(f"xprobe{index}", "d", "g", "0", "0", "nfet_01v8", 0.42, length)
+                           for index in range(units))
+    else:
+        device = kit.instance_line("xprobe0", "d", "g", "0", "0", "nfet_01v8", width, length)
+        units = 1
+    deck = (CASES / "triode_probe.spice").read_text().format(
+        library=kit.model_library(), section=section, temp=corner.temp, gate=gate, device=device,
+        current=current, units=units)
+    log = spice.run(deck, tmp_path / corner_name)
+    found = dict(re.findall(r"^(vds|gm|gds) = (\S+)$", log, re.MULTILINE))
+    assert set(found) == {"vds", "gm", "gds"}, log[-2000:]
+    return model, {key: float(value) for key, value in found.items()}
+
+
+# one device as wide as the tables' width, which checks the linear-region law below
+# the tables' first VDS step
+def test_triode_model_against_ngspice(tmp_path):
+    model, simulated = triode_against_ngspice(tmp_path, "tt", "tt", 0.9, 1.3e-6, 12, split=False)
+    assert model["vds"] == pytest.approx(simulated["vds"], rel=0.05)
+    assert model["gm"] == pytest.approx(simulated["gm"], rel=0.10)
+    assert model["gds"] == pytest.approx(simulated["gds"], rel=0.10)
+
+
+# Narrow devices carry about a fifth less current per um than the 5 um ones, so a
+# 0.42 um unit is looked up in the tables of that width.
+def test_narrow_triode_against_ngspice(tmp_path):
+    model, simulated = triode_against_ngspice(tmp_path, "sf_1v62_m40c", "sf", 0.857, 0.8965e-6, 12, split=True)
+    assert model["vds"] == pytest.approx(simulated["vds"], rel=0.05)
+    assert model["gm"] == pytest.approx(simulated["gm"], rel=0.10)
+    assert model["gds"] == pytest.approx(simulated["gds"], rel=0.10)
+
+
+# Phase 1 binds at 1.98 V, -40 C, where A1/A3 reaches 68, so an eq. 7b taken with T1
+# instead of T2 leaves every size as it is and no bench can see it.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="lincds:miss:phase1_binds: eq. 7a binds at every C_H, so eq. 7b "
+                                       "with T1 moves no size")
+def test_eq7b_with_t1_moves_the_sizes(sized):
+    inputs, choice, _, _ = sized
+    wrong = replace(inputs, clock=replace(inputs.clock, phi2=inputs.clock.phi1))
+    assert sizing.size(wrong, TABLES)[0].current != choice.current
+
+
+# At ss, -40 C, 1.62 V the PHI3 transmission gate at VREF is nearly off (about 3 MOhm),
+# so its pole with C_H falls below the offset loop's bandwidth.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="lincds:miss:hold_switch_pole: the PHI3 "
+                                                               "switch at VREF is in its dead zone at ss, -40 C")
+def test_hold_switch_pole_above_the_offset_loop(sized):
+    _, _, _, rows = sized
+    worst = min(rows, key=lambda row: row["hold_switch_pole"] / row["offset_loop_bandwidth"])
+    assert worst["hold_switch_pole"] >= 3 * worst["offset_loop_bandwidth"], worst.corner.name

@@ -6,23 +6,24 @@ the blocks it has sized, drawn and signed off for a battery-powered biopotential
 instrumentation amplifier with a gain of 10, and the bootstrapped sample-and-hold that drives a
 10-bit ADC.
 
-So far the instrumentation amplifier's OTA is drawn in xschem, laid out from Magic's sky130A device
-generators and placed and wired with klayout.db, and its drc, lvs, pex and lef checks pass. The
-gm/ID tables of nfet_01v8 and pfet_01v8 that the sizing tool will stand on are built from ngspice
-sweeps at every process corner, supply end and temperature end (doc/gmid.rst). The design
-equations of the reference paper are in lincds/equations.py, recomputed against its Table I in
-the unit tests (doc/equations.rst), and the clock is described once in design/ia.toml. The rest
-of the amplifier, the sizing itself and the sample-and-hold follow. Everything not met or not built yet
-is listed in signoff/pending.
+So far `lincds size ia` sizes the instrumentation amplifier's OTA, bias reference, switches and
+capacitors from design/ia.toml at the 25 corners of the specification (doc/sizing.rst). The OTA
+is drawn in xschem from those sizes, laid out from Magic's sky130A device generators and placed
+and wired with klayout.db, and its drc, lvs, pex and lef checks pass. The sizing stands on gm/ID
+tables of nfet_01v8 and pfet_01v8 at two widths, built from ngspice sweeps at every process
+corner, supply end and temperature end (doc/gmid.rst). The design equations of the reference
+paper are in lincds/equations.py, recomputed against its Table I in the unit tests
+(doc/equations.rst). The rest of the amplifier and the sample-and-hold follow. Everything not met
+or not built yet is listed in signoff/pending.
 
 ## Commands
 
-Set up and run the main job (gm/ID tables, netlists, layout, views and sign-off):
+Set up and run the main job (gm/ID tables, sizing, netlists, layout, views and sign-off):
 
     python3.11 -m venv .venv && .venv/bin/pip install -e ".[test]" && make PYTHON=.venv/bin/python signoff
 
-Run the tests (unit tests, the tables and their check against a second simulation, then the whole
-build and sign-off, as CI does):
+Run the tests (the tables, unit tests, the tables' check against a second simulation, then the
+whole build and sign-off, as CI does):
 
     make PYTHON=.venv/bin/python check
 
@@ -31,9 +32,12 @@ A test that stands for a listed miss (a lincds:miss row of signoff/pending) is m
 expected failure and printed with its row. It fails the run once it starts to pass, and the row
 is then dropped.
 
-The tables alone are `make PYTHON=.venv/bin/python tables` (about 3 minutes on 2 cores), and
+The tables alone are `make PYTHON=.venv/bin/python tables` (about 6 minutes on 2 cores), and
 `.venv/bin/python -m lincds tables-check --survey build/gmid build/gmid/survey` measures the
-lookup between grid lengths.
+lookup between grid lengths. `make PYTHON=.venv/bin/python sizes` sizes the amplifier into
+build/sizes/ (about a minute) and prints the sizing report. After a change that moves a size,
+renew the committed record with `cp build/sizes/ia.sizes.toml design/ia.sizes.toml`, or sign-off's
+rebuilt check fails.
 
 ## Tools
 
@@ -46,8 +50,8 @@ that failed is listed in signoff/pending.
 
 | Path | Contents |
 |---|---|
-| lincds/ | the Python package: kit facts (lincds/pdk/sky130.py), gm/ID tables and lookup, design equations and clock, sizes, layout generator |
-| design/ | the design's inputs (design/ia.toml) and the sizes record (design/ia.sizes.toml) |
+| lincds/ | the Python package: kit facts (lincds/pdk/sky130.py), gm/ID tables and lookup, design equations and clock, design inputs, the sizing and its report, sizes, layout generator |
+| design/ | the design's inputs (design/ia.toml) and the record of the tool's sizes (design/ia.sizes.toml, generated) |
 | xschem/ | schematics, symbols and testbenches |
 | layout/ | Magic scripts used by the build |
 | signoff/ | the locked limits, the project's sign-off configuration and the pending list |
