@@ -205,7 +205,7 @@ the same change.
      - Open. A triode gate voltage that does not follow the supply would
        narrow the spread, but it moves the phase-1 output common mode off
        VREF and changes the plan, so it needs the plan's review.
-     - test_eq7b_with_t1_moves_the_sizes, a strict xfail
+     - test_phase2_binds in tests/test_sizing.py, a strict xfail
        (``lincds:miss:phase1_binds``).
    * - E5
      - The PHI3 switch is a transmission gate at VREF. At ss, -40 C, 1.62 V
@@ -224,20 +224,25 @@ the same change.
        phase-1 margin there was 0.72 instead of 1.5.
      - high
      - Fixed. The tables hold a second width of 0.42 um, and each device is
-       looked up at the nearest width. The tool now predicts A1/A3 within
-       4 % of the extracted bench at the CI corners and 42.3 against 42.0 at
-       the binding corner.
+       looked up at the nearest width, and the linear region is one surface
+       for both directions. The tool now predicts A1/A3 within 3 % of the
+       extracted bench at the CI corners, within -8 to +5 % over all 25, and
+       42.4 against 41.8 at the binding corner.
      - test_narrow_triode_against_ngspice in tests/test_sizing.py, the
        narrow points of ``lincds tables-check`` and the comparison in
        doc/ota.rst.
    * - E7
-     - The same spread puts eq. 3 at up to 6.6 times eq. 5 (ss, 1.62 V,
-       -40 C, res low, A1/A3 of 4 against an optimum of 47), about 28 uV. The
-       offset-bound check at twice eq. 5 will fail there, though the offset is
-       far below the 2 mV row.
-     - low
-     - None in the sizing, which takes the least current. The offset-bound
-       check must face it when it is built.
+     - The same spread puts eq. 3 at up to 5.1 times eq. 5 over the 25
+       corners, and at 2.69 and 3.59 times at two CI corners (ss, 125 C and
+       fs, -40 C), 19 to 24 uV. No triode size within the supply limit keeps
+       it under twice eq. 5 at the CI corners with A1 at its target (a scan
+       of the 14 sizes outside CI gave 2.62 as the least, at 8.05 uA of
+       worst-case supply), so the offset-bound check at twice eq. 5 will fail
+       the design itself, though the offset is far below the 2 mV row.
+     - medium
+     - Open. The sizing takes the least current and reports the ratio. The
+       offset-bound check and its planted fault must face this when they are
+       built, and the triode gate voltage of E4 would narrow the spread.
      - Comes with the offset-bound check (``lincds:offset_bound``).
    * - E8
      - The tool takes the drain of the reference's wide device at 0.6 V. A

@@ -366,4 +366,9 @@ and loading the kit's model library is most of it. That load alone took 3.4 s at
 start of the work and 4.1 to 7.4 s on the same host at the end, so the build time
 moves with the host and keeps little margin on 3 minutes. In the CI run of this
 change on a fresh clone, also held to two cores, the sweeps took 145 s. The CSV
-files come to 7 to 10 MB each and about 340 MB in all.
+files came to 7 to 10 MB each and about 340 MB in all.
+
+The tables have since grown to five body biases and a second width, 84 in all.
+In the CI run of the change that added the sizing tool (a fresh clone held to two
+cores), the 84 sweeps took 256 s, 5.1 to 7.4 s each, and the CSV files came to
+about 14 MB each and 1.2 GB in all.

@@ -55,7 +55,7 @@ Every device is built from equal units of the size below, and the schematic give
 each device its unit count as its multiplier. ``lincds size ia`` chooses them
 (doc/sizing.rst) and writes them to build/sizes/, where xschem and the layout
 generator read them. design/ia.sizes.toml is the committed record of that output.
-The unit bias current is 266 nA at tt, 27 C.
+The unit bias current is 267 nA at tt, 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -210,65 +210,65 @@ phase margin) at every CI corner.
      - fs, 1.62 V, -40 C
      - ff, 1.98 V, 125 C
    * - A1
-     - 51697
-     - 37987
-     - 51623
-     - 67525
-     - 38111
+     - 51768
+     - 37952
+     - 51733
+     - 67721
+     - 38091
    * - A3
-     - 3925
-     - 6367
-     - 3962
-     - 11413
-     - 2209
+     - 3940
+     - 6374
+     - 3981
+     - 11478
+     - 2213
    * - A1/A3
-     - 13.2
+     - 13.1
      - 6.0
      - 13.0
      - 5.9
-     - 17.3
+     - 17.2
    * - GBW, phase-2 load (kHz)
-     - 684.2
-     - 554.8
-     - 547.4
-     - 545.7
-     - 872.6
+     - 686.6
+     - 556.8
+     - 549.3
+     - 547.6
+     - 875.5
    * - phase margin, phase-2 load (deg)
      - 74.9
-     - 72.1
+     - 72.0
      - 76.3
      - 73.3
      - 73.1
    * - A1, C_H
-     - 51697
-     - 37984
-     - 51623
-     - 67525
-     - 38111
+     - 51768
+     - 37978
+     - 51733
+     - 67722
+     - 38091
    * - GBW, C_H (kHz)
-     - 845.8
+     - 848.8
+     - 679.4
      - 676.8
-     - 674.3
-     - 668.6
-     - 1083.2
+     - 670.9
+     - 1086.7
    * - phase margin, C_H (deg)
      - 71.4
-     - 68.4
+     - 68.3
      - 73.1
      - 69.7
      - 69.2
    * - bias current per unit (nA)
-     - 266.0
-     - 302.2
-     - 186.8
-     - 186.8
-     - 377.2
+     - 267.0
+     - 303.3
+     - 187.5
+     - 187.5
+     - 378.6
    * - supply current (uA)
-     - 2.10
-     - 2.39
-     - 1.47
+     - 2.11
+     - 2.40
      - 1.48
-     - 2.98
+     - 1.48
+     - 2.99
    * - VREFI (V)
      - 0.211
      - 0.280
@@ -276,23 +276,23 @@ phase margin) at every CI corner.
      - 0.164
      - 0.280
    * - tail Vsd (V)
-     - 0.524
+     - 0.523
      - 0.453
      - 0.288
      - 0.354
-     - 0.756
+     - 0.755
    * - VREFI window (V)
      - 0 to 0.672
      - 0 to 0.660
-     - 0 to 0.335
+     - 0 to 0.334
      - 0 to 0.415
-     - 0 to 1.030
+     - 0 to 1.029
 
 Every target is met at every CI corner. The tightest are A1 at ss and ff, 125 C
-(about 3.8·10^4 against 2·10^4), GBW at fs and sf, -40 C (546 kHz against
-280 kHz) and phase margin with C_H at ss, 125 C (68.4 degrees). The bias current
-now follows the resistor, so it ranges from 187 nA at the -40 C corners (res
-high) to 377 nA at ff, 125 C (res low). The window is narrowest at sf, -40 C,
+(about 3.8·10^4 against 2·10^4), GBW at fs and sf, -40 C (548 kHz against
+280 kHz) and phase margin with C_H at ss, 125 C (68.3 degrees). The bias current
+now follows the resistor, so it ranges from 188 nA at the -40 C corners (res
+high) to 379 nA at ff, 125 C (res low). The window is narrowest at sf, -40 C,
 1.62 V, where VREFI (0.164 V) is 0.17 V below its upper edge. A1/A3 moves from 5.9
 to 17 over the corners, because the triode conductance of M13 follows VREF minus
 the NMOS threshold.
@@ -315,34 +315,34 @@ rows are met at every corner.
      - Greatest
      - Where
    * - A1
-     - 29487
+     - 29354
      - ss, 1.62 V, 125 C, res and cap low
-     - 85683
+     - 85928
      - ss, 1.62 V, -40 C, res and cap low
    * - GBW, phase-2 load (kHz)
-     - 532.9
+     - 534.6
      - ff, 1.62 V, 125 C, res and cap high
-     - 901.0
+     - 904.3
      - ff, 1.98 V, -40 C
    * - phase margin, phase-2 load (deg)
-     - 63.0
+     - 62.9
      - ss, 1.62 V, 125 C, res and cap low
      - 78.1
      - ff, 1.98 V, -40 C, res and cap high
    * - phase margin, C_H (deg)
-     - 58.1
+     - 58.0
      - ss, 1.62 V, 125 C, res and cap low
      - 75.3
      - ff, 1.98 V, -40 C, res and cap high
    * - A1/A3
      - 4.8
      - ss, 1.62 V, 125 C, res and cap low
-     - 42.0
+     - 41.8
      - ff, 1.98 V, -40 C, res and cap high
    * - bias current per unit (nA)
      - 181
      - ff, 1.98 V, -40 C, res and cap high
-     - 403
+     - 405
      - ss, 1.62 V, 125 C, res and cap low
    * - VREFI window margin (V)
      - 0.171
@@ -353,9 +353,9 @@ rows are met at every corner.
 The window margin is vrefi_max less the bench's VREFI. With the gates of M13 at
 VREF = VDD/2, A1/A3 spreads by a factor of 9, mostly with the supply. The sizing
 binds on that: at ff, 1.98 V, -40 C with res and cap high, eq. 7a with
-A1/A3 = 42.0 asks for 450 kHz, and the bench's GBW with C_H is 670 kHz, 1.49
-times that (the tool predicted 42.3 and 1.506). Note that the phase margin with
-C_H falls to 58.1 degrees at ss, 1.62 V, 125 C with res and cap low, which no
+A1/A3 = 41.8 asks for 448 kHz, and the bench's GBW with C_H is 673 kHz, 1.50
+times that (the tool predicted 42.4 and 1.511). Note that the phase margin with
+C_H falls to 58.0 degrees at ss, 1.62 V, 125 C with res and cap low, which no
 row holds yet.
 
 Predictions of the sizing tool
@@ -372,29 +372,33 @@ The sizing report predicts the same figures from the gm/ID tables
      - Bench, extracted
      - Difference
    * - A1/A3, tt / ss 125 C / sf -40 C / fs -40 C / ff 125 C
-     - 13.3 / 6.2 / 12.8 / 5.9 / 17.8
-     - 13.2 / 6.0 / 13.0 / 5.9 / 17.3
-     - -2 to +4 %
+     - 13.3 / 5.9 / 13.0 / 6.0 / 17.8
+     - 13.1 / 6.0 / 13.0 / 5.9 / 17.2
+     - -1 to +3 %
    * - A1, same corners
-     - 54856 / 40286 / 54810 / 72895 / 40157
-     - 51697 / 37987 / 51623 / 67525 / 38111
-     - +5 to +8 %
+     - 54895 / 38548 / 54701 / 73094 / 40134
+     - 51768 / 37952 / 51733 / 67721 / 38091
+     - +2 to +8 %
    * - GBW, phase-2 load (kHz)
-     - 716 / 614 / 583 / 586 / 886
-     - 684 / 555 / 547 / 546 / 873
-     - +1 to +11 %
+     - 719 / 604 / 585 / 591 / 889
+     - 687 / 557 / 549 / 548 / 876
+     - +1 to +9 %
    * - VREFI upper edge (V)
      - 0.671 / 0.657 / 0.333 / 0.414 / 1.030
-     - 0.672 / 0.660 / 0.335 / 0.415 / 1.030
+     - 0.672 / 0.660 / 0.334 / 0.415 / 1.029
      - within 3 mV
    * - OTA supply current (uA)
-     - 2.13 / 2.46 / 1.53 / 1.52 / 2.89
-     - 2.10 / 2.39 / 1.47 / 1.48 / 2.98
+     - 2.14 / 2.47 / 1.53 / 1.53 / 2.90
+     - 2.11 / 2.40 / 1.48 / 1.48 / 2.99
      - -3 to +4 %
 
-The tool's GBW leaves out the extracted wiring (639 fF in all), which is most of
-its excess at ss, 125 C. The prediction check that holds these figures in CI
-comes with the next change (``lincds:predictions:ia``).
+Over all 25 corners of the release run the tool's A1/A3 lies within -8 % and
++5 % of the bench, A1 within -5 % and +14 %, GBW with the phase-2 load within
+0 and +18 % and the VREFI edge within 5 mV. The largest errors are at ss,
+-40 C with res and cap low, where the bench's ideal PTAT voltage gives 9 % less
+current than the tool's model of the beta multiplier. The tool's GBW also leaves
+out the extracted wiring (639 fF in all). The prediction check that holds these
+figures in CI comes with the next change (``lincds:predictions:ia``).
 
 Hand calculations
 -----------------

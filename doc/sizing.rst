@@ -115,8 +115,9 @@ source gives, and the gate of M13 is wherever that current needs it. The small
 signal follows from the tables, with gms = gm (1 + dVth/dVSB) for each source
 terminal. A1/A3 is eq. 6 written for this mirror, (gm_out / gm13)(1 + γ) with
 γ = gds13 / gms5. The triode devices sit at a few millivolts of VDS, below the
-tables' first step of 60 mV, so there the current follows ID = a VDS - b VDS²
-through the origin and the first two steps.
+tables' first step of 60 mV, so the linear region is a monotone cubic in VDS
+through the origin and every step. One such surface gives the current, gm and
+gds whether VGS or VDS is known, so M11 and M13 are read the same way.
 
 Narrow devices carry about a fifth less current per um than wide ones at the
 same bias, so the tables hold a second width, 0.42 um, and each device is
@@ -173,7 +174,8 @@ Results
 -------
 
 These figures come from ``make sizes`` in the change that adds this page
-(build/sizes/ia.sizing.md). It took 46 s on one core.
+(build/sizes/ia.sizing.md). It took 62 s on one core here and 38 s in the CI run
+on two cores of an earlier revision of the same change.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +183,7 @@ These figures come from ``make sizes`` in the change that adds this page
    * - Choice
      - Value
    * - bias current per unit at tt, 27 C
-     - 266 nA
+     - 267 nA
    * - input pair
      - 4 units of 5/2 um
    * - triode devices
@@ -191,14 +193,14 @@ These figures come from ``make sizes`` in the change that adds this page
    * - VREFI at tt, 27 C
      - 0.211 V
    * - reference resistor
-     - 7 segments of 0.35/37.305 um, 266.6 kOhm
+     - 7 segments of 0.35/37.17 um, 265.6 kOhm
    * - VREFI resistor
-     - 20 segments of 0.35/38.895 um, 793.2 kOhm
+     - 20 segments of 0.35/38.745 um, 790.2 kOhm
    * - start-up
      - injector 0.42/0.5 um, stack of 7 pfet units
 
 Phase 1 binds, at ff, 1.98 V, -40 C with res and cap high
-(ff_1v98_m40c_rchigh), where A1/A3 reaches 42 and the phase-1 GBW is 1.506
+(ff_1v98_m40c_rchigh), where A1/A3 reaches 42 and the phase-1 GBW is 1.511
 times the eq. 7a floor of 454 kHz.
 
 .. list-table::
@@ -209,49 +211,57 @@ times the eq. 7a floor of 454 kHz.
      - ff_1v98_m40c_rchigh (binding)
      - worst over all corners
    * - GBW phase 2 / eq. 7b floor (kHz)
-     - 716 / 267
-     - 549 / 267
-     - 532 (ff_1v62_125c_rchigh)
+     - 719 / 267
+     - 551 / 267
+     - 534 (ff_1v62_125c_rchigh)
    * - GBW phase 1 / eq. 7a floor (kHz)
-     - 896 / 149
-     - 683 / 454
-     - 662 (ff_1v62_125c_rchigh)
+     - 900 / 150
+     - 686 / 454
+     - 664 (ff_1v62_125c_rchigh)
+   * - PHI3 window floor (kHz)
+     - 171
+     - 435
+     -
    * - A1
-     - 54856
-     - 45274
-     - 30106 (ss_1v62_125c_rclow)
+     - 54895
+     - 45321
+     - 27780 (ss_1v62_125c_rclow)
    * - A3
-     - 4133
-     - 1071
+     - 4123
+     - 1070
      -
    * - A1/A3
      - 13.3
-     - 42.3
-     - 4.0 to 42.3
+     - 42.4
+     - 4.7 to 42.4
    * - eq. 3 / eq. 5
      - 1.59
      - 1.16
-     - 6.60 (ss_1v62_m40c_rclow)
+     - 5.08 (ss_1v62_m40c_rclow)
    * - phase-1 output at 3 sigma (mV)
-     - 66
+     - 67
      - 212
      - 212
    * - supply current (uA)
-     - 3.68
-     - 2.67
-     - 5.53 (ss_1v62_125c_rclow)
+     - 3.69
+     - 2.68
+     - 5.55 (ss_1v62_125c_rclow)
    * - VREFI and window (V)
      - 0.211 in 0 to 0.671
-     - 0.167 in 0 to 0.749
+     - 0.167 in 0 to 0.748
      - 0.168 in 0 to 0.333 (sf_1v62_m40c)
    * - noise, total (uV)
-     - 70.5
-     - 54
-     - 96.4 (ss_1v62_125c_rclow)
+     - 70.4
+     - 54.0
+     - 94.9 (ss_1v62_125c_rclow)
 
-At 125 C the terms are 46.9 uV (sampling), 38.3 uV (phase 2), 53.6 uV (held on
-C_H) and 12.8 uV (kT/C of C_H) at ss, 1.62 V, and 53.5, 46.4, 40.6 and 5.1 uV
+At 125 C the terms are 46.9 uV (sampling), 38.3 uV (phase 2), 54.5 uV (held on
+C_H) and 13.3 uV (kT/C of C_H) at ss, 1.62 V, and 53.5, 46.4, 40.6 and 5.1 uV
 at ff, 1.98 V, against 43.4, 39.1, 39.0 and 5.5 uV at tt, 27 C.
+
+Note that eq. 3 exceeds twice eq. 5 at 2.69 (ss, 125 C) and 3.59 (fs, -40 C) at
+two CI corners. That is 19 to 24 uV, far below the 2 mV row, but it is what the
+offset-bound check will find (doc/design_review.rst, E7).
 
 Second simulations
 ------------------
@@ -269,13 +279,18 @@ Second simulations
    * - resistor values and coefficients
      - ngspice at -40, 27 and 125 C in tt, hh and ll (tests/test_resistors.py)
      - within 0.0001 %
-   * - triode law below 60 mV
-     - ngspice op of a 5.04/4 um nfet at tt and of twelve 0.42/4 um units at
-       sf, -40 C (tests/test_sizing.py)
+   * - linear region
+     - ngspice op of a 5.04/4 um nfet at tt at about 11, 31 and 78 mV
+       of VDS, and of twelve 0.42/4 um units at sf, -40 C at 8 mV
+       (tests/test_sizing.py)
      - 5 % in VDS, 10 % in gm and gds
+   * - GBW phase 2, phase-2 OTA noise, kT/C of C_H at tt
+     - hand calculations (tests/test_sizing.py)
+     - 3 %, 25 % (the pair taken as 3/8 of the noise) and 0.2 %
    * - summing-node kT/C
      - hand calculation at 125 C (tests/test_sizing.py)
      - 0.2 %
-   * - GBW, A1, A1/A3, VREFI window
-     - the OTA bench on the extracted layout, below
-     - table below
+   * - GBW, A1, A1/A3, VREFI window, OTA current
+     - the OTA bench on the extracted layout at all 25 corners (doc/ota.rst)
+     - A1/A3 -8 to +5 %, A1 -5 to +14 %, GBW 0 to +23 %, VREFI edge within
+       5 mV

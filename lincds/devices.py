@@ -4,6 +4,7 @@ import functools
 import math
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from lincds import gmid
 
@@ -49,84 +50,69 @@ def current_at(table, l, w, vgs, vds, vsb, notes, what):
     return w * math.exp(np.interp(vgs, curve["vgs"], np.log(curve["id_w"])))
 
 
-@functools.lru_cache(maxsize=4096)
-def _triode_curves(table, l, vgs, vsb):
-    """ID/W, gm/W and gds/W against VDS at one VGS, from 0 V up.
+@functools.lru_cache(maxsize=512)
+def _linear_region(table, l, vsb):
+    """ID/W on the table's VGS grid against VDS from 0 V up.
 
     The tables start at the first VDS step, and a triode device here sits at a few
-    millivolts, so below that step the curves follow the triode law
-    ID = a VDS - b VDS^2 through the origin and the first two steps.
+    millivolts, so a monotone cubic in VDS runs through the origin and every step.
+    One surface gives the current, gds and gm, whichever of VGS and VDS is known.
     """
-    drains = table.drain_voltages
-    ids, gms = [], []
-    for vds in drains:
-        curve = table.curve(l, vds, vsb)
-        log_current = np.interp(vgs, curve["vgs"], np.log(curve["id_w"]))
-        ids.append(math.exp(log_current))
-        gms.append(ids[-1] * np.interp(vgs, curve["vgs"], curve["gm_id"]))
-    v0, v1 = drains[0], drains[1]
+    drains = np.concatenate([[0.0], table.drain_voltages])
+    rows = [np.zeros_like(table.gate_voltages)] + [table.curve(l, vds, vsb)["id_w"] for vds in table.drain_voltages]
+    surface = PchipInterpolator(drains, np.stack(rows), axis=0)
+    return surface, surface.derivative()
 
-    def fit(y0, y1):
-        b = (y0 * v1 - y1 * v0) / (v0 * v1 * (v1 - v0))
-        return y0 / v0 + b * v0, b
 
-    a, b = fit(ids[0], ids[1])
-    c, d = fit(gms[0], gms[1])
-    low = np.linspace(0.0, v0, 241)[:-1]
-    vds = np.concatenate([low, drains])
-    id_w = np.concatenate([a * low - b * low ** 2, ids])
-    gm_w = np.concatenate([c * low - d * low ** 2, gms])
-    gds_w = np.concatenate([a - 2 * b * low, np.gradient(np.asarray(ids), drains)])
-    return vds, id_w, gm_w, gds_w
+def _columns(table, l, vds, vsb):
+    """ID/W, gm/W and gds/W over the VGS grid at one VDS."""
+    surface, slope = _linear_region(table, float(l), float(vsb))
+    id_w = np.maximum(surface(vds), 1e-30)
+    gm_w = id_w * np.gradient(np.log(id_w), table.gate_voltages)
+    return id_w, gm_w, slope(vds)
+
+
+def _at_gate(table, values, vgs):
+    return float(np.interp(vgs, table.gate_voltages, values))
 
 
 def triode(table, l, w, current, vgs, vsb, notes, what):
     """VDS, gm and gds of a device with its gate at vgs carrying current, in the linear region."""
     vsb = clamp(vsb, table.body_biases[0], table.body_biases[-1], notes, f"{what} VSB")
     vgs = clamp(vgs, table.gate_voltages[0], table.gate_voltages[-1], notes, f"{what} VGS")
-    vds, id_w, gm_w, gds_w = _triode_curves(table, float(l), float(round(vgs, 6)), float(vsb))
     target = current / w
-    if not np.all(np.diff(id_w) > 0):
-        raise DeviceError(f"{what}: drain current does not rise with VDS at VGS = {vgs:.3f} V")
-    if target >= id_w[-1]:
+
+    def carried(vds):
+        id_w, _, _ = _columns(table, l, vds, vsb)
+        return math.exp(_at_gate(table, np.log(id_w), vgs))
+
+    low, high = 0.0, float(table.drain_voltages[-1])
+    if target >= carried(high):
         raise DeviceError(f"{what}: {current * 1e9:.3g} nA is more than {w:g}/{l:g} um carries at "
                           f"VGS = {vgs:.3f} V")
-    drain = float(np.interp(target, id_w, vds))
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if carried(middle) < target else (low, middle)
+    drain = (low + high) / 2
     if drain > 0.5 * vgs:
         notes.add(f"{what} sits at VDS = {drain:.3f} V, beyond half its VGS, so it is no longer "
                   f"in the linear region")
-    return {"vds": drain, "gm": w * float(np.interp(drain, vds, gm_w)),
-            "gds": w * float(np.interp(drain, vds, gds_w)), "current": current}
+    _, gm_w, gds_w = _columns(table, l, drain, vsb)
+    return {"vds": drain, "gm": w * _at_gate(table, gm_w, vgs), "gds": w * _at_gate(table, gds_w, vgs),
+            "current": current}
 
 
 def triode_gate(table, l, w, current, vds, vsb, notes, what):
     """VGS, gm and gds of a linear-region device that carries current at a given VDS."""
     vsb = clamp(vsb, table.body_biases[0], table.body_biases[-1], notes, f"{what} VSB")
-    drains = table.drain_voltages
-    if vds >= drains[0]:
-        curve = table.curve(l, vds, vsb)
-        id_w = curve["id_w"]
-        below, above = max(vds - 1e-3, drains[0]), min(vds + 1e-3, drains[-1])
-        gds_w = (table.curve(l, above, vsb)["id_w"] - table.curve(l, below, vsb)["id_w"]) / (above - below)
-    else:
-        first, second = table.curve(l, drains[0], vsb)["id_w"], table.curve(l, drains[1], vsb)["id_w"]
-        v0, v1 = drains[0], drains[1]
-        b = (first * v1 - second * v0) / (v0 * v1 * (v1 - v0))
-        a = first / v0 + b * v0
-        id_w = a * vds - b * vds ** 2
-        gds_w = a - 2 * b * vds
-    gates = table.gate_voltages
-    valid = id_w > 0
-    if not valid.any() or current / w >= id_w[valid].max():
+    id_w, gm_w, gds_w = _columns(table, l, vds, vsb)
+    if current / w >= id_w.max():
         raise DeviceError(f"{what}: {current * 1e9:.3g} nA is more than {w:g}/{l:g} um carries at "
                           f"VDS = {vds * 1e3:.1f} mV")
-    log_current = np.log(np.where(valid, id_w, np.nan))
-    start = int(np.flatnonzero(valid)[0])
-    rising = np.maximum.accumulate(log_current[start:])
-    gate = float(np.interp(math.log(current / w), rising, gates[start:]))
-    gm_w = np.gradient(id_w, gates)
-    return {"vgs": gate, "vds": vds, "gm": w * float(np.interp(gate, gates, gm_w)),
-            "gds": w * float(np.interp(gate, gates, gds_w)), "current": current}
+    rising = np.maximum.accumulate(np.log(id_w))
+    gate = float(np.interp(math.log(current / w), rising, table.gate_voltages))
+    return {"vgs": gate, "vds": vds, "gm": w * _at_gate(table, gm_w, gate), "gds": w * _at_gate(table, gds_w, gate),
+            "current": current}
 
 
 def body_factor(table, l, w, current, vds, vsb, notes, what):
@@ -138,10 +124,11 @@ def body_factor(table, l, w, current, vds, vsb, notes, what):
 
 
 def on_resistance(table, l, w, vgs, vsb, notes, what):
-    """Channel resistance (ohm) near VDS = 0, from the slope at the origin."""
+    """Channel resistance (ohm) at VDS = 0."""
     vsb = clamp(vsb, table.body_biases[0], table.body_biases[-1], notes, f"{what} VSB")
     vgs = clamp(vgs, table.gate_voltages[0], table.gate_voltages[-1], notes, f"{what} VGS")
-    _, _, _, gds_w = _triode_curves(table, float(l), float(round(vgs, 6)), float(vsb))
-    if gds_w[0] <= 0:
+    _, _, gds_w = _columns(table, l, 0.0, vsb)
+    conductance = _at_gate(table, gds_w, vgs)
+    if conductance <= 0:
         raise DeviceError(f"{what}: no conduction at VGS = {vgs:.3f} V")
-    return 1.0 / (w * float(gds_w[0]))
+    return 1.0 / (w * conductance)

@@ -136,7 +136,7 @@ FIGURES = [
     ("noise, total (uV)", lambda v: math.sqrt(v["noise_total"]) * 1e6, "{:.1f}"),
     ("pair share of OTA noise power", lambda v: v["pair_noise_share"], "{:.2f}"),
     ("slew, tail current (V/us)", lambda v: v["slew_tail"] / 1e6, "{:.3f}"),
-    ("Ron shorting switch at 0.3 V (kOhm)", lambda v: v["ron_shorting"] / 1e3, "{:.1f}"),
+    ("Ron shorting switch, highest over the input range (kOhm)", lambda v: v["ron_shorting"] / 1e3, "{:.1f}"),
     ("Ron VREFI switch (kOhm)", lambda v: v["ron_vrefi"] / 1e3, "{:.1f}"),
     ("Ron VREF transmission gate (kOhm)", lambda v: v["ron_vref"] / 1e3, "{:.1f}"),
     ("hold switch pole over offset-loop bandwidth", lambda v: v["hold_switch_pole"] / v["offset_loop_bandwidth"],
@@ -144,7 +144,13 @@ FIGURES = [
 ]
 # figures whose worst is the least, the rest the greatest
 LEAST = {"GBW phase 2 (kHz)", "GBW phase 1 (kHz)", "A1", "output range from VREF (mV)",
-         "gm/ID of the pair times n UT", "hold switch pole over offset-loop bandwidth", "tail VSD (V)"}
+         "gm/ID of the pair times n UT", "hold switch pole over offset-loop bandwidth", "tail VSD (V)",
+         "VREFI window high (V)"}
+
+
+def worst(rows, name, get):
+    """The row where a figure is worst: its least for the names in LEAST, else its greatest."""
+    return (min if name in LEAST else max)(rows, key=lambda row: get(row.values))
 
 
 def report_text(design, choice, reference, rows, seconds):
@@ -178,11 +184,11 @@ def report_text(design, choice, reference, rows, seconds):
     header = ["Figure"] + [row.corner.name for row in ci]
     lines += _table(header, [[name] + [fmt.format(get(row.values)) for row in ci] for name, get, fmt in FIGURES])
     lines += ["", f"## Worst over all {len(rows)} corners", ""]
-    worst = []
+    extremes = []
     for name, get, fmt in FIGURES:
-        pick = (min if name in LEAST else max)(rows, key=lambda row: get(row.values))
-        worst.append([name, fmt.format(get(pick.values)), pick.corner.name])
-    lines += _table(("Figure", "Worst", "Corner"), worst)
+        pick = worst(rows, name, get)
+        extremes.append([name, fmt.format(get(pick.values)), pick.corner.name])
+    lines += _table(("Figure", "Worst", "Corner"), extremes)
     notes = [(row.corner.name, note) for row in rows for note in row.notes]
     notes += [("start-up", note) for note in reference.startup["notes"]]
     if notes:

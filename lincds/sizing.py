@@ -61,7 +61,6 @@ SWITCH = (0.84, 0.15)
 DUMMY = (0.42, 0.15)
 BOOST_RATIO = 0.97
 BOOTSTRAPPED = 3
-SWITCH_SETTLING = 1e-4
 
 # reference (2), VREFI and the two cascode bias diodes, each at the unit current
 BIAS_BRANCHES = 5
@@ -366,7 +365,9 @@ def evaluate(design, tables, corner, choice, reference):
     # switches
     n_table, p_table = tables.get(NFET, corner, SWITCH[0]), tables.get(PFET, corner, SWITCH[0])
     gate = BOOST_RATIO * corner.vdd
-    v["ron_shorting"] = on_resistance(n_table, SWITCH[1], SWITCH[0], gate, 0.3, notes, "shorting switch at 0.3 V")
+    # the shorting switch carries the input common mode, 0.3 V to VDD - 0.3 V
+    v["ron_shorting"] = max(on_resistance(n_table, SWITCH[1], SWITCH[0], gate, level, notes, "shorting switch")
+                            for level in (0.3, corner.vdd / 2, corner.vdd - 0.3))
     v["ron_vrefi"] = on_resistance(n_table, SWITCH[1], SWITCH[0], corner.vdd - v["vrefi"], v["vrefi"], notes,
                                    "VREFI switch")
     vref = corner.vdd / 2
@@ -390,8 +391,6 @@ def evaluate(design, tables, corner, choice, reference):
                          if charge > allowed else 0.0)
     v["phi3_left"] = equations.settling_error(v["gbw_phase1"], 1 + v["ratio"], window)
     v["phi3_residual"] = (1 + 1 / a) * v["phi3_left"] * design["offsets.phase1_charge_mv"]
-    v["vrefi_settling"] = v["ron_vrefi"] * summing * math.log(1 / SWITCH_SETTLING) / clock.t1
-    v["vref_settling"] = v["ron_vref"] * feedback * math.log(1 / SWITCH_SETTLING) / clock.phi1d
     v["hold_switch_pole"] = 1 / (2 * math.pi * v["ron_vref"] * hold)
     v["offset_loop_bandwidth"] = v["gbw_phase1"] / (1 + v["ratio"])
 
@@ -562,7 +561,12 @@ def _offset_score(rows):
 def _choose_aux(design, tables, choice, reference):
     """Triode size that needs the least bias current while the phase-1 output stays in range,
     the supply under its limit and A1 at its target at every corner; ties go to the lower
-    eq. 3 over eq. 5 at its worst corner."""
+    eq. 3 over eq. 5 at its worst corner.
+
+    The size sets A1/A3 through eq. 6. With the triode gates at VDD/2 A1/A3 spreads so far
+    over the corners that no size within the supply limit keeps eq. 3 within twice the
+    eq. 5 optimum at all of them, so the report gives that ratio instead of a limit.
+    """
     best, least_supply = None, None
     for length_um in TRIODE_LENGTHS_UM:
         for units in TRIODE_UNITS:
@@ -683,8 +687,8 @@ def size(design, tables_root, current_guess=150e-9):
     if not candidates:
         raise SizingError("no input pair reaches the weak-inversion limit at every corner")
 
-    # auxiliary pair from the eq. 5 optimum through eq. 6, then C_H, each at the current it needs,
-    # for the input pairs in order of the current that phase 2 alone asks
+    # auxiliary pair through eq. 6, then C_H, each at the current it needs, for the input pairs
+    # in order of the current that phase 2 alone asks
     failure = None
     for _, _, choice in sorted(candidates):
         try:
@@ -762,21 +766,20 @@ def size_startup(tables, design, reference):
 def check(design, rows):
     """Every limit the sizing enforces, at every corner."""
     margin = design["ota.vrefi_margin_mv"]
-    floor, corner, _ = binding(design, rows)
+    binding_floor, binding_corner, _ = binding(design, rows)
     for row in rows:
         where = f"corner {row.corner.name}"
         check_weak_inversion(row["efficiency"], where)
         check_vrefi(row["vrefi"], row["vrefi_low"], row["vrefi_high"], margin, where)
         check_phase1_swing(row["phase1_output"], row["output_room"], where)
         check_supply(row["supply"], design["supply.limit_ua"],
-                     f"{where}, with the current that the {floor} floor at {corner} asks for")
+                     f"{where}, with the current that the {binding_floor} floor at {binding_corner} asks for")
         check_phi3_window(row["phi3_residual"], row["offset_eq5"], where)
         check_a1(row["a1"], design["ota.a1_min"], where)
-        for phase in (1, 2):
-            gbw, floor = row[f"gbw_phase{phase}"], row[f"floor_phase{phase}"]
-            if gbw < floor:
-                raise SizingError(f"{where}: phase-{phase} GBW of {gbw / 1e3:.0f} kHz is below the "
-                                  f"{floor / 1e3:.0f} kHz floor")
+        for name, (gbw_key, floor_key) in FLOORS.items():
+            if row[gbw_key] < row[floor_key]:
+                raise SizingError(f"{where}: GBW of {row[gbw_key] / 1e3:.0f} kHz is below the {name} floor "
+                                  f"of {row[floor_key] / 1e3:.0f} kHz")
 
 
 def binding(design, rows):

@@ -1,5 +1,4 @@
 import math
-from dataclasses import replace
 import re
 from pathlib import Path
 
@@ -45,6 +44,8 @@ def test_design_file_reads():
     ("ia_garbled.design.toml", r"epsilon_phase2: expected a positive number, got '0.13 %'"),
     ("ia_gain_mismatch.design.toml", r"9 input units over 1 feedback units is not the gain of 10"),
     ("ia_no_limits.design.toml", r"nokit.limits.toml: limits file not found"),
+    ("ia_low_margin.design.toml", r"margin: expected a margin of at least 1, got 0.9"),
+    ("ia_epsilon_one.design.toml", r"epsilon_phase1: expected a fraction below 1, got 1.0"),
     ("missing.design.toml", r"design file not found"),
     ("not_utf8.design.toml", r"not valid TOML"),
 ])
@@ -141,6 +142,16 @@ def test_phase1_binds_when_its_floor_is_higher():
                      ((900e3, 200e3), (400e3, 100e3), (400e3, 360e3)))
     _, floor, corner = sizing._required_current(Margin(), rows, sizing.ALL_FLOORS)
     assert (floor, corner) == ("PHI3 window", "two")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_report_worst_in_both_orders(order):
+    pair = fake_rows(((300e3, 200e3), (400e3, 100e3), (400e3, 0.0)), ((900e3, 200e3), (800e3, 150e3), (800e3, 0.0)))
+    rows = pair if order == 0 else pair[::-1]
+    least = report.worst(rows, "GBW phase 2 (kHz)", lambda values: values["gbw_phase2"])
+    greatest = report.worst(rows, "eq. 7a floor (kHz)", lambda values: values["floor_phase1"])
+    assert (least.corner.name, greatest.corner.name) == ("one", "two")
+    assert "VREFI window high (V)" in report.LEAST and "VREFI window low (V)" not in report.LEAST
 
 
 # the sizing of design/ia.toml
@@ -243,14 +254,13 @@ def test_narrow_triode_against_ngspice(tmp_path):
     assert model["gds"] == pytest.approx(simulated["gds"], rel=0.10)
 
 
-# Phase 1 binds at 1.98 V, -40 C, where A1/A3 reaches 68, so an eq. 7b taken with T1
+# Phase 1 binds at 1.98 V, -40 C, where A1/A3 reaches 42, so an eq. 7b taken with T1
 # instead of T2 leaves every size as it is and no bench can see it.
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="lincds:miss:phase1_binds: eq. 7a binds at every C_H, so eq. 7b "
-                                       "with T1 moves no size")
-def test_eq7b_with_t1_moves_the_sizes(sized):
-    inputs, choice, _, _ = sized
-    wrong = replace(inputs, clock=replace(inputs.clock, phi2=inputs.clock.phi1))
-    assert sizing.size(wrong, TABLES)[0].current != choice.current
+                                                               "with T1 moves no size")
+def test_phase2_binds(sized):
+    inputs, _, _, rows = sized
+    assert sizing.binding(inputs, rows)[0] == "phase 2"
 
 
 # At ss, -40 C, 1.62 V the PHI3 transmission gate at VREF is nearly off (about 3 MOhm),
@@ -261,3 +271,64 @@ def test_hold_switch_pole_above_the_offset_loop(sized):
     _, _, _, rows = sized
     worst = min(rows, key=lambda row: row["hold_switch_pole"] / row["offset_loop_bandwidth"])
     assert worst["hold_switch_pole"] >= 3 * worst["offset_loop_bandwidth"], worst.corner.name
+
+
+# hand calculations at tt, 27 C
+
+def tt_row(sized):
+    return next(row for row in sized[3] if row.corner.name == "tt")
+
+
+def test_phase2_gbw_by_hand(sized):
+    row = tt_row(sized)
+    # mirror ratio 3 into S/H, ADC, wiring, CMFB unit and the feedback unit over the input units
+    unit, cin = 0.5e-12, row["cin"]
+    rest = 10 * unit + cin + 0.05e-12
+    load = 2.0e-12 + 0.2e-12 + 0.1e-12 + unit + unit * rest / (unit + rest)
+    assert row["gbw_phase2"] == pytest.approx(3 * row["gm1"] / (2 * math.pi * load), rel=0.03)
+
+
+def test_phase2_noise_by_hand(sized):
+    row = tt_row(sized)
+    # channel noise of the pair, 4 kT n gamma / gm per device with gamma between 1/2 and 2/3,
+    # both sides, and the pair as 3/8 of the OTA's noise power
+    pair = 2 * 4 * BOLTZMANN * 300.15 * row["point"]["m1"]["n"] * 0.6 / row["gm1"]
+    density = pair / (3 / 8)
+    expected = density * row["noise_gain"] * math.pi / 2 * row["gbw_phase2"] / 10 ** 2
+    assert row["noise_phase2"] == pytest.approx(expected, rel=0.25)
+
+
+def test_hold_ktc_by_hand(sized):
+    row = tt_row(sized)
+    summing = 11 * 0.5e-12 + row["cin"] + 0.05e-12
+    expected = 2 * BOLTZMANN * 300.15 / (4 * 0.5e-12) / row["ratio"] ** 2 * (summing / 0.5e-12 / 10) ** 2
+    assert row["noise_hold_ktc"] == pytest.approx(expected, rel=0.002)
+
+
+def test_mirror_gain_is_the_ratio_at_every_corner(sized):
+    for row in sized[3]:
+        assert row["point"]["mirror"] == pytest.approx(sizing.MIRROR_RATIO, rel=0.06), row.corner.name
+
+
+@pytest.mark.parametrize("vgs", [0.7, 0.9, 1.2])
+@pytest.mark.parametrize("current", [0.3e-6, 1.3e-6, 4e-6])
+def test_triode_both_ways_round(vgs, current):
+    tables = tables_or_fail()
+    table = tables.get(sizing.NFET, design.Corner("tt", "tt", 1.8, 27), 0.42)
+    notes = devices.Notes()
+    try:
+        forward = devices.triode(table, 4.0, 5.04, current, vgs, 0.0, notes, "probe")
+    except devices.DeviceError:
+        return
+    back = devices.triode_gate(table, 4.0, 5.04, current, forward["vds"], 0.0, notes, "probe")
+    assert back["vgs"] == pytest.approx(vgs, abs=1e-3)
+    assert back["gds"] == pytest.approx(forward["gds"], rel=1e-3)
+    assert back["gm"] == pytest.approx(forward["gm"], rel=1e-3)
+
+
+@pytest.mark.parametrize("current", [3.5e-6, 8e-6])
+def test_triode_above_the_first_step_against_ngspice(tmp_path, current):
+    model, simulated = triode_against_ngspice(tmp_path, "tt", "tt", 0.9, current, 12, split=False)
+    assert model["vds"] == pytest.approx(simulated["vds"], rel=0.05)
+    assert model["gm"] == pytest.approx(simulated["gm"], rel=0.10)
+    assert model["gds"] == pytest.approx(simulated["gds"], rel=0.10)
