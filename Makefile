@@ -9,10 +9,11 @@ TABLE_SOURCES := lincds/__main__.py lincds/tables.py lincds/gmid.py lincds/spice
 	lincds/pdk/__init__.py lincds/pdk/sky130.py
 SIZES := build/sizes/ia.sizes.toml
 SIZES_TCL := build/sizes/ia.sizes.tcl
+PREDICTIONS := build/sizes/ia.predictions.csv
 LINCDS := $(wildcard lincds/*.py lincds/*/*.py)
 SIZES_SOURCES := design/ia.toml signoff/ia.limits.toml signoff/ia_pvt.limits.toml $(LINCDS)
 
-.PHONY: all tables tables-check sizes netlist layout lef signoff test check clean
+.PHONY: all tables tables-check sizes netlist layout lef signoff predictions offset-bound test check clean
 
 all: tables sizes netlist layout lef
 
@@ -30,7 +31,7 @@ tables-check: $(TABLES)
 # sizes, from the design file and the tables; design/ia.sizes.toml is the committed record
 sizes: $(SIZES) $(SIZES_TCL)
 
-$(SIZES) $(SIZES_TCL) &: $(TABLES) $(SIZES_SOURCES)
+$(SIZES) $(SIZES_TCL) $(PREDICTIONS) &: $(TABLES) $(SIZES_SOURCES)
 	$(PYTHON) -m lincds size ia --design design/ia.toml --tables build/gmid --outdir build/sizes
 	cat build/sizes/ia.sizing.md
 
@@ -67,10 +68,27 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 signoff: all
 	signoff run signoff/ia.toml
 
+# The tool against the OTA bench on the extracted netlist. A1 and GBW come from the
+# sign-off run's rows, so predictions runs after signoff; A3, A1/A3 and the currents,
+# which no row holds, from signoff sim.
+OTA_SIM := build/check/ota.sim.txt
+
+$(OTA_SIM): $(SIZES) build/gds/ota.gds build/netlists/ota.spice build/benches/ota_ac.spice signoff/ia.toml \
+		signoff/ia.cells.toml
+	mkdir -p $(dir $@)
+	signoff sim signoff/ia.toml ota > $@.part
+	mv $@.part $@
+
+predictions: $(OTA_SIM) $(PREDICTIONS)
+	$(PYTHON) -m lincds check ia
+
+offset-bound: $(OTA_SIM)
+	$(PYTHON) -m lincds offset-bound ia
+
 test: $(TABLES)
 	$(PYTHON) -m pytest -q -rx tests
 
-check: test tables-check signoff
+check: test tables-check signoff predictions offset-bound
 
 clean:
 	rm -rf build

@@ -23,6 +23,7 @@ def cmd_size(args):
     report.write(sizes_path, report.sizes_text(inputs, choice, reference))
     sizes.write_tcl(sizes.load(sizes_path), outdir / f"{args.block}.sizes.tcl")
     report.write(outdir / f"{args.block}.sizing.md", report.report_text(inputs, choice, reference, rows, seconds))
+    report.write(outdir / f"{args.block}.predictions.csv", report.predictions_text(rows))
     floor, corner, margin = sizing.binding(inputs, rows)
     print(f"lincds size {args.block}: {choice.current * 1e9:.1f} nA per unit at tt, 27 C; the {floor} floor "
           f"binds at {corner} with margin {margin:.3f}; {len(rows)} corners in {seconds:.1f} s")
@@ -93,6 +94,83 @@ def cmd_tables_check(args):
     return 0
 
 
+def cmd_check(args):
+    from lincds import check, design
+    inputs = design.load(args.design)
+    corners = [corner.name for corner in inputs.ci_corners]
+    comparisons = check.predictions(args.predictions, args.sizes, args.sim, args.values, args.report, corners)
+    pending = check.read_pending(args.pending, check.PREDICTION_ROW)
+    misses = {comparison.row: comparison for comparison in comparisons if comparison.miss}
+    unlisted, stale = check.sort_misses(misses, pending)
+    limit = f"{100 * check.LIMIT:g} %"
+
+    width = max(len("corner"), *(len(corner) for corner in corners))
+    print(f"{'corner':{width}} {'figure':11} {'unit':4} {'predicted':>11} {'simulated':>11} {'deviation':>10}")
+    for comparison in comparisons:
+        mark = "" if not comparison.miss else "  listed" if comparison.row in pending else "  MISS"
+        print(f"{comparison.corner:{width}} {comparison.figure:11} {check.FIGURES[comparison.figure][2]:4} "
+              f"{comparison.predicted:11.5g} {comparison.simulated:11.5g} "
+              f"{100 * comparison.deviation:+8.2f} %{mark}")
+    for figure in check.FIGURES:
+        worst = check.largest([comparison for comparison in comparisons if comparison.figure == figure])
+        print(f"largest deviation of {figure}: {100 * worst.deviation:+.2f} % at {worst.corner}")
+
+    problems = [f"{misses[key].figure} at {misses[key].corner} deviates {100 * misses[key].deviation:+.1f} % "
+                f"from the simulation, beyond {limit}, and is not listed in {args.pending}" for key in unlisted]
+    compared = {comparison.row: comparison for comparison in comparisons}
+    for key in stale:
+        if key in compared:
+            problems.append(f"{key} is listed in {args.pending}, but {compared[key].figure} at "
+                            f"{compared[key].corner} deviates only {100 * compared[key].deviation:+.1f} %; "
+                            f"drop the row")
+        else:
+            problems.append(f"{key} in {args.pending} names no figure at a CI corner; drop the row")
+    if problems:
+        raise check.CheckError("; ".join(problems))
+
+    worst = check.largest(comparisons)
+    verdict = f"{len(misses)} listed beyond {limit}" if misses else f"within {limit}"
+    print(f"lincds check ia: {len(check.FIGURES)} figures at {len(corners)} corners, largest deviation "
+          f"{100 * worst.deviation:+.1f} % ({worst.figure} at {worst.corner}), {verdict}")
+    return 0
+
+
+def cmd_offset_bound(args):
+    from lincds import check, design
+    bounds = check.offset_bounds(args.sim, design.load(args.design))
+    pending = check.read_pending(args.pending, check.OFFSET_ROW)
+    fails = {bound.row: bound for bound in bounds if bound.fails}
+    unlisted, stale = check.sort_misses(fails, pending)
+
+    width = max(len("corner"), *(len(bound.corner) for bound in bounds))
+    print(f"{'corner':{width}} {'A1':>9} {'A3':>9} {'A1/A3':>7} {'eq. 3 uV':>9} {'eq. 5 uV':>9} {'ratio':>6}")
+    for bound in bounds:
+        mark = "" if not bound.fails else "  listed" if bound.row in pending else "  MISS"
+        print(f"{bound.corner:{width}} {bound.a1:9.5g} {bound.a3:9.5g} {bound.a1 / bound.a3:7.2f} "
+              f"{bound.eq3 * 1e6:9.3f} {bound.eq5 * 1e6:9.3f} {bound.ratio:6.2f}{mark}")
+    for key in pending:
+        if key in fails:
+            print(f"offset bound: at {fails[key].corner} eq. 3 is {fails[key].ratio:.2f} times the eq. 5 "
+                  f"bound, a listed miss ({key})")
+
+    problems = [fails[key].message() for key in unlisted]
+    corners = {bound.row: bound for bound in bounds}
+    for key in stale:
+        if key in corners:
+            problems.append(f"{key} is listed in {args.pending}, but eq. 3 at {corners[key].corner} is only "
+                            f"{corners[key].ratio:.2f} times the eq. 5 bound; drop the row")
+        else:
+            problems.append(f"{key} in {args.pending} names no CI corner; drop the row")
+    if problems:
+        raise check.CheckError("; ".join(problems))
+
+    worst = check.largest_ratio(bounds)
+    listed = f", {len(fails)} listed beyond it" if fails else ""
+    print(f"lincds offset-bound ia: eq. 3 within twice the eq. 5 bound at {len(bounds) - len(fails)} of "
+          f"{len(bounds)} corners{listed}, largest ratio {worst.ratio:.2f} at {worst.corner}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lincds")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -143,6 +221,24 @@ def main(argv=None):
     check.add_argument("--survey", action="store_true",
                        help="compare at lengths between the grid points instead, and print only")
     check.set_defaults(run=cmd_tables_check)
+
+    predicted = commands.add_parser("check", help="compare the sizing's predictions with the OTA bench")
+    predicted.add_argument("block", choices=["ia"])
+    predicted.add_argument("--predictions", default="build/sizes/ia.predictions.csv")
+    predicted.add_argument("--sizes", default="build/sizes/ia.sizes.toml")
+    predicted.add_argument("--sim", default="build/check/ota.sim.txt")
+    predicted.add_argument("--values", default="build/signoff/ia/spec/values.csv")
+    predicted.add_argument("--report", default="build/signoff/ia/report.json")
+    predicted.add_argument("--design", default="design/ia.toml")
+    predicted.add_argument("--pending", default="signoff/pending")
+    predicted.set_defaults(run=cmd_check)
+
+    bound = commands.add_parser("offset-bound", help="compare eq. 3 from the simulated A1 and A3 with eq. 5")
+    bound.add_argument("block", choices=["ia"])
+    bound.add_argument("--sim", default="build/check/ota.sim.txt")
+    bound.add_argument("--design", default="design/ia.toml")
+    bound.add_argument("--pending", default="signoff/pending")
+    bound.set_defaults(run=cmd_offset_bound)
 
     args = parser.parse_args(argv)
     try:

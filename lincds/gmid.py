@@ -1,5 +1,6 @@
 """gm/ID tables of the kit's transistors: names, reading and lookup."""
 
+import gzip
 import itertools
 import math
 from pathlib import Path
@@ -28,6 +29,8 @@ POSITIVE = LOG_QUANTITIES + ("gm_id", "vdsat")
 IC_ONE_RATIO = 1.0 / (0.5 + math.sqrt(1.25))
 
 HEADER_KEYS = ("kit", "device", "corner", "vdd", "temp", "w_um")
+# 189 tables take about 3 GB as plain text and 1.2 GB gzipped
+SUFFIX = ".csv.gz"
 
 
 def voltage_label(vdd):
@@ -38,10 +41,9 @@ def temperature_label(temp):
     return f"m{-temp:g}c" if temp < 0 else f"{temp:g}c"
 
 
-def table_name(device, corner, vdd, temp, width=None):
-    """Name of a table; width is given only for a width other than the kit's default."""
-    label = "" if width is None else f"_w{width:g}".replace(".", "p")
-    return f"{device}{label}_{corner}_{voltage_label(vdd)}_{temperature_label(temp)}"
+def table_name(device, corner, vdd, temp, width):
+    label = f"w{width:g}".replace(".", "p")
+    return f"{device}_{label}_{corner}_{voltage_label(vdd)}_{temperature_label(temp)}"
 
 
 def header(kit, device, corner, vdd, temp, width):
@@ -49,7 +51,24 @@ def header(kit, device, corner, vdd, temp, width):
             f"corner={corner} vdd={vdd:g} temp={temp:g} w_um={width:g}")
 
 
-def table_path(root, device, corner, vdd, temp, kit="sky130", width=None):
+def table_width(facts, device, width):
+    """The table width equal to width. A width without tables of its own is refused, even
+    where a table shares its model bin, because the width moves the model within a bin too."""
+    widths = facts.TABLE_WIDTHS_UM[device]
+    if not positive_number(width):
+        raise TableError(f"the width of a {device} must be a positive number of um, got {width!r}")
+    for known in widths:
+        if math.isclose(width, known, rel_tol=1e-9):
+            return known
+    listed = ", ".join(f"{known:g}" for known in widths)
+    edges = facts.width_bin(device, width)
+    where = (f"model bin {edges[0]:g} to {edges[1]:g} um" if edges
+             else "outside the model's width bins")
+    raise TableError(f"no tables of {device} at W = {width:g} um ({where}); tables are drawn only at "
+                     f"{listed} um, and no other width's table stands in")
+
+
+def table_path(root, device, corner, vdd, temp, width, kit="sky130"):
     try:
         facts = pdk.load(kit)
     except pdk.KitError as error:
@@ -60,11 +79,8 @@ def table_path(root, device, corner, vdd, temp, kit="sky130", width=None):
     if not any(corner == c and math.isclose(vdd, v) and math.isclose(temp, t) for c, v, t in known):
         listed = ", ".join(f"{c} {v:g} V {t:g} C" for c, v, t in known)
         raise TableError(f"no table for {corner} {vdd:g} V {temp:g} C (tables: {listed})")
-    if width is not None and not any(math.isclose(width, known) for known in facts.TABLE_WIDTHS_UM):
-        listed = ", ".join(f"{known:g}" for known in facts.TABLE_WIDTHS_UM)
-        raise TableError(f"no tables of W = {width:g} um (tables: {listed} um)")
-    label = None if width is None or math.isclose(width, facts.TABLE_WIDTH_UM) else width
-    return Path(root) / f"{table_name(device, corner, vdd, temp, label)}.csv"
+    width = table_width(facts, device, width)
+    return Path(root) / f"{table_name(device, corner, vdd, temp, width)}{SUFFIX}"
 
 
 def _read_header(path, line):
@@ -88,19 +104,22 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: gm/ID table not found (build it with `lincds tables`)")
-    with path.open() as stream:
-        meta = _read_header(path, stream.readline().rstrip("\n"))
-        try:
+    opener = gzip.open if path.suffix == ".gz" else open
+    try:
+        with opener(path, "rt") as stream:
+            meta = _read_header(path, stream.readline().rstrip("\n"))
             frame = pd.read_csv(stream, dtype=float)
-        except (ValueError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
-            raise TableError(f"{path}: garbled table ({str(error).splitlines()[0]})") from None
+    except (ValueError, OSError, EOFError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+        if isinstance(error, TableError):
+            raise
+        raise TableError(f"{path}: garbled table ({str(error).splitlines()[0]})") from None
     if tuple(frame.columns) != COLUMNS:
         raise TableError(f"{path}: columns {', '.join(frame.columns)} are not {', '.join(COLUMNS)}")
     return Table(meta, frame, path)
 
 
-def load(root, device, corner, vdd, temp, kit="sky130", width=None):
-    path = table_path(root, device, corner, vdd, temp, kit, width)
+def load(root, device, corner, vdd, temp, width, kit="sky130"):
+    path = table_path(root, device, corner, vdd, temp, width, kit)
     table = read(path)
     expected = {"kit": kit, "device": device, "corner": corner}
     for key, value in expected.items():
@@ -108,7 +127,7 @@ def load(root, device, corner, vdd, temp, kit="sky130", width=None):
             raise TableError(f"{path}: header says {key}={table.meta[key]}, expected {value}")
     if not (math.isclose(table.meta["vdd"], vdd) and math.isclose(table.meta["temp"], temp)):
         raise TableError(f"{path}: header is for {table.meta['vdd']:g} V {table.meta['temp']:g} C")
-    if width is not None and not math.isclose(table.meta["w_um"], width):
+    if not math.isclose(table.meta["w_um"], width):
         raise TableError(f"{path}: header is for W = {table.meta['w_um']:g} um, expected {width:g} um")
     return table
 

@@ -16,7 +16,7 @@ STYLES = {-40: "--", 27: "-", 125: ":"}
 
 
 def write(root, kit_name="sky130"):
-    """One PNG per device: gm/ID against ID/W and gm/gds against gm/ID, at three lengths."""
+    """One PNG per device at its widest table: gm/ID against ID/W and gm/gds against gm/ID, at three lengths."""
     kit = pdk.load(kit_name)
     root = Path(root)
     supply = min(kit.SUPPLY_ENDS)
@@ -24,9 +24,10 @@ def write(root, kit_name="sky130"):
     conditions.append(kit.NOMINAL)
     written = []
     for device in kit.TABLE_DEVICES:
+        width = max(kit.TABLE_WIDTHS_UM[device])
         figure, axes = plt.subplots(2, len(LENGTHS_UM), figsize=(5 * len(LENGTHS_UM), 9))
         for corner, vdd, temp in conditions:
-            table = gmid.load(root, device, corner, vdd, temp, kit_name)
+            table = gmid.load(root, device, corner, vdd, temp, width, kit_name)
             label = f"{corner} {vdd:g} V {temp:g} C"
             for column, length in enumerate(LENGTHS_UM):
                 curve = table.curve(length, DRAIN_V)
@@ -34,7 +35,7 @@ def write(root, kit_name="sky130"):
                 axes[0, column].semilogx(curve["id_w"] * 1e6, curve["gm_id"], **style)
                 axes[1, column].semilogy(curve["gm_id"], curve["gm_gds"], **style)
         for column, length in enumerate(LENGTHS_UM):
-            axes[0, column].set(title=f"{device}, L = {length:g} um, |VDS| = {DRAIN_V:g} V",
+            axes[0, column].set(title=f"{device}, W = {width:g} um, L = {length:g} um, |VDS| = {DRAIN_V:g} V",
                                 xlabel="ID/W (uA/um)", ylabel="gm/ID (1/V)")
             axes[1, column].set(xlabel="gm/ID (1/V)", ylabel="gm/gds")
             for axis in axes[:, column]:

@@ -104,6 +104,8 @@ def _table(header, rows):
 FIGURES = [
     ("bias current per unit (nA)", lambda v: v["current"] * 1e9, "{:.1f}"),
     ("GBW phase 2 (kHz)", lambda v: v["gbw_phase2"] / 1e3, "{:.0f}"),
+    ("unity-gain frequency, phase-2 load (kHz)", lambda v: v["unity_phase2"] / 1e3, "{:.0f}"),
+    ("mirror pole (MHz)", lambda v: v["mirror_pole"] / 1e6, "{:.2f}"),
     ("eq. 7b floor (kHz)", lambda v: v["floor_phase2"] / 1e3, "{:.0f}"),
     ("GBW phase 1 (kHz)", lambda v: v["gbw_phase1"] / 1e3, "{:.0f}"),
     ("eq. 7a floor (kHz)", lambda v: v["floor_phase1"] / 1e3, "{:.0f}"),
@@ -143,8 +145,8 @@ FIGURES = [
      "{:.1f}"),
 ]
 # figures whose worst is the least, the rest the greatest
-LEAST = {"GBW phase 2 (kHz)", "GBW phase 1 (kHz)", "A1", "output range from VREF (mV)",
-         "gm/ID of the pair times n UT", "hold switch pole over offset-loop bandwidth", "tail VSD (V)",
+LEAST = {"GBW phase 2 (kHz)", "unity-gain frequency, phase-2 load (kHz)", "mirror pole (MHz)", "GBW phase 1 (kHz)",
+         "A1", "output range from VREF (mV)", "gm/ID of the pair times n UT", "hold switch pole over offset-loop bandwidth", "tail VSD (V)",
          "VREFI window high (V)"}
 
 
@@ -194,6 +196,24 @@ def report_text(design, choice, reference, rows, seconds):
     if notes:
         lines += ["", "## Outside the tables", ""]
         lines += [f"- {where}: {note}" for where, note in notes]
+    return "\n".join(lines) + "\n"
+
+
+# predictions of the OTA bench's figures, which `lincds check ia` compares with it
+PREDICTIONS = [
+    ("gbw_hz", lambda v: v["unity_phase2"]),
+    ("a1", lambda v: v["a1"]),
+    ("a3", lambda v: v["a3"]),
+    ("a1_over_a3", lambda v: v["ratio"]),
+    ("supply_ua", lambda v: v["supply_ota"] * 1e6),
+    ("current_na", lambda v: v["current"] * 1e9),
+]
+
+
+def predictions_text(rows):
+    lines = [HEADER.replace("; do not edit", ", the OTA bench's figures as the tool predicts them; do not edit"),
+             ",".join(["corner"] + [name for name, _ in PREDICTIONS])]
+    lines += [",".join([row.corner.name] + [f"{get(row.values):.6g}" for _, get in PREDICTIONS]) for row in rows]
     return "\n".join(lines) + "\n"
 
 

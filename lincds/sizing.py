@@ -103,17 +103,13 @@ class Tables:
         self.root = root
         self._loaded = {}
 
-    def get(self, device, corner, width=None):
-        """The table of the device at the corner, drawn at the table width nearest to width."""
-        kit = pdk.load(KIT)
-        nearest = None
-        if width is not None:
-            nearest = min(kit.TABLE_WIDTHS_UM, key=lambda known: abs(math.log(known / width)))
-        key = (device, corner.process, corner.vdd, corner.temp, nearest)
+    def get(self, device, corner, width):
+        """The table of the device at the corner, drawn at exactly its unit width (um)."""
+        key = (device, corner.process, corner.vdd, corner.temp, width)
         if key not in self._loaded:
             try:
-                self._loaded[key] = gmid.load(self.root, device, corner.process, corner.vdd, corner.temp, KIT,
-                                              nearest)
+                self._loaded[key] = gmid.load(self.root, device, corner.process, corner.vdd, corner.temp, width,
+                                              KIT)
             except gmid.TableError as error:
                 raise SizingError(f"corner {corner.name}: {error}") from None
         return self._loaded[key]
@@ -170,8 +166,8 @@ def resistance(segments, length, corner):
 def _reference_difference(tables, corner, current, resistance_value, notes):
     """VGS of the single unit less VGS of the wide device, at one current. The wide device's
     drain is taken at 0.6 V, where the bias block must hold it."""
-    table = tables.get(NFET, corner)
     width, length = REFERENCE_UNIT
+    table = tables.get(NFET, corner, width)
     # the single unit is diode connected, so its VDS is its own VGS
     vgs = 0.6
     for _ in range(3):
@@ -228,33 +224,39 @@ def _source_side(table, l, w, current, vds, vsb, notes, what):
 def ota(tables, corner, choice, current, vrefi, notes):
     """Operating point of one side of the OTA in phase 1, with the offset loop settled, and
     its small-signal figures with the auxiliary gates held."""
-    n_table, p_table = tables.get(NFET, corner), tables.get(PFET, corner)
-    n_narrow = tables.get(NFET, corner, TRIODE_WIDTH_UM)
+    # each device from the table of its own unit width
+    source_table = tables.get(PFET, corner, SOURCE_UNIT[0])
+    tail_table = tables.get(PFET, corner, TAIL_UNIT[0])
+    pair_table = tables.get(PFET, corner, PAIR_WIDTH_UM)
+    pcascode_table = tables.get(PFET, corner, PCASCODE_UNIT[0])
+    mirror_table = tables.get(NFET, corner, DIODE_UNIT[0])
+    ncascode_table = tables.get(NFET, corner, NCASCODE_UNIT[0])
+    triode_table = tables.get(NFET, corner, TRIODE_WIDTH_UM)
     vdd, vref = corner.vdd, corner.vdd / 2
     ratio = MIRROR_RATIO
 
     # VBP from one diode-connected source unit, then what the tail and a source carry
     vsg_bias = 0.9
     for _ in range(3):
-        vsg_bias = saturated(p_table, SOURCE_UNIT[1], SOURCE_UNIT[0], current, vsg_bias, 0.0, notes, "VBP diode")["vgs"]
-    source_current = current_at(p_table, SOURCE_UNIT[1], ratio * SOURCE_UNIT[0], vsg_bias, PCASCODE_OFFSET_V, 0.0,
+        vsg_bias = saturated(source_table, SOURCE_UNIT[1], SOURCE_UNIT[0], current, vsg_bias, 0.0, notes, "VBP diode")["vgs"]
+    source_current = current_at(source_table, SOURCE_UNIT[1], ratio * SOURCE_UNIT[0], vsg_bias, PCASCODE_OFFSET_V, 0.0,
                                 notes, "M6")
 
     triode_width = TRIODE_WIDTH_UM * choice.triode_units
     pair_width = PAIR_WIDTH_UM * choice.pair_units
     pair_current, vsg1, vgs3 = current, 0.9, 0.55
     for _ in range(3):
-        m11 = triode(n_narrow, choice.triode_length, triode_width, pair_current, vref, 0.0, notes, "M11")
-        vgs3 = saturated(n_table, DIODE_UNIT[1], DIODE_UNIT[0], pair_current, vgs3, m11["vds"], notes, "M3")["vgs"]
+        m11 = triode(triode_table, choice.triode_length, triode_width, pair_current, vref, 0.0, notes, "M11")
+        vgs3 = saturated(mirror_table, DIODE_UNIT[1], DIODE_UNIT[0], pair_current, vgs3, m11["vds"], notes, "M3")["vgs"]
         drain1 = m11["vds"] + vgs3
         tail = vrefi + vsg1
-        m1 = saturated(p_table, choice.pair_length, pair_width, pair_current, tail - drain1, vdd - tail, notes, "M1")
+        m1 = saturated(pair_table, choice.pair_length, pair_width, pair_current, tail - drain1, vdd - tail, notes, "M1")
         vsg1 = m1["vgs"]
         tail = vrefi + vsg1
-        pair_current = current_at(p_table, TAIL_UNIT[1], 2 * TAIL_UNIT[0], vsg_bias, vdd - tail, 0.0, notes,
+        pair_current = current_at(tail_table, TAIL_UNIT[1], 2 * TAIL_UNIT[0], vsg_bias, vdd - tail, 0.0, notes,
                                   "M9") / 2
 
-    m3 = _source_side(n_table, DIODE_UNIT[1], DIODE_UNIT[0], pair_current, vgs3, m11["vds"], notes, "M3")
+    m3 = _source_side(mirror_table, DIODE_UNIT[1], DIODE_UNIT[0], pair_current, vgs3, m11["vds"], notes, "M3")
 
     # With the offset loop settled, M5 carries what the source gives, which sets the
     # source of M5 and from it the gate of M13.
@@ -263,15 +265,15 @@ def ota(tables, corner, choice, current, vrefi, notes):
     # 14 halvings leave 15 uV
     for _ in range(14):
         middle = (low + high) / 2
-        carried = current_at(n_table, DIODE_UNIT[1], ratio * DIODE_UNIT[0], drain1 - middle, y - middle, middle,
+        carried = current_at(mirror_table, DIODE_UNIT[1], ratio * DIODE_UNIT[0], drain1 - middle, y - middle, middle,
                              notes, "M5")
         low, high = (middle, high) if carried > source_current else (low, middle)
-    m13 = triode_gate(n_narrow, choice.triode_length, ratio * triode_width, source_current, low, 0.0, notes, "M13")
-    m5 = _source_side(n_table, DIODE_UNIT[1], ratio * DIODE_UNIT[0], source_current, y - low, low, notes, "M5")
-    m15 = _source_side(n_table, NCASCODE_UNIT[1], NCASCODE_UNIT[0], source_current, vref - y, y, notes, "M15")
-    m6 = saturated(p_table, SOURCE_UNIT[1], ratio * SOURCE_UNIT[0], source_current, PCASCODE_OFFSET_V, 0.0,
+    m13 = triode_gate(triode_table, choice.triode_length, ratio * triode_width, source_current, low, 0.0, notes, "M13")
+    m5 = _source_side(mirror_table, DIODE_UNIT[1], ratio * DIODE_UNIT[0], source_current, y - low, low, notes, "M5")
+    m15 = _source_side(ncascode_table, NCASCODE_UNIT[1], NCASCODE_UNIT[0], source_current, vref - y, y, notes, "M15")
+    m6 = saturated(source_table, SOURCE_UNIT[1], ratio * SOURCE_UNIT[0], source_current, PCASCODE_OFFSET_V, 0.0,
                    notes, "M6")
-    m17 = _source_side(p_table, PCASCODE_UNIT[1], PCASCODE_UNIT[0], source_current,
+    m17 = _source_side(pcascode_table, PCASCODE_UNIT[1], PCASCODE_UNIT[0], source_current,
                        vdd - PCASCODE_OFFSET_V - vref, PCASCODE_OFFSET_V, notes, "M17")
 
     # small signal
@@ -292,8 +294,8 @@ def ota(tables, corner, choice, current, vrefi, notes):
 
     # the window edges, with the tail at its least VSD
     efficiency = m1["gm_id"] * m1["n"] * thermal_voltage(corner.temp)
-    edge = saturated(p_table, choice.pair_length, pair_width, pair_current,
-                     max(vdd - TAIL_VSD_MIN_V - drain1, p_table.drain_voltages[0]), TAIL_VSD_MIN_V, notes,
+    edge = saturated(pair_table, choice.pair_length, pair_width, pair_current,
+                     max(vdd - TAIL_VSD_MIN_V - drain1, pair_table.drain_voltages[0]), TAIL_VSD_MIN_V, notes,
                      "M1 at the upper VREFI edge")
     window_high = vdd - TAIL_VSD_MIN_V - edge["vgs"]
     window_low = max(0.0, drain1 + PAIR_VSD_MIN_V - vsg1)
@@ -356,8 +358,9 @@ def evaluate(design, tables, corner, choice, reference):
     sample_hold = design["load.sample_hold_pf"] * unit / unit_capacitance(design, "nominal")
     summing = sampling + feedback + point["cin"] + design["load.input_wiring_pf"]
     branch = feedback * (summing - feedback) / summing
-    v["load_phase2"] = sample_hold + design["load.adc_pf"] + design["load.wiring_pf"] + cmfb + branch
-    v["load_phase1"] = hold + cmfb + design["load.wiring_pf"]
+    own = design["load.ota_output_pf"]
+    v["load_phase2"] = sample_hold + design["load.adc_pf"] + design["load.wiring_pf"] + cmfb + branch + own
+    v["load_phase1"] = hold + cmfb + design["load.wiring_pf"] + own
     v["noise_gain"] = summing / feedback
     v["hold"] = hold
     v["sampling"] = sampling
@@ -377,6 +380,13 @@ def evaluate(design, tables, corner, choice, reference):
 
     # settling
     v["gbw_phase2"] = equations.gbw_from_load(point["gm_out"], v["load_phase2"])
+    # The closed loop crosses over near GBW/12, far below the mirror pole, so the floors
+    # take the GBW of eq. 8. The open-loop unity-gain frequency, which the OTA bench
+    # measures, is lowered by the pole.
+    m3, m5 = point["m3"], point["m5"]
+    diode = (1 + m3["gms"] / point["m11"]["gds"]) / m3["gm"]
+    v["mirror_pole"] = 1 / (2 * math.pi * diode * (m3["cgg"] + m5["cgg"] + design["load.ota_mirror_pf"]))
+    v["unity_phase2"] = unity_gain_frequency(v["gbw_phase2"], v["mirror_pole"])
     v["gbw_phase1"] = equations.gbw_from_load(point["gm_out"], v["load_phase1"])
     epsilon2, epsilon1 = design["settling.epsilon_phase2"], design["settling.epsilon_phase1"]
     shorting = v["ron_shorting"] * sampling / 2 * math.log(1 / epsilon2)
@@ -426,6 +436,11 @@ def evaluate(design, tables, corner, choice, reference):
     v["slew_eq10"] = equations.slew_weak_inversion(v["gbw_phase2"], point["m1"]["n"], corner.temp + ZERO_CELSIUS)
     v["slew_tail"] = 2 * current / v["load_phase2"]
     return figures
+
+
+def unity_gain_frequency(gbw, pole):
+    """Where gbw/f over sqrt(1 + (f/pole)^2) falls to 1: a pole well above the dominant one."""
+    return gbw * math.sqrt(2 / (1 + math.sqrt(1 + 4 * (gbw / pole) ** 2)))
 
 
 # the checks that the sizing enforces

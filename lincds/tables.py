@@ -1,6 +1,7 @@
 """Build the gm/ID tables from batch ngspice sweeps, one deck per device and condition."""
 
 import concurrent.futures
+import gzip
 import math
 import os
 import shutil
@@ -50,30 +51,40 @@ def bias_sources(polarity, vgs=0.0, vds=0.0, vsb=0.0, gate_ac=False):
     return [f"vg 0 g {gate}", f"vd 0 d {vds:.9g}", f"vb b 0 {vsb:.9g}"]
 
 
-def deck(kit, device, corner, vdd, temp, width=None):
+def instance(width_index, length_index):
+    return f"x{width_index}_{length_index}"
+
+
+def deck(kit, device, corner, vdd, temp):
+    """One deck for every width and length of the device, so that the models load once."""
     polarity = kit.DEVICES[device]["polarity"]
-    width = width or kit.TABLE_WIDTH_UM
+    widths = kit.TABLE_WIDTHS_UM[device]
     vgs_step, vds_step = kit.TABLE_VGS_STEP, kit.TABLE_VDS_STEP
 
     # a supply the steps do not divide is refused here
     for step in (vgs_step, vds_step):
         steps(vdd, step)
-    lines = [f"* gm/ID sweep of {device}, {corner}, {vdd:g} V, {temp:g} C, W = {width:g} um",
+    listed = ", ".join(f"{width:g}" for width in widths)
+    lines = [f"* gm/ID sweep of {device}, {corner}, {vdd:g} V, {temp:g} C, W = {listed} um",
              f".lib {kit.model_library()} {corner}",
              f".temp {temp:g}",
              ""]
 
     lines += bias_sources(polarity)
-    for index, length in enumerate(kit.TABLE_LENGTHS_UM):
-        lines.append(kit.instance_line(f"x{index}", "d", "g", "0", "b", device, width, length))
+    for width_index, width in enumerate(widths):
+        for length_index, length in enumerate(kit.TABLE_LENGTHS_UM):
+            lines.append(kit.instance_line(instance(width_index, length_index), "d", "g", "0", "b", device,
+                                           width, length))
     lines.append("")
     lines.append(".save v(g) v(d)")
-    for index in range(len(kit.TABLE_LENGTHS_UM)):
-        vectors = " ".join(kit.op_vector(device, f"x{index}", name) for name in PARAMETERS)
-        lines.append(f".save {vectors}")
+    for width_index in range(len(widths)):
+        for length_index in range(len(kit.TABLE_LENGTHS_UM)):
+            vectors = " ".join(kit.op_vector(device, instance(width_index, length_index), name)
+                               for name in PARAMETERS)
+            lines.append(f".save {vectors}")
 
     lines += ["", ".control", "set filetype=binary"]
-    for index, bias in enumerate(kit.TABLE_BODY_BIASES):
+    for index, bias in enumerate(kit.body_biases(vdd)):
         lines += [f"alter vb dc = {bias:g}",
                   f"dc vg 0 {vdd:g} {vgs_step:g} vd {vds_step:g} {vdd:g} {vds_step:g}",
                   f"write bias{index}.raw"]
@@ -88,22 +99,32 @@ def _vector(raw, name, path):
     raise BuildError(f"{path}: no vector {name}")
 
 
-def frame(kit, device, vdd, folder, width=None):
-    """Read the sweeps of one deck into a table of every length, body bias, VDS and VGS."""
+def sweeps(kit, vdd, folder):
+    """The raw files of one deck, a (path, body bias, raw, VGS, VDS) for each body bias, each
+    checked to cover the table grid."""
     gates, drains = gate_grid(kit, vdd), drain_grid(kit, vdd)
-    width = width or kit.TABLE_WIDTH_UM
-    pieces = []
-    for index, bias in enumerate(kit.TABLE_BODY_BIASES):
+    expected_vgs, expected_vds = np.meshgrid(gates, drains)
+    result = []
+    for index, bias in enumerate(kit.body_biases(vdd)):
         path = Path(folder) / f"bias{index}.raw"
         raw = spice.read_raw(path)
         vgs, vds = np.abs(_vector(raw, "v(g)", path)), np.abs(_vector(raw, "v(d)", path))
-        expected_vgs, expected_vds = np.meshgrid(gates, drains)
         if vgs.size != expected_vgs.size or not (np.allclose(vgs, expected_vgs.ravel(), atol=1e-6)
                                                   and np.allclose(vds, expected_vds.ravel(), atol=1e-6)):
             raise BuildError(f"{path}: the sweep does not cover VGS 0 to {vdd:g} V and VDS "
                              f"{drains[0]:g} to {vdd:g} V on the table grid")
+        result.append((path, bias, raw, vgs, vds))
+    return result
+
+
+def frame(kit, device, swept, width):
+    """The table of one width from the sweeps of its deck: every length, body bias, VDS and VGS."""
+    width = gmid.table_width(kit, device, width)
+    width_index = kit.TABLE_WIDTHS_UM[device].index(width)
+    pieces = []
+    for path, bias, raw, vgs, vds in swept:
         for number, length in enumerate(kit.TABLE_LENGTHS_UM):
-            values = {name: _vector(raw, kit.op_vector(device, f"x{number}", name), path)
+            values = {name: _vector(raw, kit.op_vector(device, instance(width_index, number), name), path)
                       for name in PARAMETERS}
             # the model reports p-type values as magnitudes too, so a sign is an error
             for name in POSITIVE:
@@ -145,12 +166,16 @@ def frame(kit, device, vdd, folder, width=None):
 
 
 def write(table, path, header):
+    """Write a table, gzipped when the name ends in .gz. The text is formatted in one
+    piece and compressed at level 1, which costs little over writing it plain."""
     path = Path(path)
+    values = table.to_numpy()
+    row = ",".join(["%.6g"] * values.shape[1]) + "\n"
+    text = header + "\n" + ",".join(table.columns) + "\n" + (row * len(values)) % tuple(values.ravel())
+    data = gzip.compress(text.encode(), compresslevel=1) if path.suffix == ".gz" else text.encode()
     partial = path.with_name(path.name + ".part")
     try:
-        with partial.open("w") as stream:
-            stream.write(header + "\n" + ",".join(table.columns) + "\n")
-            np.savetxt(stream, table.to_numpy(), fmt="%.6g", delimiter=",")
+        partial.write_bytes(data)
         partial.replace(path)
     finally:
         partial.unlink(missing_ok=True)
@@ -165,27 +190,35 @@ def drive(kit, table, vdd):
     return float(row.id_w.iloc[0])
 
 
-def _name(kit, device, corner, vdd, temp, width):
-    return gmid.table_name(device, corner, vdd, temp, None if width == kit.TABLE_WIDTH_UM else width)
-
-
-def build_one(kit_name, device, corner, vdd, temp, width, outdir):
+def build_one(kit_name, device, corner, vdd, temp, outdir):
+    """Run the deck of one device and condition, and write the table of each of its widths."""
     kit = pdk.load(kit_name)
     start = time.monotonic()
-    name = _name(kit, device, corner, vdd, temp, width)
+    name = deck_name(device, corner, vdd, temp)
     folder = Path(outdir) / "runs" / name
-    spice.run(deck(kit, device, corner, vdd, temp, width), folder)
-    table = frame(kit, device, vdd, folder, width)
-    write(table, Path(outdir) / PARTIAL / f"{name}.csv",
-          gmid.header(kit_name, device, corner, vdd, temp, width))
+    spice.run(deck(kit, device, corner, vdd, temp), folder)
+    swept = sweeps(kit, vdd, folder)
+    results = []
+    for width in kit.TABLE_WIDTHS_UM[device]:
+        table = frame(kit, device, swept, width)
+        table_name = gmid.table_name(device, corner, vdd, temp, width)
+        write(table, Path(outdir) / PARTIAL / f"{table_name}{gmid.SUFFIX}",
+              gmid.header(kit_name, device, corner, vdd, temp, width))
+        meta = {"kit": kit_name, "device": device, "corner": corner, "vdd": vdd, "temp": temp,
+                "w_um": width}
+        weak = WEAK_INVERSION[device]
+        vgs_weak = gmid.Table(meta, table, table_name).lookup(weak["l_um"], WEAK_INVERSION_VDS,
+                                                              id_w=weak["id_w"])["vgs"]
+        results.append({"device": device, "corner": corner, "vdd": vdd, "temp": temp, "w_um": width,
+                        "id_w_drive": drive(kit, table, vdd), "vgs_weak": vgs_weak})
     for raw in folder.glob("*.raw"):
         raw.unlink()
-    meta = {"kit": kit_name, "device": device, "corner": corner, "vdd": vdd, "temp": temp,
-            "w_um": width}
-    weak = WEAK_INVERSION[device]
-    vgs_weak = gmid.Table(meta, table, name).lookup(weak["l_um"], WEAK_INVERSION_VDS, id_w=weak["id_w"])["vgs"]
-    return {"device": device, "corner": corner, "vdd": vdd, "temp": temp, "w_um": width,
-            "id_w_drive": drive(kit, table, vdd), "vgs_weak": vgs_weak, "seconds": time.monotonic() - start}
+    seconds = time.monotonic() - start
+    return [dict(result, seconds=seconds) for result in results]
+
+
+def deck_name(device, corner, vdd, temp):
+    return f"{device}_{corner}_{gmid.voltage_label(vdd)}_{gmid.temperature_label(temp)}"
 
 
 # tables are written here and moved into place only when every sweep has succeeded
@@ -204,54 +237,56 @@ def build(outdir, kit_name="sky130", jobs=None, log=print):
     except pdk.KitError as error:
         raise BuildError(str(error)) from None
     outdir = Path(outdir)
-    tasks = [(device, *condition, width) for width in kit.TABLE_WIDTHS_UM for device in kit.TABLE_DEVICES
-             for condition in kit.table_conditions()]
-    names = [_name(kit, *task) for task in tasks]
+    tasks = [(device, *condition) for device in kit.TABLE_DEVICES for condition in kit.table_conditions()]
+    names = [gmid.table_name(device, *condition, width) for device, *condition in tasks
+             for width in kit.TABLE_WIDTHS_UM[device]]
     outdir.mkdir(parents=True, exist_ok=True)
-    for old in [outdir / f"{name}.csv" for name in names] + [outdir / SUMMARY]:
+    for old in [outdir / f"{name}{gmid.SUFFIX}" for name in names] + [outdir / SUMMARY]:
         old.unlink(missing_ok=True)
     for folder in ("runs", PARTIAL):
         shutil.rmtree(outdir / folder, ignore_errors=True)
     (outdir / PARTIAL).mkdir()
 
     jobs = jobs or workers()
-    log(f"tables: {len(tasks)} sweeps of {kit_name} on {jobs} workers")
+    log(f"tables: {len(tasks)} sweeps of {kit_name} for {len(names)} tables on {jobs} workers")
     start = time.monotonic()
-    results, failures = [], []
+    results, failures, done = [], [], 0
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(build_one, kit_name, *task, outdir): task for task in tasks}
         for future in concurrent.futures.as_completed(futures):
-            name = _name(kit, *futures[future])
+            name = deck_name(*futures[future])
+            done += 1
             try:
                 result = future.result()
             except Exception as error:
                 failures.append(f"{name}: {error}")
-                log(f"tables: [{len(results) + len(failures)}/{len(tasks)}] {name} FAILED: {error}")
+                log(f"tables: [{done}/{len(tasks)}] {name} FAILED: {error}")
                 continue
-            results.append(result)
-            log(f"tables: [{len(results) + len(failures)}/{len(tasks)}] {name} {result['seconds']:.1f} s")
+            results += result
+            log(f"tables: [{done}/{len(tasks)}] {name}, {len(result)} widths, {result[0]['seconds']:.1f} s")
     if failures:
         shutil.rmtree(outdir / PARTIAL)
         raise BuildError(f"{len(failures)} of {len(tasks)} sweeps failed, no table kept:\n  "
                          + "\n  ".join(failures))
     for name in names:
-        (outdir / PARTIAL / f"{name}.csv").replace(outdir / f"{name}.csv")
+        (outdir / PARTIAL / f"{name}{gmid.SUFFIX}").replace(outdir / f"{name}{gmid.SUFFIX}")
     (outdir / PARTIAL).rmdir()
-    log(f"tables: {len(tasks)} tables in {time.monotonic() - start:.0f} s")
+    log(f"tables: {len(names)} tables in {time.monotonic() - start:.0f} s")
     return results
 
 
 def write_summary(results, path):
     """Full-drive current and weak-inversion gate voltage of each device at each condition."""
     summary = pd.DataFrame(results).drop(columns="seconds")
-    summary = summary[summary.w_um == summary.w_um.max()].drop(columns="w_um")
+    summary = summary[summary.w_um == summary.groupby("device").w_um.transform("max")]
     summary = summary.sort_values(["device", "vdd", "temp", "id_w_drive"], ignore_index=True)
     path = Path(path)
     partial = path.with_name(path.name + ".part")
     weak = ", ".join(f"{device} L = {point['l_um']:g} um at {point['id_w'] * 1e9:g} nA/um"
                      for device, point in WEAK_INVERSION.items())
     with partial.open("w") as stream:
-        stream.write("# generated by lincds tables: id_w_drive is ID/W (A/um) at the least L with VGS = VDS = VDD; "
+        stream.write("# generated by lincds tables from each device's widest table: id_w_drive is ID/W (A/um) at "
+                     "the least L with VGS = VDS = VDD; "
                      f"vgs_weak is VGS (V) of {weak}, VDS = {WEAK_INVERSION_VDS:g} V; VSB = 0 and magnitudes throughout\n")
         summary.to_csv(stream, index=False, float_format="%.6g")
     partial.replace(path)

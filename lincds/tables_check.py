@@ -14,15 +14,19 @@ class CheckError(ValueError):
 TOLERANCE = 0.02
 SLOPE_RANGE = (1.2, 1.6)
 
-# At the nominal condition, two biases per device: one between the grid points of L,
-# VSB, VDS and VGS, and one in strong inversion at the least length, where the
-# series resistance matters most.
+# At the nominal condition, one bias between the grid points of L, VSB, VDS and VGS at
+# each table width, one in strong inversion at the least length, where the series
+# resistance matters most, and one near the top of the body-bias axis.
 POINTS = {
-    "nfet_01v8": [{"l_um": 3.5, "vds": 0.5, "vsb": 0.2, "gm_id": 20.0},
-                  {"l_um": 0.15, "vds": 0.5, "vsb": 0.1, "gm_id": 5.0},
+    "nfet_01v8": [{"l_um": 3.5, "vds": 0.5, "vsb": 0.2, "gm_id": 20.0, "w_um": 4.0},
+                  {"l_um": 2.5, "vds": 0.5, "vsb": 0.2, "gm_id": 20.0, "w_um": 2.0},
+                  {"l_um": 0.15, "vds": 0.5, "vsb": 0.1, "gm_id": 5.0, "w_um": 0.84},
+                  {"l_um": 0.15, "vds": 0.5, "vsb": 1.4, "gm_id": 10.0, "w_um": 0.84},
                   {"l_um": 3.5, "vds": 0.5, "vsb": 0.2, "gm_id": 20.0, "w_um": 0.42}],
-    "pfet_01v8": [{"l_um": 2.5, "vds": 0.5, "vsb": 0.2, "gm_id": 15.0},
-                  {"l_um": 0.15, "vds": 0.5, "vsb": 0.1, "gm_id": 5.0},
+    "pfet_01v8": [{"l_um": 2.5, "vds": 0.5, "vsb": 0.2, "gm_id": 15.0, "w_um": 5.0},
+                  {"l_um": 3.5, "vds": 0.5, "vsb": 0.2, "gm_id": 20.0, "w_um": 4.0},
+                  {"l_um": 3.5, "vds": 0.5, "vsb": 0.2, "gm_id": 15.0, "w_um": 8.0},
+                  {"l_um": 0.15, "vds": 0.5, "vsb": 0.1, "gm_id": 5.0, "w_um": 0.84},
                   {"l_um": 2.5, "vds": 0.5, "vsb": 0.2, "gm_id": 15.0, "w_um": 0.42}],
 }
 FIGURES = ("id_w", "gm_id", "gm_gds", "cgg_w", "ft")
@@ -63,7 +67,7 @@ def slope_in_range(n, limits=SLOPE_RANGE):
     return limits[0] <= n <= limits[1]
 
 
-def op_deck(kit, device, corner, temp, l_um, vgs, vds, vsb, width=None):
+def op_deck(kit, device, corner, temp, l_um, vgs, vds, vsb, width):
     """Terminal current at the bias and one step either side in VGS and in VDS, and the
     gate capacitance from the gate current of an AC run."""
     polarity = kit.DEVICES[device]["polarity"]
@@ -73,7 +77,7 @@ def op_deck(kit, device, corner, temp, l_um, vgs, vds, vsb, width=None):
     lines += tables.bias_sources(polarity, vgs, vds, vsb, gate_ac=True)
     # The table leaves out ngspice's GMIN of 1e-12 S across each junction, which is
     # about 9 % of gds for a 5/4 pfet at 0.7 nA, so it is taken out here too.
-    lines += [kit.instance_line("x0", "d", "g", "0", "b", device, width or kit.TABLE_WIDTH_UM, l_um), "",
+    lines += [kit.instance_line("x0", "d", "g", "0", "b", device, width, l_um), "",
               ".options gmin=1e-18", ".control", "set numdgt=12"]
     settings = [("id_0", None),
                 ("id_gate_up", ("vg", vgs + GATE_STEP)), ("id_gate_down", ("vg", vgs - GATE_STEP)),
@@ -126,14 +130,14 @@ def compare(root, rundir, device, point, kit_name="sky130"):
     """Rows of (device, L, gm/ID, VGS, figure, table, simulated, relative error, pass) at one bias."""
     kit = pdk.load(kit_name)
     corner, vdd, temp = kit.NOMINAL
-    width = point.get("w_um", kit.TABLE_WIDTH_UM)
-    table = gmid.load(root, device, corner, vdd, temp, kit_name, width)
+    width = point["w_um"]
+    table = gmid.load(root, device, corner, vdd, temp, width, kit_name)
     looked = table.lookup(point["l_um"], point["vds"], point["vsb"], gm_id=point["gm_id"])
-    folder = Path(rundir) / f"{device}_w{width:g}_l{point['l_um']:g}_gmid{point['gm_id']:g}"
+    folder = Path(rundir) / f"{device}_w{width:g}_l{point['l_um']:g}_vsb{point['vsb']:g}_gmid{point['gm_id']:g}"
     log = spice.run(op_deck(kit, device, corner, temp, point["l_um"], looked["vgs"], point["vds"],
                             point["vsb"], width), folder)
     simulated = simulated_point(parse_readings(log), width)
-    label = device if width == kit.TABLE_WIDTH_UM else f"{device}/W{width:g}"
+    label = f"{device}/W{width:g}"
     return [(label, point["l_um"], point["gm_id"], looked["vgs"], figure, looked[figure], simulated[figure],
              relative_error(looked[figure], simulated[figure]), agrees(looked[figure], simulated[figure]))
             for figure in FIGURES]
@@ -159,7 +163,8 @@ def survey(root, rundir, kit_name="sky130"):
     for device in kit.TABLE_DEVICES:
         for length in SURVEY_LENGTHS_UM:
             for target in SURVEY_GM_ID:
-                rows += compare(root, rundir, device, dict(SURVEY_BIAS, l_um=length, gm_id=target), kit_name)
+                point = dict(SURVEY_BIAS, l_um=length, gm_id=target, w_um=max(kit.TABLE_WIDTHS_UM[device]))
+                rows += compare(root, rundir, device, point, kit_name)
     return rows
 
 
@@ -171,7 +176,7 @@ def slopes(root, kit_name="sky130"):
                                   if temp != kit.NOMINAL[2]]
     for device in kit.TABLE_DEVICES:
         for corner, vdd, temp in conditions:
-            table = gmid.load(root, device, corner, vdd, temp, kit_name)
+            table = gmid.load(root, device, corner, vdd, temp, max(kit.TABLE_WIDTHS_UM[device]), kit_name)
             for length in SLOPE_LENGTHS_UM:
                 n = slope_factor(float(table.curve(length, vdd / 2)["gm_id"].max()), temp)
                 rows.append((device, corner, vdd, temp, length, n, slope_in_range(n)))

@@ -1,3 +1,4 @@
+import gzip
 import math
 
 import numpy as np
@@ -40,14 +41,18 @@ def synthetic(lengths=LENGTHS, threshold=threshold, biases=BIASES):
 
 
 def write_table(path, frame, header=None):
-    header = header or gmid.header("sky130", "nfet_01v8", "tt", 1.8, TEMP, 5)
-    path.write_text(header + "\n" + frame.to_csv(index=False))
+    header = header or gmid.header("sky130", "nfet_01v8", "tt", 1.8, TEMP, 4)
+    text = header + "\n" + frame.to_csv(index=False)
+    if path.suffix == ".gz":
+        path.write_bytes(gzip.compress(text.encode()))
+    else:
+        path.write_text(text)
     return path
 
 
 @pytest.fixture
 def table(tmp_path):
-    return gmid.read(write_table(tmp_path / "nfet_01v8_tt_1v80_27c.csv", synthetic()))
+    return gmid.read(write_table(tmp_path / "nfet_01v8_w4_tt_1v80_27c.csv.gz", synthetic()))
 
 
 def exact_gate_voltage(length, vsb, gm_id):
@@ -59,24 +64,36 @@ def exact_gate_voltage(length, vsb, gm_id):
 
 
 def test_names_follow_the_condition():
-    assert gmid.table_name("nfet_01v8", "tt", 1.62, -40) == "nfet_01v8_tt_1v62_m40c"
-    assert gmid.table_name("pfet_01v8", "ff", 1.98, 125) == "pfet_01v8_ff_1v98_125c"
-    assert gmid.table_path("build/gmid", "pfet_01v8", "tt", 1.8, 27).name == "pfet_01v8_tt_1v80_27c.csv"
-    assert gmid.table_path("build/gmid", "pfet_01v8", "tt", 1.8, 27, width=5.0).name == "pfet_01v8_tt_1v80_27c.csv"
-    assert gmid.table_path("build/gmid", "nfet_01v8", "ss", 1.62, -40, width=0.42).name == \
-        "nfet_01v8_w0p42_ss_1v62_m40c.csv"
+    assert gmid.table_name("nfet_01v8", "tt", 1.62, -40, 4) == "nfet_01v8_w4_tt_1v62_m40c"
+    assert gmid.table_name("pfet_01v8", "ff", 1.98, 125, 0.84) == "pfet_01v8_w0p84_ff_1v98_125c"
+    assert gmid.table_path("build/gmid", "pfet_01v8", "tt", 1.8, 27, 5.0).name == "pfet_01v8_w5_tt_1v80_27c.csv.gz"
+    assert gmid.table_path("build/gmid", "nfet_01v8", "ss", 1.62, -40, 0.42).name == \
+        "nfet_01v8_w0p42_ss_1v62_m40c.csv.gz"
 
 
-def test_unknown_width_is_refused():
-    with pytest.raises(gmid.TableError, match=r"no tables of W = 1 um \(tables: 5, 0.42 um\)"):
-        gmid.table_path("build/gmid", "nfet_01v8", "tt", 1.8, 27, width=1.0)
+# A width is never read from another width's table, not even within one model bin.
+@pytest.mark.parametrize("device, width, message", [
+    ("nfet_01v8", 1.0, r"W = 1 um \(model bin 1 to 1.26 um\)"),
+    ("nfet_01v8", 2.5, r"W = 2.5 um \(model bin 2 to 3 um\)"),
+    ("pfet_01v8", 2.0, r"W = 2 um \(model bin 2 to 3 um\)"),
+    ("nfet_01v8", 0.3, r"W = 0.3 um \(outside the model's width bins\)"),
+])
+def test_a_width_without_its_own_table_is_refused(device, width, message):
+    with pytest.raises(gmid.TableError, match=f"no tables of {device} at {message}; tables are drawn only at"):
+        gmid.table_path("build/gmid", device, "tt", 1.8, 27, width)
+
+
+@pytest.mark.parametrize("width", [0.0, -4.0, None, "4", float("nan")])
+def test_a_garbled_width_is_refused(width):
+    with pytest.raises(gmid.TableError, match="must be a positive number of um"):
+        gmid.table_path("build/gmid", "nfet_01v8", "tt", 1.8, 27, width)
 
 
 def test_load_checks_the_width(tmp_path):
-    write_table(tmp_path / "nfet_01v8_w0p42_tt_1v80_27c.csv", synthetic(),
-                gmid.header("sky130", "nfet_01v8", "tt", 1.8, 27, 5))
-    with pytest.raises(gmid.TableError, match="header is for W = 5 um, expected 0.42 um"):
-        gmid.load(tmp_path, "nfet_01v8", "tt", 1.8, 27, width=0.42)
+    write_table(tmp_path / "nfet_01v8_w0p42_tt_1v80_27c.csv.gz", synthetic(),
+                gmid.header("sky130", "nfet_01v8", "tt", 1.8, 27, 4))
+    with pytest.raises(gmid.TableError, match="header is for W = 4 um, expected 0.42 um"):
+        gmid.load(tmp_path, "nfet_01v8", "tt", 1.8, 27, 0.42)
 
 
 @pytest.mark.parametrize("device, corner, vdd, temp, message", [
@@ -86,33 +103,33 @@ def test_load_checks_the_width(tmp_path):
 ])
 def test_unknown_tables_are_refused(device, corner, vdd, temp, message):
     with pytest.raises(gmid.TableError, match=message):
-        gmid.table_path("build/gmid", device, corner, vdd, temp)
+        gmid.table_path("build/gmid", device, corner, vdd, temp, 0.42)
 
 
 def test_unknown_kit_is_refused(tmp_path):
     with pytest.raises(gmid.TableError, match="unknown process kit 'nokit'"):
-        gmid.table_path(tmp_path, "nfet_01v8", "tt", 1.8, 27, kit="nokit")
-    path = write_table(tmp_path / "t.csv", synthetic(), gmid.header("nokit", "nfet_01v8", "tt", 1.8, 27, 5))
+        gmid.table_path(tmp_path, "nfet_01v8", "tt", 1.8, 27, 4, kit="nokit")
+    path = write_table(tmp_path / "t.csv", synthetic(), gmid.header("nokit", "nfet_01v8", "tt", 1.8, 27, 4))
     with pytest.raises(gmid.TableError, match="unknown process kit 'nokit'"):
         gmid.read(path)
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(gmid.TableError, match="gm/ID table not found"):
-        gmid.load(tmp_path, "nfet_01v8", "tt", 1.8, 27)
+        gmid.load(tmp_path, "nfet_01v8", "tt", 1.8, 27, 4)
 
 
 def test_load_checks_the_header(tmp_path):
-    write_table(tmp_path / "nfet_01v8_tt_1v80_27c.csv", synthetic(),
-                gmid.header("sky130", "nfet_01v8", "ss", 1.8, 27, 5))
+    write_table(tmp_path / "nfet_01v8_w4_tt_1v80_27c.csv.gz", synthetic(),
+                gmid.header("sky130", "nfet_01v8", "ss", 1.8, 27, 4))
     with pytest.raises(gmid.TableError, match="header says corner=ss"):
-        gmid.load(tmp_path, "nfet_01v8", "tt", 1.8, 27)
+        gmid.load(tmp_path, "nfet_01v8", "tt", 1.8, 27, 4)
 
 
 @pytest.mark.parametrize("damage, message", [
     (lambda text: text.replace("# gm/ID table", "# some table", 1), "not a lincds gm/ID table header"),
     (lambda text: text.replace("temp=27", "temp=warm", 1), "garbled header value"),
-    (lambda text: text.replace("w_um=5", "", 1), "header has no w_um"),
+    (lambda text: text.replace("w_um=4", "", 1), "header has no w_um"),
     (lambda text: text.replace("\n0.15,", "\n0.15x,", 1), "garbled table"),
     (lambda text: text.replace("vdsat", "vdsatt", 1), "columns .* are not"),
     (lambda text: text[:text.rindex("\n", 0, len(text) - 1)] + "\n", "do not fill the grid"),
@@ -128,10 +145,10 @@ def test_garbled_tables_fail(tmp_path, damage, message):
 
 
 def test_load_checks_supply_and_temperature(tmp_path):
-    write_table(tmp_path / "nfet_01v8_tt_1v80_27c.csv", synthetic(),
-                gmid.header("sky130", "nfet_01v8", "tt", 1.62, 27, 5))
+    write_table(tmp_path / "nfet_01v8_w4_tt_1v80_27c.csv.gz", synthetic(),
+                gmid.header("sky130", "nfet_01v8", "tt", 1.62, 27, 4))
     with pytest.raises(gmid.TableError, match="header is for 1.62 V 27 C"):
-        gmid.load(tmp_path, "nfet_01v8", "tt", 1.8, 27)
+        gmid.load(tmp_path, "nfet_01v8", "tt", 1.8, 27, 4)
 
 
 def test_a_moved_grid_point_fails(tmp_path):
@@ -250,3 +267,11 @@ def test_curve_returns_every_quantity(table):
     curve = table.curve(1.0, 0.6)
     assert set(curve) == {"vgs", *gmid.QUANTITIES}
     assert curve["gm_id"].max() == pytest.approx(1 / (SLOPE * UT), rel=1e-3)
+
+
+def test_a_cut_gzipped_table_fails(tmp_path):
+    path = write_table(tmp_path / "nfet_01v8_w4_tt_1v80_27c.csv.gz", synthetic())
+    assert gmid.load(tmp_path, "nfet_01v8", "tt", 1.8, 27, 4).meta["w_um"] == 4
+    path.write_bytes(path.read_bytes()[:-200])
+    with pytest.raises(gmid.TableError, match="garbled table"):
+        gmid.load(tmp_path, "nfet_01v8", "tt", 1.8, 27, 4)

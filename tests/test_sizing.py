@@ -54,11 +54,22 @@ def test_bad_design_files_fail(case, message):
         design.load(CASES / case, ROOT)
 
 
-@pytest.mark.parametrize("width, table_width", [(0.42, 0.42), (0.84, 0.42), (2.0, 5.0), (8.0, 5.0)])
-def test_devices_use_the_nearest_table_width(width, table_width):
+@pytest.mark.parametrize("device, width", [(sizing.NFET, 0.42), (sizing.NFET, 2.0), (sizing.PFET, 5.0),
+                                           (sizing.PFET, 8.0)])
+def test_devices_use_the_table_of_their_width(device, width):
     tables = tables_or_fail()
     corner = design.Corner("tt", "tt", 1.8, 27)
-    assert tables.get(sizing.NFET, corner, width).meta["w_um"] == table_width
+    assert tables.get(device, corner, width).meta["w_um"] == width
+
+
+# 2.5 um shares the 2 to 3 um model bin with the 2 um table, and 1.335 um lies in a bin with none
+@pytest.mark.parametrize("width, message", [(2.5, "model bin 2 to 3 um"), (1.335, "model bin 1.26 to 1.68 um")])
+def test_a_width_without_a_table_is_refused(width, message):
+    tables = tables_or_fail()
+    corner = design.Corner("tt", "tt", 1.8, 27)
+    with pytest.raises(sizing.SizingError, match=f"corner tt: no tables of nfet_01v8 at W = {width:g} um "
+                                                 rf"\({message}\)"):
+        tables.get(sizing.NFET, corner, width)
 
 
 # limits that the sizing enforces, each just inside and just past
@@ -213,20 +224,16 @@ def test_low_supply_limit_fails():
 
 # triode model against ngspice
 
-def triode_against_ngspice(tmp_path, corner_name, section, gate, current, units, split):
+def triode_against_ngspice(tmp_path, corner_name, section, gate, current, unit_width, units):
     tables = tables_or_fail()
     inputs = design.load(ROOT / "design" / "ia.toml", ROOT)
     corner = next(corner for corner in inputs.corners if corner.name == corner_name)
-    width, length = 0.42 * units, 4.0
-    table = tables.get(sizing.NFET, corner, 0.42 if split else width)
-    model = devices.triode(table, length, width, current, gate, 0.0, devices.Notes(), "probe")
+    length = 4.0
+    table = tables.get(sizing.NFET, corner, unit_width)
+    model = devices.triode(table, length, unit_width * units, current, gate, 0.0, devices.Notes(), "probe")
     kit = pdk.load("sky130")
-    if split:
-        device = "\n".join(kit.instance_line(f"xprobe{index}", "d", "g", "0", "0", "nfet_01v8", 0.42, length)
-                           for index in range(units))
-    else:
-        device = kit.instance_line("xprobe0", "d", "g", "0", "0", "nfet_01v8", width, length)
-        units = 1
+    device = "\n".join(kit.instance_line(f"xprobe{index}", "d", "g", "0", "0", "nfet_01v8", unit_width, length)
+                       for index in range(units))
     deck = (CASES / "triode_probe.spice").read_text().format(
         library=kit.model_library(), section=section, temp=corner.temp, gate=gate, device=device,
         current=current, units=units)
@@ -236,10 +243,9 @@ def triode_against_ngspice(tmp_path, corner_name, section, gate, current, units,
     return model, {key: float(value) for key, value in found.items()}
 
 
-# one device as wide as the tables' width, which checks the linear-region law below
-# the tables' first VDS step
+# one wide device, which checks the linear-region law below the tables' first VDS step
 def test_triode_model_against_ngspice(tmp_path):
-    model, simulated = triode_against_ngspice(tmp_path, "tt", "tt", 0.9, 1.3e-6, 12, split=False)
+    model, simulated = triode_against_ngspice(tmp_path, "tt", "tt", 0.9, 1.0e-6, 4.0, 1)
     assert model["vds"] == pytest.approx(simulated["vds"], rel=0.05)
     assert model["gm"] == pytest.approx(simulated["gm"], rel=0.10)
     assert model["gds"] == pytest.approx(simulated["gds"], rel=0.10)
@@ -248,7 +254,7 @@ def test_triode_model_against_ngspice(tmp_path):
 # Narrow devices carry about a fifth less current per um than the 5 um ones, so a
 # 0.42 um unit is looked up in the tables of that width.
 def test_narrow_triode_against_ngspice(tmp_path):
-    model, simulated = triode_against_ngspice(tmp_path, "sf_1v62_m40c", "sf", 0.857, 0.8965e-6, 12, split=True)
+    model, simulated = triode_against_ngspice(tmp_path, "sf_1v62_m40c", "sf", 0.857, 0.8965e-6, 0.42, 12)
     assert model["vds"] == pytest.approx(simulated["vds"], rel=0.05)
     assert model["gm"] == pytest.approx(simulated["gm"], rel=0.10)
     assert model["gds"] == pytest.approx(simulated["gds"], rel=0.10)
@@ -284,8 +290,26 @@ def test_phase2_gbw_by_hand(sized):
     # mirror ratio 3 into S/H, ADC, wiring, CMFB unit and the feedback unit over the input units
     unit, cin = 0.5e-12, row["cin"]
     rest = 10 * unit + cin + 0.05e-12
-    load = 2.0e-12 + 0.2e-12 + 0.1e-12 + unit + unit * rest / (unit + rest)
+    load = 2.0e-12 + 0.2e-12 + 0.1e-12 + 0.035e-12 + unit + unit * rest / (unit + rest)
     assert row["gbw_phase2"] == pytest.approx(3 * row["gm1"] / (2 * math.pi * load), rel=0.03)
+
+
+def test_mirror_pole_by_hand(sized):
+    row = tt_row(sized)
+    m3, m11 = row["point"]["m3"], row["point"]["m11"]
+    # diode degenerated by M11, against four 2/2 gates of about 20 fF each and the drains and wiring
+    resistance = (1 + m3["gms"] / m11["gds"]) / m3["gm"]
+    assert row["mirror_pole"] == pytest.approx(1 / (2 * math.pi * resistance * (4 * 20e-15 + 0.07e-12)), rel=0.1)
+
+
+@pytest.mark.parametrize("gbw, pole", [(1e6, 1e6), (0.7e6, 3e6), (0.7e6, 1e12)])
+def test_unity_gain_frequency(gbw, pole):
+    frequency = sizing.unity_gain_frequency(gbw, pole)
+    assert gbw / frequency / math.sqrt(1 + (frequency / pole) ** 2) == pytest.approx(1, rel=1e-9)
+    if gbw == pole:
+        # f^2 (1 + f^2) = 1 gives f^2 = (sqrt(5) - 1) / 2
+        assert frequency == pytest.approx(0.786151 * pole, rel=1e-6)
+    assert frequency <= gbw
 
 
 def test_phase2_noise_by_hand(sized):
@@ -326,9 +350,9 @@ def test_triode_both_ways_round(vgs, current):
     assert back["gm"] == pytest.approx(forward["gm"], rel=1e-3)
 
 
-@pytest.mark.parametrize("current", [3.5e-6, 8e-6])
+@pytest.mark.parametrize("current", [2.8e-6, 6.4e-6])
 def test_triode_above_the_first_step_against_ngspice(tmp_path, current):
-    model, simulated = triode_against_ngspice(tmp_path, "tt", "tt", 0.9, current, 12, split=False)
+    model, simulated = triode_against_ngspice(tmp_path, "tt", "tt", 0.9, current, 4.0, 1)
     assert model["vds"] == pytest.approx(simulated["vds"], rel=0.05)
     assert model["gm"] == pytest.approx(simulated["gm"], rel=0.10)
     assert model["gds"] == pytest.approx(simulated["gds"], rel=0.10)

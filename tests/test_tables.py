@@ -9,8 +9,8 @@ from lincds.__main__ import main
 
 KIT = pdk.load("sky130")
 
-# every device at every condition and table width
-TOTAL = len(KIT.TABLE_DEVICES) * len(KIT.table_conditions()) * len(KIT.TABLE_WIDTHS_UM)
+# one deck for every device and condition
+DECKS = len(KIT.TABLE_DEVICES) * len(KIT.table_conditions())
 
 def write_raw(path, vectors, points=None):
     names = list(vectors)
@@ -25,37 +25,51 @@ def write_raw(path, vectors, points=None):
 
 def sweep(device, vdd, scale=1.0, skip_last=False, resistance=0.0):
     """Raw vectors of a table sweep with simple square-law values, and with the given
-    series resistance at both source and drain."""
+    series resistance at both source and drain. Each width carries its own share of the
+    current, so that every width's table reads the same ID/W."""
     gates, drains = tables.gate_grid(KIT, vdd), tables.drain_grid(KIT, vdd)
     vgs, vds = (grid.ravel() for grid in np.meshgrid(gates, drains))
     sign = 1 if KIT.DEVICES[device]["polarity"] == "n" else -1
     vectors = {"v(g)": sign * vgs, "v(d)": sign * vds}
-    for index, length in enumerate(KIT.TABLE_LENGTHS_UM):
-        current = scale * 1e-6 / length * (np.maximum(vgs - 0.4, 0) ** 2 + 1e-6)
-        flat = 0 * vgs
-        values = {"id": current, "gm": 2 * current / (np.maximum(vgs - 0.4, 0) + 1e-3),
-                  "gds": current / 10, "gmbs": 0.2 * current, "cgg": 1e-15 + flat, "cgs": -0.6e-15 + flat,
-                  "cgd": -0.1e-15 + flat, "cgso": 0.2e-15 + flat, "cgdo": 0.2e-15 + flat, "cgbo": flat,
-                  "vth": 0.4 + flat, "vdsat": 0.1 + flat,
-                  "vgs": vgs - current * resistance, "vds": vds - 2 * current * resistance}
-        for name, value in values.items():
-            vectors[KIT.op_vector(device, f"x{index}", name)] = value
+    for width_index, width in enumerate(KIT.TABLE_WIDTHS_UM[device]):
+        for index, length in enumerate(KIT.TABLE_LENGTHS_UM):
+            current = width / 5 * scale * 1e-6 / length * (np.maximum(vgs - 0.4, 0) ** 2 + 1e-6)
+            flat = 0 * vgs
+            share = width / 5
+            values = {"id": current, "gm": 2 * current / (np.maximum(vgs - 0.4, 0) + 1e-3),
+                      "gds": current / 10, "gmbs": 0.2 * current, "cgg": share * 1e-15 + flat,
+                      "cgs": share * -0.6e-15 + flat, "cgd": share * -0.1e-15 + flat, "cgso": share * 0.2e-15 + flat,
+                      "cgdo": share * 0.2e-15 + flat, "cgbo": flat, "vth": 0.4 + flat, "vdsat": 0.1 + flat,
+                      "vgs": vgs - current * resistance / share, "vds": vds - 2 * current * resistance / share}
+            for name, value in values.items():
+                vectors[KIT.op_vector(device, tables.instance(width_index, index), name)] = value
     if skip_last:
         vectors = {name: value[:-1] for name, value in vectors.items()}
     return vectors
 
 
-def test_deck_sweeps_every_length_and_bias():
+def test_deck_sweeps_every_width_length_and_bias():
     deck = tables.deck(KIT, "nfet_01v8", "ss", 1.62, -40)
+    assert deck.startswith("* gm/ID sweep of nfet_01v8, ss, 1.62 V, -40 C, W = 0.42, 0.84, 2, 4 um\n")
     assert f".lib {KIT.model_library()} ss" in deck
     assert ".temp -40" in deck
     assert "vg g 0 0" in deck and "vb 0 b 0" in deck
-    for index, length in enumerate(KIT.TABLE_LENGTHS_UM):
-        assert f"x{index} d g 0 b sky130_fd_pr__nfet_01v8 w=5 l={length:g} nf=1 ad=1.45 as=1.45 " \
-               f"pd=10.58 ps=10.58 nrd=0.058 nrs=0.058" in deck
+    for width_index, width in enumerate(KIT.TABLE_WIDTHS_UM["nfet_01v8"]):
+        for index, length in enumerate(KIT.TABLE_LENGTHS_UM):
+            assert f"x{width_index}_{index} d g 0 b sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} nf=1 " in deck
+    assert "x3_0 d g 0 b sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 " \
+           "nrd=0.0725 nrs=0.0725" in deck
     step = f"{KIT.TABLE_VGS_STEP:g}"
-    assert deck.count(f"dc vg 0 1.62 {step} vd 0.06 1.62 0.06") == len(KIT.TABLE_BODY_BIASES)
+    assert deck.count(f"dc vg 0 1.62 {step} vd 0.06 1.62 0.06") == len(KIT.body_biases(1.62))
     assert "alter vb dc = 0.6" in deck and "write bias2.raw" in deck
+    assert "alter vb dc = 1.32\n" in deck and "write bias5.raw" in deck
+
+
+@pytest.mark.parametrize("vdd, top", [(1.62, 1.32), (1.8, 1.5), (1.98, 1.68)])
+def test_body_bias_axis_reaches_the_input_range(vdd, top):
+    biases = KIT.body_biases(vdd)
+    assert biases[0] == 0 and biases[-1] == pytest.approx(top)
+    assert list(biases) == sorted(set(biases))
 
 
 def test_pfet_deck_holds_magnitudes():
@@ -69,12 +83,19 @@ def test_steps_must_divide_the_supply():
         tables.steps(1.7, 0.06)
 
 
-def test_frame_reads_every_sweep(tmp_path):
-    for index in range(len(KIT.TABLE_BODY_BIASES)):
+def write_sweeps(folder, device, vdd, **options):
+    for index in range(len(KIT.body_biases(vdd))):
+        write_raw(folder / f"bias{index}.raw", sweep(device, vdd, **options))
+    return tables.sweeps(KIT, vdd, folder)
+
+
+@pytest.mark.parametrize("width", [0.84, 5.0])
+def test_frame_reads_every_sweep(tmp_path, width):
+    for index in range(len(KIT.body_biases(1.62))):
         write_raw(tmp_path / f"bias{index}.raw", sweep("pfet_01v8", 1.62, scale=1 + index))
-    frame = tables.frame(KIT, "pfet_01v8", 1.62, tmp_path)
+    frame = tables.frame(KIT, "pfet_01v8", tables.sweeps(KIT, 1.62, tmp_path), width)
     assert list(frame.columns) == list(gmid.COLUMNS)
-    assert len(frame) == (len(KIT.TABLE_LENGTHS_UM) * len(KIT.TABLE_BODY_BIASES)
+    assert len(frame) == (len(KIT.TABLE_LENGTHS_UM) * len(KIT.body_biases(1.62))
                           * len(tables.drain_grid(KIT, 1.62)) * len(tables.gate_grid(KIT, 1.62)))
     assert frame.vgs.min() == 0 and frame.vgs.max() == 1.62 and frame.vds.min() == 0.06
     row = frame[(frame.l_um == 1.0) & (frame.vsb == 0.3) & (frame.vgs == 0.9) & (frame.vds == 0.6)]
@@ -85,11 +106,15 @@ def test_frame_reads_every_sweep(tmp_path):
     assert tables.drive(KIT, frame, 1.62) == pytest.approx(1e-6 / 0.15 * (1.22 ** 2 + 1e-6) / 5)
 
 
+def test_a_width_without_a_table_is_not_read(tmp_path):
+    swept = write_sweeps(tmp_path, "nfet_01v8", 1.62)
+    with pytest.raises(gmid.TableError, match="no tables of nfet_01v8 at W = 5 um"):
+        tables.frame(KIT, "nfet_01v8", swept, 5.0)
+
+
 def test_series_resistance_gives_terminal_values(tmp_path):
     resistance = 1000.0
-    for index in range(len(KIT.TABLE_BODY_BIASES)):
-        write_raw(tmp_path / f"bias{index}.raw", sweep("nfet_01v8", 1.62, resistance=resistance))
-    frame = tables.frame(KIT, "nfet_01v8", 1.62, tmp_path)
+    frame = tables.frame(KIT, "nfet_01v8", write_sweeps(tmp_path, "nfet_01v8", 1.62, resistance=resistance), 4.0)
     row = frame[(frame.l_um == 1.0) & (frame.vsb == 0.0) & (frame.vgs == 0.9) & (frame.vds == 0.6)].iloc[0]
     current = 1e-6 * (0.25 + 1e-6)
     gm, gds = 2 * current / 0.501, current / 10
@@ -102,41 +127,44 @@ def test_series_resistance_gives_terminal_values(tmp_path):
 
 
 def test_internal_voltages_beyond_the_terminals_fail(tmp_path):
-    write_raw(tmp_path / "bias0.raw", sweep("nfet_01v8", 1.62, resistance=-1e4))
+    swept = write_sweeps(tmp_path, "nfet_01v8", 1.62, resistance=-1e4)
     with pytest.raises(tables.BuildError, match="internal voltages of L = 0.15 um exceed the terminal ones"):
-        tables.frame(KIT, "nfet_01v8", 1.62, tmp_path)
+        tables.frame(KIT, "nfet_01v8", swept, 0.42)
 
 
 def test_drive_needs_its_point(tmp_path):
-    for index in range(len(KIT.TABLE_BODY_BIASES)):
-        write_raw(tmp_path / f"bias{index}.raw", sweep("nfet_01v8", 1.62))
-    frame = tables.frame(KIT, "nfet_01v8", 1.62, tmp_path)
+    frame = tables.frame(KIT, "nfet_01v8", write_sweeps(tmp_path, "nfet_01v8", 1.62), 2.0)
     with pytest.raises(tables.BuildError, match="no single full-drive point at 1.98 V"):
         tables.drive(KIT, frame, 1.98)
 
 
 def test_frame_refuses_a_short_sweep(tmp_path):
-    for index in range(len(KIT.TABLE_BODY_BIASES)):
+    for index in range(len(KIT.body_biases(1.62))):
         write_raw(tmp_path / f"bias{index}.raw", sweep("nfet_01v8", 1.62, skip_last=(index == 1)))
     with pytest.raises(tables.BuildError, match="bias1.raw: the sweep does not cover"):
-        tables.frame(KIT, "nfet_01v8", 1.62, tmp_path)
+        tables.sweeps(KIT, 1.62, tmp_path)
+
+
+def test_frame_refuses_a_missing_sweep(tmp_path):
+    for index in range(len(KIT.body_biases(1.62)) - 1):
+        write_raw(tmp_path / f"bias{index}.raw", sweep("nfet_01v8", 1.62))
+    with pytest.raises(spice.SpiceError, match="bias5.raw: raw file not found"):
+        tables.sweeps(KIT, 1.62, tmp_path)
 
 
 def test_frame_refuses_a_missing_vector(tmp_path):
-    vectors = sweep("nfet_01v8", 1.62)
-    del vectors[KIT.op_vector("nfet_01v8", "x3", "gds")]
-    write_raw(tmp_path / "bias0.raw", vectors)
-    with pytest.raises(tables.BuildError, match=r"no vector @m.x3.msky130_fd_pr__nfet_01v8\[gds\]"):
-        tables.frame(KIT, "nfet_01v8", 1.62, tmp_path)
+    swept = write_sweeps(tmp_path, "nfet_01v8", 1.62)
+    del swept[0][2][KIT.op_vector("nfet_01v8", "x1_3", "gds")]
+    with pytest.raises(tables.BuildError, match=r"no vector @m.x1_3.msky130_fd_pr__nfet_01v8\[gds\]"):
+        tables.frame(KIT, "nfet_01v8", swept, 0.84)
 
 
 @pytest.mark.parametrize("name, value", [("gm", 0.0), ("id", -1e-9), ("vdsat", -0.1), ("cgg", float("nan"))])
 def test_frame_refuses_a_nonpositive_value(tmp_path, name, value):
-    vectors = sweep("nfet_01v8", 1.62)
-    vectors[KIT.op_vector("nfet_01v8", "x0", name)][5] = value
-    write_raw(tmp_path / "bias0.raw", vectors)
+    swept = write_sweeps(tmp_path, "nfet_01v8", 1.62)
+    swept[0][2][KIT.op_vector("nfet_01v8", "x2_0", name)][5] = value
     with pytest.raises(tables.BuildError, match=f"{name} of L = 0.15 um is {value:g}"):
-        tables.frame(KIT, "nfet_01v8", 1.62, tmp_path)
+        tables.frame(KIT, "nfet_01v8", swept, 2.0)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -195,27 +223,27 @@ def test_partly_failed_build_leaves_no_table(tmp_path, monkeypatch):
     bin_dir.mkdir()
     fake = bin_dir / "ngspice"
     fake.write_text(FAKE_NGSPICE.format(python=sys.executable, tests=str(Path(__file__).parent),
-                                        biases=len(KIT.TABLE_BODY_BIASES)))
+                                        biases=len(KIT.body_biases(1.8))))
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
     lines = []
-    with pytest.raises(tables.BuildError, match=f"{TOTAL - len(KIT.TABLE_WIDTHS_UM)} of {TOTAL} sweeps failed, no table kept"):
+    with pytest.raises(tables.BuildError, match=f"{DECKS - 1} of {DECKS} sweeps failed, no table kept"):
         tables.build(outdir, jobs=2, log=lines.append)
-    assert [line for line in lines if "nfet_01v8_tt_1v80_27c" in line and "FAILED" not in line]
-    assert not list(outdir.glob("*_*_*.csv")) and not (outdir / "partial").exists()
+    assert [line for line in lines if "nfet_01v8_tt_1v80_27c, 4 widths" in line]
+    assert not list(outdir.glob("*_*_*.csv*")) and not (outdir / "partial").exists()
     assert (outdir / "notes.csv").exists()
 
 
 def test_failed_build_leaves_no_table(tmp_path, monkeypatch):
     outdir = tmp_path / "gmid"
     outdir.mkdir()
-    (outdir / "nfet_01v8_tt_1v80_27c.csv").write_text("an old table\n")
+    (outdir / "nfet_01v8_w4_tt_1v80_27c.csv.gz").write_text("an old table\n")
     # exits 0 on some decks and writes no raw file, and fails on the others
     bin_dir = fake_ngspice(tmp_path / "bin", 'grep -q "pfet" "$2" && exit 1\nexit 0\n')
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    with pytest.raises(tables.BuildError, match=f"{TOTAL} of {TOTAL} sweeps failed, no table kept"):
+    with pytest.raises(tables.BuildError, match=f"{DECKS} of {DECKS} sweeps failed, no table kept"):
         tables.build(outdir, jobs=2, log=lambda line: None)
-    assert not list(outdir.glob("*.csv")) and not list(outdir.glob("*.part"))
+    assert not list(outdir.glob("*.csv*")) and not list(outdir.glob("*.part"))
 
 
 def test_ngspice_error_line_fails(tmp_path, monkeypatch):

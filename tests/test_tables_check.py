@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -92,7 +93,7 @@ def test_garbled_reading_fails():
 
 
 def test_deck_steps_each_terminal_and_restores_it():
-    deck = check.op_deck(KIT, "pfet_01v8", "tt", 27, 2.5, 1.1, 0.5, 0.2)
+    deck = check.op_deck(KIT, "pfet_01v8", "tt", 27, 2.5, 1.1, 0.5, 0.2, 5.0)
     assert "vg 0 g dc 1.1 ac 1" in deck and "vd 0 d 0.5" in deck and "vb b 0 0.2" in deck
     assert deck.count("\nop\n") == len(check.READINGS) - 1
     assert "alter vg dc = 1.101" in deck and "alter vg dc = 1.099" in deck
@@ -105,9 +106,14 @@ def test_deck_steps_each_terminal_and_restores_it():
 def test_each_device_has_a_point_between_grid_points():
     for device in KIT.TABLE_DEVICES:
         between = [point for point in check.POINTS[device] if point["l_um"] not in KIT.TABLE_LENGTHS_UM
-                   and point["vsb"] not in KIT.TABLE_BODY_BIASES
+                   and point["vsb"] not in KIT.body_biases(KIT.NOMINAL[1])
                    and abs(point["vds"] / KIT.TABLE_VDS_STEP - round(point["vds"] / KIT.TABLE_VDS_STEP)) > 0.1]
         assert between
+
+
+def test_every_table_width_has_a_point():
+    for device in KIT.TABLE_DEVICES:
+        assert {point["w_um"] for point in check.POINTS[device]} == set(KIT.TABLE_WIDTHS_UM[device])
 
 
 def test_a_device_without_a_point_fails(tmp_path):
@@ -143,3 +149,18 @@ def test_the_command_fails_with_nothing_compared(monkeypatch, capsys, tmp_path):
 def test_missing_tables_fail_the_command(tmp_path, capsys):
     assert main(["tables-check", str(tmp_path / "gmid"), str(tmp_path / "check")]) == 1
     assert "gm/ID table not found" in capsys.readouterr().err
+
+
+# The survey between grid lengths found the 8 um pfet's gm/gds 18 % high at L = 5 um
+# and gm/ID = 22, because the model's gm/gds falls from about 1370 at 4 um to 410 at
+# 5 um and 275 at 6 um there, which three grid points cannot follow. The sizing draws
+# this width only at L = 4 um, a grid length.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="lincds:miss:table_pfet_w8_between_lengths: gm/gds of the 8 um pfet between 4 and 6 um")
+def test_pfet_8um_between_grid_lengths(tmp_path):
+    root = Path(__file__).parents[1] / "build" / "gmid"
+    if not (root / "tables.stamp").is_file():
+        pytest.fail(f"the gm/ID tables are not built in {root} (make tables)")
+    point = {"l_um": 5.0, "vds": 0.5, "vsb": 0.1, "gm_id": 22.0, "w_um": 8.0}
+    rows = check.compare(root, tmp_path, "pfet_01v8", point)
+    assert all(row[-1] for row in rows), [(row[4], f"{100 * row[7]:+.1f} %") for row in rows]

@@ -83,11 +83,16 @@ TABLE_DEVICES = ("nfet_01v8", "pfet_01v8")
 SUPPLY_ENDS = (1.62, 1.98)
 TEMPERATURE_ENDS = (-40, 125)
 NOMINAL = ("tt", 1.80, 27)
-TABLE_WIDTH_UM = 5.0
-# A 0.42 um device carries about a fifth less current per um than a 5 um one at the same
-# bias (narrow-width effect), so narrow devices have tables of their own.
-NARROW_WIDTH_UM = 0.42
-TABLE_WIDTHS_UM = (TABLE_WIDTH_UM, NARROW_WIDTH_UM)
+# The models are binned in width as well as length, and even within a bin the width
+# moves the narrow-width terms. Every device is therefore looked up in a table of its
+# own unit width, and these are the unit widths that the sizing draws.
+TABLE_WIDTHS_UM = {"nfet_01v8": (0.42, 0.84, 2.0, 4.0), "pfet_01v8": (0.42, 0.84, 4.0, 5.0, 8.0)}
+# edges of the models' width bins (um), from the kit's pm3 files
+WIDTH_BINS_UM = {
+    "nfet_01v8": (0.36, 0.39, 0.42, 0.52, 0.54, 0.55, 0.58, 0.6, 0.61, 0.64, 0.65, 0.74, 0.84, 1.0, 1.26,
+                  1.68, 2.0, 3.0, 5.0, 7.0, 100.0),
+    "pfet_01v8": (0.42, 0.55, 0.64, 0.84, 1.0, 1.26, 1.65, 1.68, 2.0, 3.0, 5.0, 7.0, 100.0),
+}
 # The model's length bins. The table holds every edge and points inside, and the
 # lookup interpolates within one bin, because the model's slopes jump at the edges.
 # Below 0.25 um gm/gds moves too fast with L for that (up to 20 % off between grid
@@ -96,7 +101,25 @@ LENGTH_BINS_UM = (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
 TABLE_LENGTHS_UM = (0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5, 0.55, 0.6, 0.7, 0.85, 1.0, 1.5, 2.0, 3.0,
                     4.0, 6.0, 8.0)
 GRID_LENGTHS_ONLY_BELOW_UM = 0.25
-TABLE_BODY_BIASES = (0.0, 0.3, 0.6, 0.9, 1.2)
+# The switches carry the input common mode up to VDD - 0.3 V, so the body-bias axis
+# ends there at each supply.
+BODY_BIAS_STEPS = (0.0, 0.3, 0.6, 0.9, 1.2)
+INPUT_HEADROOM_V = 0.3
+
+
+def body_biases(vdd):
+    return BODY_BIAS_STEPS + (round(vdd - INPUT_HEADROOM_V, 6),)
+
+
+def width_bin(device, width):
+    """Edges (um) of the model's width bin that holds width, or None outside every bin."""
+    edges = WIDTH_BINS_UM[device]
+    for low, high in zip(edges, edges[1:]):
+        if low <= width < high:
+            return low, high
+    return None
+
+
 TABLE_VGS_STEP = 0.03
 TABLE_VDS_STEP = 0.06
 

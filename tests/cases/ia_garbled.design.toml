@@ -36,6 +36,8 @@ sample_hold_pf = 2.0
 adc_pf = 0.2
 wiring_pf = 0.1
 input_wiring_pf = 0.05
+ota_output_pf = 0.035
+ota_mirror_pf = 0.07
 
 # Settling errors of the two phases. Phase 1 settles only the offset
 # correction, so its error comes from the offset budget.

@@ -1,0 +1,387 @@
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from lincds import check
+from lincds.__main__ import main
+
+ROOT = Path(__file__).parents[1]
+CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
+CORNERS = ["tt", "ss_1v62_125c", "sf_1v62_m40c", "fs_1v62_m40c", "ff_1v98_125c"]
+
+PREDICTIONS = CASES / "ia.predictions.csv"
+SIZES = FIXTURES / "ia.sizes.toml"
+SIM = FIXTURES / "ota.sim.txt"
+VALUES = FIXTURES / "values.csv"
+REPORT = FIXTURES / "report.json"
+
+GAIN, MAIN, AUX = 10, 5e-3, 1e-4
+
+BOTH_LISTED = """
+lincds:miss:offset_bound_ss_1v62_125c   eq. 3 is 2.7 times the eq. 5 bound here
+
+lincds:miss:offset_bound_fs_1v62_m40c   eq. 3 is 3.5 times the eq. 5 bound here
+"""
+
+
+def edited(tmp_path, source, old, new):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / source.name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def pending(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text("ia:spec:gain*    the instrumentation amplifier is not built yet\n" + text)
+    return path
+
+
+# deviation limit, with the prediction above and below the simulation
+
+@pytest.mark.parametrize("predicted, simulated, miss", [
+    (1.2, 1.0, False),
+    (1.1999, 1.0, False),
+    (1.2001, 1.0, True),
+    (0.8, 1.0, False),
+    (0.8001, 1.0, False),
+    (0.7999, 1.0, True),
+    (1.0, 1.2499, False),
+    (1.0, 1.2501, True),
+])
+def test_twenty_percent_on_both_sides(predicted, simulated, miss):
+    assert check.Comparison("tt", "gbw", predicted, simulated).miss is miss
+
+
+@pytest.mark.parametrize("predicted, simulated", [
+    (0.0, 1.0), (1.0, -1.0), (math.nan, 1.0), (1.0, math.inf), ("1.0", 1.0),
+])
+def test_nonpositive_deviation_inputs_fail(predicted, simulated):
+    with pytest.raises(check.CheckError, match="is not a positive number"):
+        check.deviation(predicted, simulated)
+
+
+@pytest.mark.parametrize("first, second, corner, largest", [
+    (1.10, 0.85, "ss", -0.15),
+    (1.16, 0.85, "tt", 0.16),
+])
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_deviation_in_both_orders(first, second, corner, largest, order):
+    pair = [check.Comparison("tt", "gbw", first, 1.0), check.Comparison("ss", "gbw", second, 1.0)]
+    worst = check.largest(pair if order == 0 else pair[::-1])
+    assert worst.corner == corner
+    assert worst.deviation == pytest.approx(largest)
+
+
+def test_nothing_compared_fails():
+    with pytest.raises(check.CheckError, match="no figure was compared"):
+        check.largest([])
+
+
+# offset bound at the factor of 2
+
+def a3_at_ratio(a1, ratio, above_optimum):
+    # With A3 = x sqrt(A1 main / aux), eq. 3 over eq. 5 is (1 + 1/a) (x + 1/x) / 2.
+    total = 2 * ratio / (1 + 1 / GAIN)
+    x = (total + math.sqrt(total * total - 4)) / 2
+    return math.sqrt(a1 * MAIN / AUX) * (x if above_optimum else 1 / x)
+
+
+@pytest.mark.parametrize("a1, above_optimum, a3_above_a1", [
+    (100, True, True),
+    (100, False, False),
+    (20000, True, False),
+    (20000, False, False),
+])
+@pytest.mark.parametrize("ratio, fails", [(2 * (1 - 1e-6), False), (2 * (1 + 1e-6), True)])
+def test_factor_of_two(a1, above_optimum, a3_above_a1, ratio, fails):
+    a3 = a3_at_ratio(a1, ratio, above_optimum)
+    bound = check.offset_bound("tt", a1, a3, GAIN, MAIN, AUX)
+    assert (a3 > a1) is a3_above_a1
+    assert bound.eq3 == pytest.approx((1 + 1 / GAIN) * (MAIN / a3 + a3 / a1 * AUX), rel=1e-12)
+    assert bound.eq5 == pytest.approx(2 * math.sqrt(MAIN * AUX / a1), rel=1e-12)
+    assert bound.ratio == pytest.approx(ratio, rel=1e-9)
+    assert bound.fails is fails
+
+
+def test_exactly_twice_passes():
+    assert not check.OffsetBound("tt", 1.0, 1.0, 12e-6, 6e-6).fails
+    assert check.OffsetBound("tt", 1.0, 1.0, 12.0001e-6, 6e-6).fails
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_ratio_in_both_orders(order):
+    pair = [check.OffsetBound("tt", 1.0, 1.0, 9e-6, 6e-6), check.OffsetBound("ss", 1.0, 1.0, 15e-6, 6e-6)]
+    assert check.largest_ratio(pair if order == 0 else pair[::-1]).corner == "ss"
+
+
+# simulated figures
+
+def test_sim_file_reads():
+    sim = check.read_sim(SIM, CORNERS)
+    assert list(sim) == CORNERS
+    assert sim["tt"]["a3_ph2"] == 3940.1
+    assert sim["ff_1v98_125c"]["gbw_ph2"] == 8.7553e5
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("\nota ff_1v98_125c:", "\nbench ff_1v98_125c:", "no ota line at ff_1v98_125c"),
+    (", a3_ph2=3940.1", "", "no a3_ph2 at tt"),
+    ("ota tt: vrefi", "ota tt vrefi", "cannot read 'ota tt vrefi"),
+    ("a3_ph2=3940.1", "a3_ph2=3940.1x", r"a3_ph2 at tt: '3940.1x' is not a number"),
+    ("vrefi_min=0\n", "vrefi_min=zero\n", r"vrefi_min at tt: 'zero' is not a number"),
+    (", tail_vsd=0.5234", ",, tail_vsd=0.5234", "cannot read '' at tt"),
+    ("a3_ph2=3940.1", "a3_ph2 = 3940.1", "cannot read 'a3_ph2 = 3940.1' at tt"),
+    ("row ota_a1", "ota tt: a1_ph2=1\nrow ota_a1", "corner tt is printed a second time"),
+    ("a3_ph2=3940.1", "a3_ph2=0", "a3_ph2 at tt: 0.0 is not a positive number"),
+    ("a3_ph2=3940.1", "a3_ph2=-3940.1", "a3_ph2 at tt: -3940.1 is not a positive number"),
+    ("a3_ph2=3940.1", "a3_ph2=nan", "a3_ph2 at tt: nan is not a positive number"),
+    ("a3_ph2=3940.1", "a3_ph2=inf", "a3_ph2 at tt: inf is not a positive number"),
+])
+def test_bad_sim_files_fail(tmp_path, old, new, message):
+    with pytest.raises(check.CheckError, match=message):
+        check.read_sim(edited(tmp_path, SIM, old, new), CORNERS)
+
+
+def test_missing_sim_file_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="OTA bench output not found"):
+        check.read_sim(tmp_path / "ota.sim.txt", CORNERS)
+
+
+# predictions, values and report
+
+@pytest.mark.parametrize("old, new, message", [
+    ("supply_ua,current_na", "supply_ua", "expected the header"),
+    ("\ntt,719000,54895,", "\ntt,719000,", "cannot read the row 'tt,719000,4123"),
+    ("\nff_1v98_125c,", "\nff_1v98_125c_x,", "no prediction at ff_1v98_125c"),
+    ("\nss_1v62_m40c,", "\ntt,", "corner tt appears a second time"),
+    ("719000", "719 kHz", "gbw_hz at tt: '719 kHz' is not a number"),
+    ("719000", "0", "gbw_hz at tt: '0' is not a positive number"),
+    ("719000", "nan", "gbw_hz at tt: 'nan' is not a positive number"),
+])
+def test_bad_predictions_fail(tmp_path, old, new, message):
+    with pytest.raises(check.CheckError, match=message):
+        check.read_predictions(edited(tmp_path, PREDICTIONS, old, new), CORNERS)
+
+
+def test_missing_predictions_fail(tmp_path):
+    with pytest.raises(check.CheckError, match="predictions file not found"):
+        check.read_predictions(tmp_path / "ia.predictions.csv", CORNERS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("ota_gbw,tt,686613.6,Hz,layout", "ota_gbw,tt,686613.6,Hz,schematic",
+     "ota_gbw at tt comes from the 'schematic' netlist, not the extracted layout"),
+    ("ota_a1,fs_1v62_m40c,67721.29,,layout\n", "", "no ota_a1 at fs_1v62_m40c"),
+    ("67721.29", "67721.29.1", "ota_a1 at fs_1v62_m40c: '67721.29.1' is not a number"),
+    ("ota_a1,tt,51767.65,,layout", "ota_a1,tt,51767.65,,layout\nota_a1,tt,51767.65,,layout",
+     "ota_a1 at tt appears a second time"),
+    ("ota_a1,tt,51767.65,,layout", "ota_a1,tt,51767.65,layout", "cannot read the row of ota_a1"),
+    ("row,where,value,unit,netlist", "row,where,value,unit", "expected the columns"),
+])
+def test_bad_values_fail(tmp_path, old, new, message):
+    with pytest.raises(check.CheckError, match=message):
+        check.read_values(edited(tmp_path, VALUES, old, new), CORNERS)
+
+
+def write_report(tmp_path, change):
+    report = json.loads(REPORT.read_text())
+    change(report)
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    return path
+
+
+def test_report_of_these_sizes_passes(tmp_path):
+    check.check_report(REPORT, SIZES)
+    check.check_report(write_report(tmp_path, lambda report: None), SIZES)
+
+
+def test_report_of_other_sizes_fails(tmp_path):
+    sizes = tmp_path / "ia.sizes.toml"
+    sizes.write_text(SIZES.read_text().replace("bias_current_na = 266.99", "bias_current_na = 267.5"))
+    with pytest.raises(check.CheckError, match="made from other sizes"):
+        check.check_report(REPORT, sizes)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda report: report["checks"].pop("spec"), "the run has no spec check"),
+    (lambda report: report.pop("checks"), "the run has no spec check"),
+    (lambda report: report["inputs"].pop("build/sizes/ia.sizes.toml"), "no hash of build/sizes/ia.sizes.toml"),
+])
+def test_incomplete_report_fails(tmp_path, change, message):
+    with pytest.raises(check.CheckError, match=message):
+        check.check_report(write_report(tmp_path, change), SIZES)
+
+
+def test_garbled_or_missing_report_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="not valid JSON"):
+        check.check_report(edited(tmp_path, REPORT, '"inputs"', "inputs"), SIZES)
+    with pytest.raises(check.CheckError, match="sign-off report not found"):
+        check.check_report(tmp_path / "none.json", SIZES)
+    with pytest.raises(check.CheckError, match="sizes file not found"):
+        check.check_report(REPORT, tmp_path / "ia.sizes.toml")
+
+
+@pytest.mark.parametrize("old, new, passes", [
+    ("a1_ph2=51768", "a1_ph2=51818.9", True),
+    ("a1_ph2=51768", "a1_ph2=51820", False),
+    ("gbw_ph2=6.8661e+05", "gbw_ph2=685928", True),
+    ("gbw_ph2=6.8661e+05", "gbw_ph2=685926", False),
+])
+def test_sim_and_values_agree_to_a_thousandth(tmp_path, old, new, passes):
+    sim = edited(tmp_path, SIM, old, new)
+    if passes:
+        assert len(check.predictions(PREDICTIONS, SIZES, sim, VALUES, REPORT, CORNERS)) == 30
+    else:
+        with pytest.raises(check.CheckError, match="at tt, but .* the two come from different builds"):
+            check.predictions(PREDICTIONS, SIZES, sim, VALUES, REPORT, CORNERS)
+
+
+# pending rows
+
+def test_pending_rows_are_read(tmp_path):
+    rows = check.read_pending(pending(tmp_path, BOTH_LISTED), check.OFFSET_ROW)
+    assert list(rows) == ["lincds:miss:offset_bound_ss_1v62_125c", "lincds:miss:offset_bound_fs_1v62_m40c"]
+    assert check.read_pending(pending(tmp_path, BOTH_LISTED), check.PREDICTION_ROW) == {}
+
+
+def test_pending_row_without_reason_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="lincds:miss:offset_bound_tt gives no reason"):
+        check.read_pending(pending(tmp_path, "lincds:miss:offset_bound_tt   \n"), check.OFFSET_ROW)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="pending list not found"):
+        check.read_pending(tmp_path / "pending", check.OFFSET_ROW)
+
+
+# the commands on the captured files
+
+@pytest.fixture
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def run_check(tmp_path, rows="", predictions=PREDICTIONS, sim=SIM, values=VALUES, report=REPORT):
+    return main(["check", "ia", "--predictions", str(predictions), "--sizes", str(SIZES), "--sim", str(sim),
+                 "--values", str(values), "--report", str(report), "--pending", str(pending(tmp_path, rows))])
+
+
+def run_offset_bound(tmp_path, rows="", sim=SIM):
+    return main(["offset-bound", "ia", "--sim", str(sim), "--pending", str(pending(tmp_path, rows))])
+
+
+def test_check_passes_on_the_captured_run(at_root, tmp_path, capsys):
+    assert run_check(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "tt           gbw         Hz      7.19e+05  6.8661e+05    +4.72 %\n" in out
+    assert "largest deviation of current: -4.17 % at ff_1v98_125c\n" in out
+    assert out.endswith("lincds check ia: 6 figures at 5 corners, largest deviation +8.5 % "
+                        "(gbw at ss_1v62_125c), within 20 %\n")
+    assert "MISS" not in out and "listed" not in out
+
+
+def test_check_fails_on_an_unlisted_miss(at_root, tmp_path, capsys):
+    predictions = edited(tmp_path, PREDICTIONS, "tt,719000", "tt,900000")
+    assert run_check(tmp_path, predictions=predictions) == 1
+    output = capsys.readouterr()
+    assert "+31.08 %  MISS" in output.out
+    assert "lincds: gbw at tt deviates +31.1 % from the simulation, beyond 20 %" in output.err
+
+
+def test_listed_miss_passes_the_check(at_root, tmp_path, capsys):
+    predictions = edited(tmp_path, PREDICTIONS, "tt,719000", "tt,900000")
+    assert run_check(tmp_path, "lincds:miss:prediction_gbw_tt   a miss planted by the test\n",
+                     predictions=predictions) == 0
+    out = capsys.readouterr().out
+    assert "+31.08 %  listed" in out and "MISS" not in out
+    assert out.endswith("largest deviation +31.1 % (gbw at tt), 1 listed beyond 20 %\n")
+
+
+@pytest.mark.parametrize("row, message", [
+    ("lincds:miss:prediction_a3_tt   a reason",
+     r"lincds:miss:prediction_a3_tt is listed in .*, but a3 at tt deviates only \+4.6 %; drop the row"),
+    ("lincds:miss:prediction_a3_ss_1v62_m40c   a reason", "names no figure at a CI corner; drop the row"),
+    ("lincds:miss:prediction_a3_tt", "lincds:miss:prediction_a3_tt gives no reason"),
+])
+def test_bad_listed_rows_fail_the_check(at_root, tmp_path, capsys, row, message):
+    assert run_check(tmp_path, row + "\n") == 1
+    assert re.match("lincds: .*" + message, capsys.readouterr().err)
+
+
+@pytest.mark.parametrize("name", ["predictions", "sim", "values", "report"])
+def test_check_fails_without_an_input(at_root, tmp_path, capsys, name):
+    assert run_check(tmp_path, **{name: tmp_path / "none"}) == 1
+    assert "not found" in capsys.readouterr().err
+
+
+def test_check_fails_on_values_from_the_schematic(at_root, tmp_path, capsys):
+    values = edited(tmp_path, VALUES, "ota_a1,sf_1v62_m40c,51733.14,,layout", "ota_a1,sf_1v62_m40c,51733.14,,schematic")
+    assert run_check(tmp_path, values=values) == 1
+    assert "not the extracted layout" in capsys.readouterr().err
+
+
+def test_offset_bound_fails_on_the_captured_run(at_root, tmp_path, capsys):
+    assert run_offset_bound(tmp_path) == 1
+    output = capsys.readouterr()
+    assert "tt               51768    3940.1   13.14     9.768     6.216   1.57\n" in output.out
+    assert "ss_1v62_125c     37952    6374.3    5.95    19.338     7.259   2.66  MISS\n" in output.out
+    assert output.err == ("lincds: offset bound: at ss_1v62_125c eq. 3 gives 19.3 uV, which is more than twice "
+                          "the eq. 5 bound of 7.3 uV (2.66 times); offset bound: at fs_1v62_m40c eq. 3 gives "
+                          "19.1 uV, which is more than twice the eq. 5 bound of 5.4 uV (3.52 times)\n")
+
+
+def test_offset_bound_passes_with_both_corners_listed(at_root, tmp_path, capsys):
+    assert run_offset_bound(tmp_path, BOTH_LISTED) == 0
+    out = capsys.readouterr().out
+    assert out.count("  listed\n") == 2 and "MISS" not in out
+    assert "is more than twice" not in out
+    assert ("offset bound: at fs_1v62_m40c eq. 3 is 3.52 times the eq. 5 bound, a listed miss "
+            "(lincds:miss:offset_bound_fs_1v62_m40c)\n") in out
+    assert out.endswith("lincds offset-bound ia: eq. 3 within twice the eq. 5 bound at 3 of 5 corners, "
+                        "2 listed beyond it, largest ratio 3.52 at fs_1v62_m40c\n")
+
+
+def test_offset_bound_fails_at_an_unlisted_corner(at_root, tmp_path, capsys):
+    assert run_offset_bound(tmp_path, BOTH_LISTED.splitlines()[1] + "\n") == 1
+    err = capsys.readouterr().err
+    assert "at fs_1v62_m40c eq. 3 gives 19.1 uV, which is more than twice the eq. 5 bound" in err
+    assert "ss_1v62_125c" not in err
+
+
+@pytest.mark.parametrize("row, message", [
+    ("lincds:miss:offset_bound_tt   a reason",
+     "lincds:miss:offset_bound_tt is listed in .*, but eq. 3 at tt is only 1.57 times the eq. 5 bound; drop the row"),
+    ("lincds:miss:offset_bound_ss_1v62_m40c   a reason", "names no CI corner; drop the row"),
+    ("lincds:miss:offset_bound_tt", "lincds:miss:offset_bound_tt gives no reason"),
+])
+def test_bad_listed_rows_fail_the_offset_bound(at_root, tmp_path, capsys, row, message):
+    assert run_offset_bound(tmp_path, BOTH_LISTED + row + "\n") == 1
+    assert re.match("lincds: .*" + message, capsys.readouterr().err)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("\nota fs_1v62_m40c:", "\nbench fs_1v62_m40c:"),
+    ("a3_ph2=3940.1", "a3_ph2=nan"),
+    ("ota tt: vrefi", "ota tt vrefi"),
+])
+def test_offset_bound_fails_on_a_bad_sim_file(at_root, tmp_path, capsys, old, new):
+    assert run_offset_bound(tmp_path, BOTH_LISTED, sim=edited(tmp_path, SIM, old, new)) == 1
+    assert capsys.readouterr().err.startswith("lincds: ")
+
+
+def test_offset_bound_fails_without_a_sim_file(at_root, tmp_path, capsys):
+    assert run_offset_bound(tmp_path, BOTH_LISTED, sim=tmp_path / "none") == 1
+    assert "OTA bench output not found" in capsys.readouterr().err
+
+
+def test_offset_bound_fails_without_a_design_file(at_root, tmp_path, capsys):
+    assert main(["offset-bound", "ia", "--design", str(tmp_path / "ia.toml"),
+                 "--pending", str(pending(tmp_path, BOTH_LISTED))]) == 1
+    assert "design file not found" in capsys.readouterr().err
