@@ -15,8 +15,10 @@ finding with a hand calculation or a short ngspice run on the kit models. A
 second reading of the plan added three cases, found without simulation (issue 8,
 Cases from a second review of the plan). We probed S1 and S2 once in ngspice. Writing
 the reference's equations as code and recomputing its Table I (doc/equations.rst)
-added E1 to E3, and the sizing tool (doc/sizing.rst) E4 to E8. Every one is a row
-below, R1 to R9, S1 to S3 and E1 to E8.
+added E1 to E3, and the sizing tool (doc/sizing.rst) E4 to E8. The plan's third
+review (findings 19 to 26) is carried as rows T19 to T26 as their work is taken
+up, and the comparison of the tool with the extracted OTA added E9 to E11. Every
+one is a row below.
 
 A row stays open until its last column names a run that CI makes. When that
 run lands, the row is updated and its pending key leaves signoff/pending in
@@ -39,10 +41,10 @@ the same change.
        least 2·10^4 at every corner. The error is split into a static part
        (gain row) and a dynamic part (settling row).
      - The OTA open-loop bench prints A1 and A3 on the extracted netlist at
-       the five CI corners (doc/ota.rst). The gain bench at ss 1.62 V 125 C
-       and both -40 C corners comes with the IA transient bench, and A1 in
-       the prediction check with the sizing tool
-       (``lincds:review:a1_gain_corners``).
+       the five CI corners (doc/ota.rst), and ``lincds check ia`` holds the
+       tool's A1 to it in CI (-2.8 to +4.0 %, doc/sizing.rst). The gain bench
+       at ss 1.62 V 125 C and both -40 C corners comes with the IA transient
+       bench (``lincds:review:a1_gain_corners``).
    * - R2
      - With a DC input the S/H holds an equal sample, so phase 2 starts
        nearly settled and an OTA sized with T1 in eq. 7b still passes.
@@ -61,8 +63,10 @@ the same change.
        worst one.
      - In part: ``lincds size ia`` evaluates the floors at all 25 corners
        and holds the margin at the worst (test_every_floor_holds_its_margin_at_every_corner
-       and test_binding_floor_in_both_orders in tests/test_sizing.py). The
-       GBW prediction check and settling at sf and fs, -40 C come later
+       and test_binding_floor_in_both_orders in tests/test_sizing.py), and
+       ``lincds check ia`` holds its GBW to the extracted OTA bench at the CI
+       corners (+3.3 % at sf, -40 C at most). Settling at sf and fs, -40 C
+       comes with the IA's transient bench
        (``lincds:review:worst_corner_gbw``).
    * - R4
      - ngspice reads res_xhigh_po at the same value at -40, 27 and 125 C, so
@@ -81,9 +85,13 @@ the same change.
      - high
      - The offset-bound check computes eq. 3 from the simulated A1 and A3 at
        each corner and fails above twice the eq. 5 bound.
-     - Comes with the offset-bound check and its fault: unit cases just
-       inside and just past the factor, and a missing or garbled A3
-       (``lincds:review:offset_bound_cases``).
+     - ``lincds offset-bound ia`` in CI (``make offset-bound``), on A1 and A3
+       of the OTA bench from ``signoff sim``. tests/test_check.py holds cases
+       just inside and just past the factor, A1 and A3 in both orders of size,
+       and missing, garbled and non-positive figures. The planted fault
+       ``aux_pair_offset_bound`` (three times the auxiliary units) fails it at
+       tt, sf, -40 C and ff, 125 C (4.04, 3.70 and 2.87 times, one copy run
+       outside CI) and is held by signoff's faults check.
    * - R6
      - When all phase-1 switches open together, their charge lands on about
        0.16 pF and gives tens of mV per side, hence systematic offset and a
@@ -181,8 +189,7 @@ the same change.
        (ratio 2.86).
      - test_eq5_is_the_minimum_of_eq3 and
        test_table1_offset_of_eq3_at_the_printed_gains in
-       tests/test_equations.py. The check itself comes with the prediction
-       check (``lincds:review:offset_bound_cases``).
+       tests/test_equations.py, and the offset-bound check of R5.
    * - E3
      - The PHI1 charge ΔV1 is corrected by the offset loop only in the 8 us
        between the falls of PHI1 and PHI3. At the eq. 7a floor with
@@ -209,9 +216,11 @@ the same change.
        (``lincds:miss:phase1_binds``).
    * - E5
      - The PHI3 switch is a transmission gate at VREF. At ss, -40 C, 1.62 V
-       it is nearly off (3.1 MOhm for 0.84/0.15 um, and ngspice gives the
-       same order), so its pole with C_H falls to 0.1 of the offset loop's
-       bandwidth (ss_1v62_m40c_rclow).
+       it is nearly off, so its pole with C_H falls below the offset loop's
+       bandwidth (ss_1v62_m40c_rclow). Read from the 0.42 um tables the
+       0.84/0.15 um gate gave 3.1 MOhm and a ratio of 0.1. From its own
+       0.84 um tables it gives 647 kOhm and 0.6, and one ngspice probe gives
+       393 kOhm (E11), about 1, against the 3 asked.
      - high
      - Open. The PHI3 switches need the bootstrapped cell of the input
        switches, or another way to conduct at mid-supply at the slow corner.
@@ -223,14 +232,12 @@ the same change.
        the extracted OTA showed 146 (ff, 1.98 V, -40 C, res high), and the
        phase-1 margin there was 0.72 instead of 1.5.
      - high
-     - Fixed. The tables hold a second width of 0.42 um, and each device is
-       looked up at the nearest width, and the linear region is one surface
-       for both directions. The tool now predicts A1/A3 within 3 % of the
-       extracted bench at the CI corners, within -8 to +5 % over all 25, and
-       42.4 against 41.8 at the binding corner.
-     - test_narrow_triode_against_ngspice in tests/test_sizing.py, the
-       narrow points of ``lincds tables-check`` and the comparison in
-       doc/ota.rst.
+     - Fixed, and taken further by T22. The tables hold every unit width
+       that the sizing draws, and the linear region is one surface for both
+       directions. The tool predicts A1/A3 within 3.5 % of the extracted
+       bench at the CI corners, and 42.4 against 41.4 at the binding corner.
+     - test_narrow_triode_against_ngspice in tests/test_sizing.py, the points
+       of ``lincds tables-check`` at every width and ``lincds check ia``.
    * - E7
      - The same spread puts eq. 3 at up to 5.1 times eq. 5 over the 25
        corners, and at 2.69 and 3.59 times at two CI corners (ss, 125 C and
@@ -241,9 +248,12 @@ the same change.
        the design itself, though the offset is far below the 2 mV row.
      - medium
      - Open. The sizing takes the least current and reports the ratio. The
-       offset-bound check and its planted fault must face this when they are
-       built, and the triode gate voltage of E4 would narrow the spread.
-     - Comes with the offset-bound check (``lincds:offset_bound``).
+       offset-bound check, built with R5, finds it on the bench at 2.68
+       (ss, 125 C) and 3.56 (fs, -40 C), and the two corners are listed
+       misses. The tracking triode bias of T19 is to narrow the spread.
+     - ``lincds offset-bound ia`` in CI
+       (``lincds:miss:offset_bound_ss_1v62_125c`` and
+       ``lincds:miss:offset_bound_fs_1v62_m40c``).
    * - E8
      - The tool takes the drain of the reference's wide device at 0.6 V. A
        run with it at 1.0 V, about VDD - VSG at 1.62 V, gave 3 to 4 % more
@@ -252,6 +262,81 @@ the same change.
      - The bias block must hold that drain near 0.6 V, or the tool must
        follow its topology.
      - Comes with the bias block and its benches.
+   * - E9
+     - The tool gave the OTA's GBW 2 to 9 % above the extracted bench at the
+       CI corners. Three terms made it up: devices read from another width's
+       table, the OTA's own drains and wiring (about 30 fF per output) left
+       out of the load, and the mirror pole (1.8 to 3.3 MHz), which lowers
+       the open-loop unity-gain frequency that the bench measures by 2 to 4 %.
+     - medium
+     - Fixed. Tables at every width (T22), the OTA's own capacitance as design
+       inputs taken from the extracted OTA (0.035 pF per output, 0.07 pF per
+       mirror node), and a mirror-pole term for the unity-gain frequency. The
+       floors keep the GBW of eq. 8, since the closed loop crosses over far
+       below the pole.
+     - ``lincds check ia`` in CI: every figure within 5 % at the CI corners
+       (doc/sizing.rst). test_mirror_pole_by_hand and
+       test_unity_gain_frequency in tests/test_sizing.py, and the pole's phase
+       margin against the bench's, within 2.5 degrees.
+   * - E10
+     - Over the 25 release corners the tool is within 15 % of the bench but
+       beyond 5 % for 18 figures, at ss, -40 C and ff, 1.62 V, and A1 is
+       9.6 % low at ss, 1.62 V, 125 C, res and cap low. At ss, -40 C the
+       bench's ideal PTAT bias gives 5 to 7.5 % less current than the beta
+       multiplier that the tool models.
+     - low
+     - None in the tool for the current, which test_reference.py holds to an
+       ngspice beta multiplier within 0.7 %. The bias block replaces the
+       bench's PTAT source. A1 at ss, 125 C, res low is not explained by the
+       current and stays as a found weakness.
+     - One run outside CI (``signoff sim signoff/ia_pvt.toml ota``), recorded
+       in doc/sizing.rst. The release configuration's check comes with the
+       release run (``ia_pvt:*``).
+   * - E11
+     - The tool's Ron of a transmission gate near its dead zone reads high:
+       647 kOhm for the 0.84/0.15 um VREF gate at ss, -40 C, 1.62 V, where
+       one ngspice probe gives 393 kOhm. The linear region is taken through
+       the tables' 60 mV steps, about three UT at -40 C, where a device near
+       threshold is already saturated.
+     - low
+     - None yet. The PHI3 switch that this sizes (E5) is to be replaced by the
+       bootstrapped switch, whose bench compares Ron with the tool.
+     - The probe in doc/sizing.rst; the switch bench of the bootstrapped switch
+       cell (``lincds:miss:hold_switch_pole`` until then).
+   * - T19
+     - A1/A3 spreads from 4.7 to 42.4 over the 25 corners with the triode
+       gates at VREF = VDD/2, so phase 1 binds and eq. 3 exceeds twice eq. 5
+       at two CI corners.
+     - high
+     - Open. The tracking triode bias (VTRI) of the bias block. The tables of
+       T22 left the spread as it was (4.8 to 41.4 on the bench).
+     - ``lincds offset-bound ia`` and ``lincds check ia`` in CI, which print
+       A1/A3 at every CI corner; test_phase2_binds (a strict xfail).
+   * - T22
+     - The tables served only their own width bins, while the OTA draws
+       units of 2, 4, 5 and 8 um that were read from the 5 um table. Tool
+       against bench differed by up to 14 % in A1 and 18 % in GBW.
+     - medium
+     - Fixed. A table at every unit width that the sizing draws (189 tables,
+       7.3 minutes on two cores), and a lookup at any other width is refused
+       with its model bin named (doc/gmid.rst). The 8 um pfet's table is poor
+       between grid lengths 4 and 8 um (gm/gds 18 % high at 5 um in weak
+       inversion), where the sizing draws nothing.
+     - test_a_width_without_its_own_table_is_refused (tests/test_gmid.py),
+       test_a_width_without_a_table_is_refused (tests/test_sizing.py), the
+       width points of ``lincds tables-check`` and ``lincds check ia`` in CI;
+       test_pfet_8um_between_grid_lengths, a strict xfail
+       (``lincds:miss:table_pfet_w8_between_lengths``).
+   * - T23
+     - The shorting switch's body bias reaches 1.32 to 1.68 V, beyond the
+       tables' 1.2 V, so its Ron was taken at the table's edge.
+     - low
+     - Fixed. The body-bias axis ends at VDD - 0.3 V at each supply, and the
+       sizing report has no point taken at a table's edge.
+     - test_body_bias_axis_reaches_the_input_range (tests/test_tables.py), the
+       VSB = 1.4 V point of ``lincds tables-check`` and ``make sizes`` in CI.
+       The switch bench's Ron at VDD - 0.3 V comes with the bootstrapped
+       switch cell.
 
 Probe runs for the second review
 --------------------------------

@@ -55,7 +55,7 @@ Every device is built from equal units of the size below, and the schematic give
 each device its unit count as its multiplier. ``lincds size ia`` chooses them
 (doc/sizing.rst) and writes them to build/sizes/, where xschem and the layout
 generator read them. design/ia.sizes.toml is the committed record of that output.
-The unit bias current is 267 nA at tt, 27 C.
+The unit bias current is 270 nA at tt, 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ The bench biases the OTA the way the bias block will. An ideal PTAT voltage (the
 beta multiplier's ΔVGS at 27 C, over the segment count) drives one segment of the
 reference resistor (res_high_po), so the bias current follows the resistor's
 corner and temperature coefficient. Every bias current copies it. VREFI is PTAT,
-0.211 V at 27 C. VBP comes from a diode-connected source unit, VBNC from a diode
+0.210 V at 27 C. VBP comes from a diode-connected source unit, VBNC from a diode
 cascode unit sitting on 0.28 V, and VBPC from a diode cascode unit hanging 0.22 V
 below VDD. These values come from the sizes file.
 
@@ -192,9 +192,10 @@ models, the temperature and the cells to the deck. The figures are these:
 Results
 -------
 
-These figures were made by ``signoff run signoff/ia.toml`` on the extracted
-netlist (Magic's extraction, 639 fF of wiring capacitance in all), in the
-change that makes the sizes with ``lincds size ia``. Each corner's log is in
+These figures were made by ``signoff run signoff/ia.toml`` and ``signoff sim
+signoff/ia.toml ota`` on the extracted netlist (Magic's extraction, 639 fF of
+wiring capacitance in all), in the change that drew a gm/ID table at every unit
+width. Each corner's log is in
 build/signoff/ia/spec/ota/CORNER/run.log. The three rows ota_a1, ota_gbw and
 ota_phase_margin of signoff/ia.toml hold the plan's targets (A1 of at least
 2·10^4, GBW of at least 280 kHz with the phase-2 load and at least 60 degrees of
@@ -210,90 +211,90 @@ phase margin) at every CI corner.
      - fs, 1.62 V, -40 C
      - ff, 1.98 V, 125 C
    * - A1
-     - 51768
-     - 37952
-     - 51733
-     - 67721
-     - 38091
+     - 51988
+     - 37800
+     - 52079
+     - 68330
+     - 38021
    * - A3
-     - 3940
-     - 6374
-     - 3981
-     - 11478
-     - 2213
+     - 3986
+     - 6395
+     - 4042
+     - 11678
+     - 2225
    * - A1/A3
-     - 13.1
-     - 6.0
      - 13.0
      - 5.9
-     - 17.2
+     - 12.9
+     - 5.9
+     - 17.1
    * - GBW, phase-2 load (kHz)
-     - 686.6
-     - 556.8
-     - 549.3
-     - 547.6
-     - 875.5
+     - 694.2
+     - 562.3
+     - 555.6
+     - 553.7
+     - 884.7
    * - phase margin, phase-2 load (deg)
-     - 74.9
-     - 72.0
-     - 76.3
-     - 73.3
-     - 73.1
+     - 74.8
+     - 71.9
+     - 76.2
+     - 73.2
+     - 73.0
    * - A1, C_H
-     - 51768
-     - 37978
-     - 51733
-     - 67722
-     - 38091
+     - 51988
+     - 37800
+     - 52079
+     - 68330
+     - 38021
    * - GBW, C_H (kHz)
-     - 848.8
-     - 679.4
-     - 676.8
-     - 670.9
-     - 1086.7
+     - 858.1
+     - 685.8
+     - 684.4
+     - 678.1
+     - 1097.8
    * - phase margin, C_H (deg)
-     - 71.4
-     - 68.3
-     - 73.1
-     - 69.7
-     - 69.2
+     - 71.3
+     - 68.1
+     - 73.0
+     - 69.5
+     - 69.1
    * - bias current per unit (nA)
-     - 267.0
-     - 303.3
-     - 187.5
-     - 187.5
-     - 378.6
+     - 270.0
+     - 306.7
+     - 189.6
+     - 189.6
+     - 382.9
    * - supply current (uA)
-     - 2.11
-     - 2.40
-     - 1.48
-     - 1.48
-     - 2.99
+     - 2.14
+     - 2.42
+     - 1.50
+     - 1.50
+     - 3.03
    * - VREFI (V)
-     - 0.211
-     - 0.280
-     - 0.164
-     - 0.164
-     - 0.280
+     - 0.210
+     - 0.279
+     - 0.163
+     - 0.163
+     - 0.279
    * - tail Vsd (V)
-     - 0.523
-     - 0.453
+     - 0.524
+     - 0.454
      - 0.288
      - 0.354
-     - 0.755
+     - 0.756
    * - VREFI window (V)
-     - 0 to 0.672
-     - 0 to 0.660
+     - 0 to 0.671
+     - 0 to 0.659
      - 0 to 0.334
-     - 0 to 0.415
+     - 0 to 0.414
      - 0 to 1.029
 
 Every target is met at every CI corner. The tightest are A1 at ss and ff, 125 C
-(about 3.8·10^4 against 2·10^4), GBW at fs and sf, -40 C (548 kHz against
-280 kHz) and phase margin with C_H at ss, 125 C (68.3 degrees). The bias current
-now follows the resistor, so it ranges from 188 nA at the -40 C corners (res
-high) to 379 nA at ff, 125 C (res low). The window is narrowest at sf, -40 C,
-1.62 V, where VREFI (0.164 V) is 0.17 V below its upper edge. A1/A3 moves from 5.9
+(about 3.8·10^4 against 2·10^4), GBW at fs and sf, -40 C (554 kHz against
+280 kHz) and phase margin with C_H at ss, 125 C (68.1 degrees). The bias current
+follows the resistor, so it ranges from 190 nA at the -40 C corners (res high)
+to 383 nA at ff, 125 C (res low). The window is narrowest at sf, -40 C, 1.62 V,
+where VREFI (0.163 V) is 0.17 V below its upper edge. A1/A3 moves from 5.9
 to 17 over the corners, because the triode conductance of M13 follows VREF minus
 the NMOS threshold.
 
@@ -301,10 +302,9 @@ Over the full ranges
 --------------------
 
 We ran the same bench once outside CI at the 25 corners of the release
-configuration (``signoff run signoff/ia_pvt.toml --only spec``, on the extracted
-netlist, logs in build/signoff/ia_pvt/spec/ota/), with the sizes of this change.
-The IA's rows of that run fail because the IA is not built, and the OTA's three
-rows are met at every corner.
+configuration (``signoff sim signoff/ia_pvt.toml ota``, on the extracted
+netlist), with the sizes of the change that drew a gm/ID table at every unit
+width. The OTA's three rows are met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -315,90 +315,58 @@ rows are met at every corner.
      - Greatest
      - Where
    * - A1
-     - 29354
+     - 28846
      - ss, 1.62 V, 125 C, res and cap low
-     - 85928
+     - 86695
      - ss, 1.62 V, -40 C, res and cap low
    * - GBW, phase-2 load (kHz)
-     - 534.6
+     - 540.2
      - ff, 1.62 V, 125 C, res and cap high
-     - 904.3
+     - 914.4
      - ff, 1.98 V, -40 C
    * - phase margin, phase-2 load (deg)
-     - 62.9
+     - 62.6
      - ss, 1.62 V, 125 C, res and cap low
-     - 78.1
+     - 78.0
      - ff, 1.98 V, -40 C, res and cap high
    * - phase margin, C_H (deg)
-     - 58.0
+     - 57.8
      - ss, 1.62 V, 125 C, res and cap low
      - 75.3
      - ff, 1.98 V, -40 C, res and cap high
    * - A1/A3
      - 4.8
      - ss, 1.62 V, 125 C, res and cap low
-     - 41.8
+     - 41.4
      - ff, 1.98 V, -40 C, res and cap high
    * - bias current per unit (nA)
-     - 181
+     - 183
      - ff, 1.98 V, -40 C, res and cap high
-     - 405
+     - 409
      - ss, 1.62 V, 125 C, res and cap low
    * - VREFI window margin (V)
      - 0.171
      - sf, 1.62 V, -40 C
-     - 0.795
+     - 0.796
      - fs, 1.98 V, 125 C
 
 The window margin is vrefi_max less the bench's VREFI. With the gates of M13 at
 VREF = VDD/2, A1/A3 spreads by a factor of 9, mostly with the supply. The sizing
 binds on that: at ff, 1.98 V, -40 C with res and cap high, eq. 7a with
-A1/A3 = 41.8 asks for 448 kHz, and the bench's GBW with C_H is 673 kHz, 1.50
-times that (the tool predicted 42.4 and 1.511). Note that the phase margin with
-C_H falls to 58.0 degrees at ss, 1.62 V, 125 C with res and cap low, which no
-row holds yet.
+A1/A3 = 41.4 binds (the tool predicted 42.4 and a margin of 1.505). Note that the
+phase margin with C_H falls to 57.8 degrees at ss, 1.62 V, 125 C with res and cap
+low, which no row holds yet.
 
 Predictions of the sizing tool
 ------------------------------
 
-The sizing report predicts the same figures from the gm/ID tables
-(doc/sizing.rst). At the five CI corners, against the extracted bench above:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Tool
-     - Bench, extracted
-     - Difference
-   * - A1/A3, tt / ss 125 C / sf -40 C / fs -40 C / ff 125 C
-     - 13.3 / 5.9 / 13.0 / 6.0 / 17.8
-     - 13.1 / 6.0 / 13.0 / 5.9 / 17.2
-     - -1 to +3 %
-   * - A1, same corners
-     - 54895 / 38548 / 54701 / 73094 / 40134
-     - 51768 / 37952 / 51733 / 67721 / 38091
-     - +2 to +8 %
-   * - GBW, phase-2 load (kHz)
-     - 719 / 604 / 585 / 591 / 889
-     - 687 / 557 / 549 / 548 / 876
-     - +1 to +9 %
-   * - VREFI upper edge (V)
-     - 0.671 / 0.657 / 0.333 / 0.414 / 1.030
-     - 0.672 / 0.660 / 0.334 / 0.415 / 1.029
-     - within 3 mV
-   * - OTA supply current (uA)
-     - 2.14 / 2.47 / 1.53 / 1.53 / 2.90
-     - 2.11 / 2.40 / 1.48 / 1.48 / 2.99
-     - -3 to +4 %
-
-Over all 25 corners of the release run the tool's A1/A3 lies within -8 % and
-+5 % of the bench, A1 within -5 % and +14 %, GBW with the phase-2 load within
-0 and +18 % and the VREFI edge within 5 mV. The largest errors are at ss,
--40 C with res and cap low, where the bench's ideal PTAT voltage gives 9 % less
-current than the tool's model of the beta multiplier. The tool's GBW also leaves
-out the extracted wiring (639 fF in all). The prediction check that holds these
-figures in CI comes with the next change (``lincds:predictions:ia``).
+The sizing report predicts the same figures from the gm/ID tables, and
+``lincds check ia`` holds A1, A3, A1/A3, GBW with the phase-2 load, the OTA's
+supply current and the bias current to this bench at the five CI corners in CI.
+In the change that drew a table at every unit width every one of them lies within
+5 % (at most -4.2 %, the bias current at ff, 125 C). The table of figures, the
+terms that were mended and the comparison over all 25 corners are in
+doc/sizing.rst (Predictions against the OTA bench).
 
 Hand calculations
 -----------------

@@ -6,7 +6,7 @@ capacitors of the instrumentation amplifier from the design inputs in
 design/ia.toml and the gm/ID tables. It evaluates every choice at each of the 25
 corners of the specification (the CI corners of signoff/ia.limits.toml and the
 release corners of signoff/ia_pvt.limits.toml), with the resistor and capacitor
-corners and the resistor's temperature coefficient, and writes three files into
+corners and the resistor's temperature coefficient, and writes four files into
 build/sizes/:
 
 .. list-table::
@@ -22,6 +22,10 @@ build/sizes/:
    * - ia.sizing.md
      - the sizing report: the choices, every figure at the CI corners and the
        worst of each figure over all corners
+   * - ia.predictions.csv
+     - the OTA bench's figures (GBW with the phase-2 load, A1, A3, A1/A3, the
+       OTA's supply current and the bias current) as the tool predicts them at
+       every corner, for ``lincds check ia``
 
 ``make sizes`` runs it. design/ia.sizes.toml is the committed copy of the first
 file. Its first line says it is generated, and the ``[[rebuilt]]`` entry of
@@ -54,7 +58,9 @@ that cannot be read.
        8 units, 1 CMFB sensing unit per output
    * - [load]
      - S/H 2.0 pF, ADC 0.2 pF and 0.1 pF of wiring per output, 0.05 pF of
-       wiring on each OTA input
+       wiring on each OTA input, and the OTA's own drains and wiring, 0.035 pF
+       on each output and 0.07 pF on each mirror node, taken from the
+       extracted OTA
    * - [settling]
      - ε of 0.13 % in phase 2 and 1 % in phase 1, margin 1.5 at the worst
        corner
@@ -119,10 +125,22 @@ tables' first step of 60 mV, so the linear region is a monotone cubic in VDS
 through the origin and every step. One such surface gives the current, gm and
 gds whether VGS or VDS is known, so M11 and M13 are read the same way.
 
-Narrow devices carry about a fifth less current per um than wide ones at the
-same bias, so the tables hold a second width, 0.42 um, and each device is
-looked up at the table width nearest to its own. With tables at 5 um only, the
-tool put A1/A3 at 68 at its worst corner where the extracted OTA showed 146.
+Every device is looked up in the table of its own unit width (doc/gmid.rst), and
+a width without tables is refused. With tables at 5 um only, the tool put A1/A3
+at 68 at its worst corner where the extracted OTA showed 146. With a second
+width of 0.42 um the mirrors, tail, cascodes and reference were still read from
+the 5 um table, and the tool's A1 was 2 to 8 % above the extracted bench at the
+CI corners. With a table at every width it is -3 to +4 %.
+
+The load of each output holds the OTA's own drains and wiring besides the S/H,
+ADC, CMFB unit and feedback branch, and the floors take the GBW of eq. 8 with it.
+The closed loop crosses over near GBW/12, far below the OTA's second pole, so the
+floors need nothing more. The OTA bench, though, measures the open-loop
+unity-gain frequency, which the mirror pole lowers by 2 to 4 %. The tool
+therefore also gives that pole, the diode's degenerated conductance
+gm3 / (1 + gms3/g11) against the gates of M3 and M5 and the mirror node's drains
+and wiring, and the unity-gain frequency of the two poles, which is what
+``lincds check ia`` compares with the bench.
 
 Limits that the sizing enforces
 -------------------------------
@@ -173,9 +191,8 @@ review.
 Results
 -------
 
-These figures come from ``make sizes`` in the change that adds this page
-(build/sizes/ia.sizing.md). It took 62 s on one core here and 38 s in the CI run
-on two cores of an earlier revision of the same change.
+These figures come from ``make sizes`` in the change that drew a table at every
+unit width (build/sizes/ia.sizing.md). It took 102 s on one core here.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +200,7 @@ on two cores of an earlier revision of the same change.
    * - Choice
      - Value
    * - bias current per unit at tt, 27 C
-     - 267 nA
+     - 270 nA
    * - input pair
      - 4 units of 5/2 um
    * - triode devices
@@ -191,17 +208,17 @@ on two cores of an earlier revision of the same change.
    * - C_H
      - 4 units, 2.0 pF
    * - VREFI at tt, 27 C
-     - 0.211 V
+     - 0.210 V
    * - reference resistor
-     - 7 segments of 0.35/37.17 um, 265.6 kOhm
+     - 7 segments of 0.35/36.83 um, 263.2 kOhm
    * - VREFI resistor
-     - 20 segments of 0.35/38.745 um, 790.2 kOhm
+     - 20 segments of 0.35/38.115 um, 777.7 kOhm
    * - start-up
      - injector 0.42/0.5 um, stack of 7 pfet units
 
 Phase 1 binds, at ff, 1.98 V, -40 C with res and cap high
-(ff_1v98_m40c_rchigh), where A1/A3 reaches 42 and the phase-1 GBW is 1.511
-times the eq. 7a floor of 454 kHz.
+(ff_1v98_m40c_rchigh), where A1/A3 reaches 42 and the phase-1 GBW is 1.505
+times the eq. 7a floor of 455 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -214,54 +231,211 @@ times the eq. 7a floor of 454 kHz.
      - 719 / 267
      - 551 / 267
      - 534 (ff_1v62_125c_rchigh)
+   * - unity-gain frequency, phase-2 load (kHz)
+     - 700
+     - 545
+     - 521 (ff_1v62_125c_rchigh)
    * - GBW phase 1 / eq. 7a floor (kHz)
-     - 900 / 150
-     - 686 / 454
-     - 664 (ff_1v62_125c_rchigh)
+     - 898 / 151
+     - 685 / 455
+     - 663 (ff_1v62_125c_rchigh)
    * - PHI3 window floor (kHz)
-     - 171
-     - 435
+     - 167
+     - 430
      -
    * - A1
-     - 54895
-     - 45321
-     - 27780 (ss_1v62_125c_rclow)
+     - 52895
+     - 44662
+     - 26068 (ss_1v62_125c_rclow)
    * - A3
-     - 4123
-     - 1070
+     - 3948
+     - 1052
      -
    * - A1/A3
-     - 13.3
+     - 13.4
      - 42.4
      - 4.7 to 42.4
    * - eq. 3 / eq. 5
-     - 1.59
-     - 1.16
-     - 5.08 (ss_1v62_m40c_rclow)
+     - 1.56
+     - 1.17
+     - 4.95 (ss_1v62_m40c_rclow)
    * - phase-1 output at 3 sigma (mV)
      - 67
      - 212
      - 212
    * - supply current (uA)
-     - 3.69
-     - 2.68
-     - 5.55 (ss_1v62_125c_rclow)
+     - 3.73
+     - 2.71
+     - 5.61 (ss_1v62_125c_rclow)
    * - VREFI and window (V)
-     - 0.211 in 0 to 0.671
-     - 0.167 in 0 to 0.748
-     - 0.168 in 0 to 0.333 (sf_1v62_m40c)
+     - 0.210 in 0 to 0.670
+     - 0.166 in 0 to 0.748
+     - 0.167 in 0 to 0.333 (sf_1v62_m40c)
    * - noise, total (uV)
-     - 70.4
-     - 54.0
-     - 94.9 (ss_1v62_125c_rclow)
+     - 70.0
+     - 53.6
+     - 94.4 (ss_1v62_125c_rclow)
 
-At 125 C the terms are 46.9 uV (sampling), 38.3 uV (phase 2), 54.5 uV (held on
-C_H) and 13.3 uV (kT/C of C_H) at ss, 1.62 V, and 53.5, 46.4, 40.6 and 5.1 uV
-at ff, 1.98 V, against 43.4, 39.1, 39.0 and 5.5 uV at tt, 27 C.
+At 125 C the terms are 46.9 uV (sampling), 38.0 uV (phase 2), 54.1 uV (held on
+C_H) and 13.3 uV (kT/C of C_H) at ss, 1.62 V, and 53.5, 46.0, 40.3 and 5.1 uV
+at ff, 1.98 V, against 43.4, 38.7, 38.5 and 5.5 uV at tt, 27 C. The sizing
+report has no point taken at a table's edge.
 
-Note that eq. 3 exceeds twice eq. 5 at 2.69 (ss, 125 C) and 3.59 (fs, -40 C) at
-two CI corners. That is 19 to 24 uV, far below the 2 mV row, but it is what the
-offset-bound check will find (doc/design_review.rst, E7).
+Predictions against the OTA bench
+---------------------------------
+
+``lincds check ia`` holds the tool's figures to the OTA bench on the extracted
+netlist at the five CI corners, and CI runs it after sign-off (``make
+predictions``). It runs no deck of its own. A1 and GBW come from the ota_a1 and
+ota_gbw rows of ``signoff run signoff/ia.toml`` (spec/values.csv, after
+report.json has shown that the run was made from the same sizes file), and A3,
+A1/A3, the OTA's supply current and the bias current per unit, which no row
+holds, from ``signoff sim signoff/ia.toml ota`` (build/check/ota.sim.txt). The
+sim's own A1 and GBW must agree with the run's within 0.1 %. The tool's side is
+build/sizes/ia.predictions.csv, which ``lincds size ia`` writes beside the sizes.
+A figure more than 20 % off fails the command unless signoff/pending lists it
+as ``lincds:miss:prediction_FIGURE_CORNER`` with its reason, and a listed row
+whose figure is within 20 % fails it too. Our own aim is 5 %.
+
+The figures below are from ``make predictions`` in the change that drew a table
+at every unit width. The deviation is the prediction over the bench, less 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v62_125c
+     - sf_1v62_m40c
+     - fs_1v62_m40c
+     - ff_1v98_125c
+   * - GBW, phase-2 load (kHz), tool / bench
+     - 700 / 694
+     - 575 / 562
+     - 574 / 556
+     - 568 / 554
+     - 859 / 885
+   * - A1, tool / bench
+     - 52895 / 51988
+     - 36755 / 37800
+     - 53436 / 52079
+     - 71053 / 68330
+     - 38719 / 38021
+   * - A3, tool / bench
+     - 3948 / 3986
+     - 6188 / 6395
+     - 4089 / 4042
+     - 11878 / 11678
+     - 2190 / 2225
+   * - A1/A3, tool / bench
+     - 13.40 / 13.04
+     - 5.94 / 5.91
+     - 13.07 / 12.89
+     - 5.98 / 5.85
+     - 17.68 / 17.09
+   * - OTA supply (uA), tool / bench
+     - 2.160 / 2.135
+     - 2.498 / 2.423
+     - 1.554 / 1.497
+     - 1.546 / 1.498
+     - 2.934 / 3.026
+   * - bias current per unit (nA), tool / bench
+     - 270.0 / 270.0
+     - 312.2 / 306.7
+     - 194.2 / 189.6
+     - 193.2 / 189.6
+     - 366.7 / 382.9
+
+The largest deviations are +3.3 % for GBW (sf, -40 C), +4.0 % for A1 (fs, -40 C),
+-3.2 % for A3 (ss, 125 C), +3.4 % for A1/A3 (ff, 125 C), +3.8 % for the supply
+(sf, -40 C) and -4.2 % for the bias current (ff, 125 C), so every figure meets our
+5 % aim at the CI corners. Before this change the GBW was 2 to 9 % high. Three
+terms made that up, each found with the bench's deck run outside CI:
+
+- the tables: the mirrors, tail, cascodes and reference were read from the 5 um
+  table, which moved A1 by 2 to 8 %;
+- the load: the OTA's own drains and wiring (7 fF and 21 to 27 fF per output)
+  were left out. A fit of the unity-gain frequency at two loads on the schematic
+  bench gave the 7 fF, and the extracted netlist the wiring;
+- the mirror pole: the bench measures where the open-loop gain crosses 1, 2 %
+  (tt) to 4 % (ss, 125 C) below the single-pole figure |A(f)| f that the same deck
+  gives at 20 kHz. With the diode's conductance against 77 fF of gates and 70 fF
+  of drains and wiring, the tool puts the pole at 3.0 MHz at tt, and the phase
+  margin that this pole alone leaves (76.9, 71.9, 78.4, 74.0 and 75.5 degrees at
+  the five corners) lies within 2.5 degrees of the bench's (74.8, 71.9, 76.2,
+  73.2 and 73.0).
+
+What is left follows mostly from the bias current. The bench drives the OTA from
+an ideal PTAT voltage on a res_high_po segment, while the tool's current is that
+of the beta multiplier, which tests/test_reference.py holds to ngspice within
+0.7 %. The two differ by +2.5 % to -4.2 % at the CI corners, and the GBW and the
+supply follow them. The bias block of the next change replaces the bench's
+PTAT source, and this difference with it.
+
+We ran the same comparison once outside CI at the 25 corners of the release
+configuration (``signoff sim signoff/ia_pvt.toml ota`` on the same build, read
+with the check's own readers). Every figure lies within 15 % of the bench, but
+18 lie beyond 5 %, all at the ss corners at -40 C and at ss, 1.62 V, 125 C with
+res and cap low, and at ff, 1.62 V. The largest are A3 +14.9 % and the bias
+current +7.5 % at ss_1v62_m40c_rclow, A1 -9.6 % at ss_1v62_125c_rclow, and GBW
++6.6 % at ss_1v62_m40c and ss_1v98_m40c. At ss, -40 C the bench's PTAT current is
+5 to 7.5 % below the beta multiplier's, and GBW, supply and A1 follow it. A1 at
+ss, 125 C, res low is the one figure that the current does not explain (+2.8 %
+of current, -9.6 % of A1), and points at the output conductance of the cascodes
+hot at the slow corner.
+
+Offset-bound check
+------------------
+
+``lincds offset-bound ia`` computes eq. 3 from the simulated A1 and A3 of the OTA
+bench (build/check/ota.sim.txt) at each CI corner, with the design's α (5 mV over
+0.1 mV) and a = 10, and fails when it is more than twice the eq. 5 bound, naming
+the corner and both values. Pending rows ``lincds:miss:offset_bound_CORNER`` are
+read as in the prediction check. CI runs it (``make offset-bound``). In the change
+that drew a table at every unit width it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A1/A3, bench
+     - eq. 3 (uV)
+     - eq. 5 (uV)
+     - ratio
+   * - tt
+     - 13.04
+     - 9.8
+     - 6.2
+     - 1.58
+   * - ss_1v62_125c
+     - 5.91
+     - 19.5
+     - 7.3
+     - 2.68, listed
+   * - sf_1v62_m40c
+     - 12.89
+     - 9.9
+     - 6.2
+     - 1.60
+   * - fs_1v62_m40c
+     - 5.85
+     - 19.3
+     - 5.4
+     - 3.56, listed
+   * - ff_1v98_125c
+     - 17.09
+     - 8.9
+     - 7.3
+     - 1.23
+
+The two CI corners where A1/A3 sits near 6 break the check, as the sizing had
+predicted (2.63 and 3.55). They stay listed until the tracking triode bias of the
+bias block narrows the spread. Over the 25 release corners the bench gives nine
+corners beyond the factor, up to 4.47 at ss_1v62_m40c_rclow. The planted fault
+``aux_pair_offset_bound`` (tests/faults/aux_pair_three_times.patch) gives the
+auxiliary pair three times its units. On a copy outside CI the check then read
+4.04 at tt, 3.70 at sf, -40 C and 2.87 at ff, 125 C, three corners that are not
+listed, and signoff's faults check requires exactly that failure.
 
 Second simulations
 ------------------
@@ -280,17 +454,25 @@ Second simulations
      - ngspice at -40, 27 and 125 C in tt, hh and ll (tests/test_resistors.py)
      - within 0.0001 %
    * - linear region
-     - ngspice op of a 5.04/4 um nfet at tt at about 11, 31 and 78 mV
-       of VDS, and of twelve 0.42/4 um units at sf, -40 C at 8 mV
+     - ngspice op of a 4/4 um nfet at tt at three currents, 1.0, 2.8 and
+       6.4 uA, and of twelve 0.42/4 um units at sf, -40 C at 8 mV
        (tests/test_sizing.py)
      - 5 % in VDS, 10 % in gm and gds
-   * - GBW phase 2, phase-2 OTA noise, kT/C of C_H at tt
+   * - GBW phase 2, mirror pole, phase-2 OTA noise, kT/C of C_H at tt
      - hand calculations (tests/test_sizing.py)
-     - 3 %, 25 % (the pair taken as 3/8 of the noise) and 0.2 %
+     - 3 %, 10 %, 25 % (the pair taken as 3/8 of the noise) and 0.2 %
    * - summing-node kT/C
      - hand calculation at 125 C (tests/test_sizing.py)
      - 0.2 %
-   * - GBW, A1, A1/A3, VREFI window, OTA current
-     - the OTA bench on the extracted layout at all 25 corners (doc/ota.rst)
-     - A1/A3 -8 to +5 %, A1 -5 to +14 %, GBW 0 to +23 %, VREFI edge within
-       5 mV
+   * - GBW, A1, A3, A1/A3, OTA and bias current
+     - the OTA bench on the extracted layout at the five CI corners
+       (``lincds check ia`` in CI) and once at all 25
+     - within 5 % at the CI corners, within 15 % at all 25
+   * - mirror pole
+     - the bench's phase margin at the five CI corners
+     - within 2.5 degrees
+   * - VREF transmission gate Ron at ss, -40 C, 1.62 V
+     - one ngspice op probe of the 0.84/0.15 um gate at 0.81 V
+     - 647 kOhm against 393 kOhm, because the linear-region surface is taken
+       through 60 mV steps, about three UT at -40 C, where a device near
+       threshold is already saturated

@@ -10,8 +10,10 @@ So far `lincds size ia` sizes the instrumentation amplifier's OTA, bias referenc
 capacitors from design/ia.toml at the 25 corners of the specification (doc/sizing.rst). The OTA
 is drawn in xschem from those sizes, laid out from Magic's sky130A device generators and placed
 and wired with klayout.db, and its drc, lvs, pex and lef checks pass. The sizing stands on gm/ID
-tables of nfet_01v8 and pfet_01v8 at two widths, built from ngspice sweeps at every process
-corner, supply end and temperature end (doc/gmid.rst). The design equations of the reference
+tables of nfet_01v8 and pfet_01v8 at every unit width it draws, built from ngspice sweeps at every
+process corner, supply end and temperature end (doc/gmid.rst). `lincds check ia` holds the tool's
+A1, A3, A1/A3, GBW and currents to the OTA bench on the extracted layout, and `lincds offset-bound
+ia` checks eq. 3 from the simulated A1 and A3 against twice the eq. 5 bound (doc/sizing.rst). The design equations of the reference
 paper are in lincds/equations.py, recomputed against its Table I in the unit tests
 (doc/equations.rst). The rest of the amplifier and the sample-and-hold follow. Everything not met
 or not built yet is listed in signoff/pending.
@@ -23,7 +25,8 @@ Set up and run the main job (gm/ID tables, sizing, netlists, layout, views and s
     python3.11 -m venv .venv && .venv/bin/pip install -e ".[test]" && make PYTHON=.venv/bin/python signoff
 
 Run the tests (the tables, unit tests, the tables' check against a second simulation, then the
-whole build and sign-off, as CI does):
+whole build and sign-off, and after it the tool's predictions and the offset-bound check against
+the OTA bench, as CI does):
 
     make PYTHON=.venv/bin/python check
 
@@ -32,12 +35,14 @@ A test that stands for a listed miss (a lincds:miss row of signoff/pending) is m
 expected failure and printed with its row. It fails the run once it starts to pass, and the row
 is then dropped.
 
-The tables alone are `make PYTHON=.venv/bin/python tables` (about 6 minutes on 2 cores), and
+The tables alone are `make PYTHON=.venv/bin/python tables` (about 7.5 minutes on 2 cores), and
 `.venv/bin/python -m lincds tables-check --survey build/gmid build/gmid/survey` measures the
 lookup between grid lengths. `make PYTHON=.venv/bin/python sizes` sizes the amplifier into
-build/sizes/ (about a minute) and prints the sizing report. After a change that moves a size,
+build/sizes/ (about two minutes) and prints the sizing report. After a change that moves a size,
 renew the committed record with `cp build/sizes/ia.sizes.toml design/ia.sizes.toml`, or sign-off's
-rebuilt check fails.
+rebuilt check fails. `make PYTHON=.venv/bin/python predictions offset-bound`, after a sign-off
+run, makes the two checks against the OTA bench. A prediction more than 20 % off or an eq. 3 above
+twice eq. 5 fails them unless signoff/pending lists it as a lincds:miss row.
 
 ## Tools
 
