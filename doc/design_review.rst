@@ -17,7 +17,7 @@ Cases from a second review of the plan). We probed S1 and S2 once in ngspice. Wr
 the reference's equations as code and recomputing its Table I (doc/equations.rst)
 added E1 to E3, and the sizing tool (doc/sizing.rst) E4 to E8. The plan's third
 review (findings 19 to 26) is carried as rows T19 to T26 as their work is taken
-up, and the comparison of the tool with the extracted OTA added E9 to E11. Every
+up, and the comparison of the tool with the extracted OTA added E9 to E13. Every
 one is a row below.
 
 A row stays open until its last column names a run that CI makes. When that
@@ -42,7 +42,8 @@ the same change.
        (gain row) and a dynamic part (settling row).
      - The OTA open-loop bench prints A1 and A3 on the extracted netlist at
        the five CI corners (doc/ota.rst), and ``lincds check ia`` holds the
-       tool's A1 to it in CI (-2.8 to +4.0 %, doc/sizing.rst). The gain bench
+       tool's A1 to it in CI (-2.3 to +4.2 % in the run of this change,
+       doc/sizing.rst). The gain bench
        at ss 1.62 V 125 C and both -40 C corners comes with the IA transient
        bench (``lincds:review:a1_gain_corners``).
    * - R2
@@ -65,7 +66,7 @@ the same change.
        and holds the margin at the worst (test_every_floor_holds_its_margin_at_every_corner
        and test_binding_floor_in_both_orders in tests/test_sizing.py), and
        ``lincds check ia`` holds its GBW to the extracted OTA bench at the CI
-       corners (+3.3 % at sf, -40 C at most). Settling at sf and fs, -40 C
+       corners (+3.3 % at sf, -40 C at most in the run of this change). Settling at sf and fs, -40 C
        comes with the IA's transient bench
        (``lincds:review:worst_corner_gbw``).
    * - R4
@@ -89,9 +90,10 @@ the same change.
        of the OTA bench from ``signoff sim``. tests/test_check.py holds cases
        just inside and just past the factor, A1 and A3 in both orders of size,
        and missing, garbled and non-positive figures. The planted fault
-       ``aux_pair_offset_bound`` (three times the auxiliary units) fails it at
-       tt, sf, -40 C and ff, 125 C (4.04, 3.70 and 2.87 times, one copy run
-       outside CI) and is held by signoff's faults check.
+       ``aux_pair_offset_bound`` (five times the auxiliary units) fails it at
+       tt, sf, -40 C and ff, 125 C (5.92, 5.30 and 3.80 times in the faults
+       check of this change's sign-off run), which signoff's faults check
+       requires on every run.
    * - R6
      - When all phase-1 switches open together, their charge lands on about
        0.16 pF and gives tens of mV per side, hence systematic offset and a
@@ -235,7 +237,7 @@ the same change.
      - Fixed, and taken further by T22. The tables hold every unit width
        that the sizing draws, and the linear region is one surface for both
        directions. The tool predicts A1/A3 within 3.5 % of the extracted
-       bench at the CI corners, and 42.4 against 41.4 at the binding corner.
+       bench at the CI corners, and 41.1 against 40.1 at the binding corner.
      - test_narrow_triode_against_ngspice in tests/test_sizing.py, the points
        of ``lincds tables-check`` at every width and ``lincds check ia``.
    * - E7
@@ -248,8 +250,8 @@ the same change.
        the design itself, though the offset is far below the 2 mV row.
      - medium
      - Open. The sizing takes the least current and reports the ratio. The
-       offset-bound check, built with R5, finds it on the bench at 2.68
-       (ss, 125 C) and 3.56 (fs, -40 C), and the two corners are listed
+       offset-bound check, built with R5, finds it on the bench at 2.71
+       (ss, 125 C) and 3.69 (fs, -40 C), and the two corners are listed
        misses. The tracking triode bias of T19 is to narrow the spread.
      - ``lincds offset-bound ia`` in CI
        (``lincds:miss:offset_bound_ss_1v62_125c`` and
@@ -266,29 +268,31 @@ the same change.
      - The tool gave the OTA's GBW 2 to 9 % above the extracted bench at the
        CI corners. Three terms made it up: devices read from another width's
        table, the OTA's own drains and wiring (about 30 fF per output) left
-       out of the load, and the mirror pole (1.8 to 3.3 MHz), which lowers
-       the open-loop unity-gain frequency that the bench measures by 2 to 4 %.
+       out of the load, and the mirror pole (1.8 to 3.4 MHz), which lowers
+       the open-loop unity-gain frequency that the bench measures by 2 to 4 %
+       (2.7 to 5.1 % by the tool's term).
      - medium
      - Fixed. Tables at every width (T22), the OTA's own capacitance as design
        inputs taken from the extracted OTA (0.035 pF per output, 0.07 pF per
        mirror node), and a mirror-pole term for the unity-gain frequency. The
        floors keep the GBW of eq. 8, since the closed loop crosses over far
        below the pole.
-     - ``lincds check ia`` in CI: every figure within 5 % at the CI corners
+     - ``lincds check ia`` in CI, which fails beyond 20 %. In the run of this
+       change every figure lies within 4.2 % at the CI corners
        (doc/sizing.rst). test_mirror_pole_by_hand and
        test_unity_gain_frequency in tests/test_sizing.py, and the pole's phase
        margin against the bench's, within 2.5 degrees.
    * - E10
-     - Over the 25 release corners the tool is within 15 % of the bench but
-       beyond 5 % for 18 figures, at ss, -40 C and ff, 1.62 V, and A1 is
-       9.6 % low at ss, 1.62 V, 125 C, res and cap low. At ss, -40 C the
+     - Over the 25 release corners the tool is within 14 % of the bench but
+       beyond 5 % for 17 figures, at ss, -40 C and ff, 1.62 V, and A1 is
+       11.6 % low at ss, 1.62 V, 125 C, res and cap low. At ss, -40 C the
        bench's ideal PTAT bias gives 5 to 7.5 % less current than the beta
        multiplier that the tool models.
      - low
      - None in the tool for the current, which test_reference.py holds to an
        ngspice beta multiplier within 0.7 %. The bias block replaces the
-       bench's PTAT source. A1 at ss, 125 C, res low is not explained by the
-       current and stays as a found weakness.
+       bench's PTAT source. A1 and A3 at ss, 125 C, res low are not explained
+       by the current and stay as a found weakness.
      - One run outside CI (``signoff sim signoff/ia_pvt.toml ota``), recorded
        in doc/sizing.rst. The release configuration's check comes with the
        release run (``ia_pvt:*``).
@@ -303,13 +307,35 @@ the same change.
        bootstrapped switch, whose bench compares Ron with the tool.
      - The probe in doc/sizing.rst; the switch bench of the bootstrapped switch
        cell (``lincds:miss:hold_switch_pole`` until then).
+   * - E12
+     - The phase-1 load left out the auxiliary gate that each output drives in
+       phases 1 and 3 (M13, about 150 fF, and 33 to 46 fF of wiring), 6 to 7 %
+       of the load. Phase 1 binds, so the margin at ff, 1.98 V, -40 C was
+       about 1.41 instead of 1.5. The OTA bench's C_H copy holds the auxiliary
+       gate through 1 TOhm and cannot show it.
+     - high
+     - Fixed in the tool. The phase-1 load holds M13's gate capacitance from
+       the tables and 0.04 pF of wiring, which raised the bias current from 270
+       to 279 nA. The bench's C_H copy and a comparison of its GBW with the
+       tool's phase-1 GBW are not built.
+     - test_aux_gate_loads_the_phase1_output in tests/test_sizing.py. The
+       phase-1 half of the settling-floor bench is to measure it.
+   * - E13
+     - A listed miss holds its corner at any size: with
+       ``lincds:miss:offset_bound_ss_1v62_125c`` listed, A1/A3 there could fall
+       much further and both checks still pass. The same holds for a listed
+       prediction row.
+     - low
+     - None in the checks. The pending reasons give the figure of each listed
+       miss, and the rows leave when the tracking triode bias lands.
+     - Reading of the pending list at each change.
    * - T19
      - A1/A3 spreads from 4.7 to 42.4 over the 25 corners with the triode
        gates at VREF = VDD/2, so phase 1 binds and eq. 3 exceeds twice eq. 5
        at two CI corners.
      - high
      - Open. The tracking triode bias (VTRI) of the bias block. The tables of
-       T22 left the spread as it was (4.8 to 41.4 on the bench).
+       T22 left the spread as it was (4.6 to 40.1 on the bench).
      - ``lincds offset-bound ia`` and ``lincds check ia`` in CI, which print
        A1/A3 at every CI corner; test_phase2_binds (a strict xfail).
    * - T22
@@ -318,7 +344,8 @@ the same change.
        against bench differed by up to 14 % in A1 and 18 % in GBW.
      - medium
      - Fixed. A table at every unit width that the sizing draws (189 tables,
-       7.3 minutes on two cores), and a lookup at any other width is refused
+       7.3 minutes on two cores in a quiet run), and a lookup at any other
+       width is refused
        with its model bin named (doc/gmid.rst). The 8 um pfet's table is poor
        between grid lengths 4 and 8 um (gm/gds 18 % high at 5 um in weak
        inversion), where the sizing draws nothing.

@@ -143,7 +143,7 @@ simulation and is about 9 % of gds for a 5/4 pfet at 0.7 nA.
 Lookup
 ------
 
-``gmid.load(root, device, corner, vdd, temp)`` reads one table and checks its
+``gmid.load(root, device, corner, vdd, temp, width)`` reads one table and checks its
 first line against the condition asked for. ``Table.lookup(l, vds, vsb, gm_id=...)``
 then returns the bias point as a dictionary of VGS, every column, the inversion
 coefficient IC and the slope factor n. It takes exactly one of gm_id, ic and

@@ -55,7 +55,7 @@ Every device is built from equal units of the size below, and the schematic give
 each device its unit count as its multiplier. ``lincds size ia`` chooses them
 (doc/sizing.rst) and writes them to build/sizes/, where xschem and the layout
 generator read them. design/ia.sizes.toml is the committed record of that output.
-The unit bias current is 270 nA at tt, 27 C.
+The unit bias current is 279 nA at tt, 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -211,65 +211,65 @@ phase margin) at every CI corner.
      - fs, 1.62 V, -40 C
      - ff, 1.98 V, 125 C
    * - A1
-     - 51988
-     - 37800
-     - 52079
-     - 68330
-     - 38021
+     - 52612
+     - 37135
+     - 53087
+     - 70156
+     - 37805
    * - A3
-     - 3986
-     - 6395
-     - 4042
-     - 11678
-     - 2225
+     - 4121
+     - 6432
+     - 4219
+     - 12286
+     - 2259
    * - A1/A3
-     - 13.0
-     - 5.9
-     - 12.9
-     - 5.9
-     - 17.1
+     - 12.8
+     - 5.8
+     - 12.6
+     - 5.7
+     - 16.7
    * - GBW, phase-2 load (kHz)
-     - 694.2
-     - 562.3
-     - 555.6
-     - 553.7
-     - 884.7
+     - 716.7
+     - 578.1
+     - 574.0
+     - 571.4
+     - 911.5
    * - phase margin, phase-2 load (deg)
-     - 74.8
-     - 71.9
-     - 76.2
-     - 73.2
-     - 73.0
+     - 74.6
+     - 71.5
+     - 76.0
+     - 72.8
+     - 72.8
    * - A1, C_H
-     - 51988
-     - 37800
-     - 52079
-     - 68330
-     - 38021
+     - 52612
+     - 37135
+     - 53088
+     - 70157
+     - 37805
    * - GBW, C_H (kHz)
-     - 858.1
-     - 685.8
-     - 684.4
-     - 678.1
-     - 1097.8
+     - 885.6
+     - 704.4
+     - 706.8
+     - 699.3
+     - 1130.9
    * - phase margin, C_H (deg)
-     - 71.3
-     - 68.1
-     - 73.0
-     - 69.5
+     - 71.1
+     - 67.7
+     - 72.8
      - 69.1
+     - 68.8
    * - bias current per unit (nA)
-     - 270.0
-     - 306.7
-     - 189.6
-     - 189.6
-     - 382.9
+     - 279.0
+     - 316.9
+     - 195.9
+     - 195.9
+     - 395.6
    * - supply current (uA)
-     - 2.14
-     - 2.42
-     - 1.50
-     - 1.50
-     - 3.03
+     - 2.21
+     - 2.50
+     - 1.55
+     - 1.55
+     - 3.13
    * - VREFI (V)
      - 0.210
      - 0.279
@@ -277,23 +277,23 @@ phase margin) at every CI corner.
      - 0.163
      - 0.279
    * - tail Vsd (V)
-     - 0.524
-     - 0.454
-     - 0.288
-     - 0.354
-     - 0.756
+     - 0.522
+     - 0.452
+     - 0.287
+     - 0.353
+     - 0.754
    * - VREFI window (V)
-     - 0 to 0.671
-     - 0 to 0.659
-     - 0 to 0.334
-     - 0 to 0.414
-     - 0 to 1.029
+     - 0 to 0.669
+     - 0 to 0.657
+     - 0 to 0.333
+     - 0 to 0.413
+     - 0 to 1.027
 
 Every target is met at every CI corner. The tightest are A1 at ss and ff, 125 C
-(about 3.8·10^4 against 2·10^4), GBW at fs and sf, -40 C (554 kHz against
-280 kHz) and phase margin with C_H at ss, 125 C (68.1 degrees). The bias current
-follows the resistor, so it ranges from 190 nA at the -40 C corners (res high)
-to 383 nA at ff, 125 C (res low). The window is narrowest at sf, -40 C, 1.62 V,
+(about 3.7·10^4 against 2·10^4), GBW at fs and sf, -40 C (571 kHz against
+280 kHz) and phase margin with C_H at ss, 125 C (67.7 degrees). The bias current
+follows the resistor, so it ranges from 196 nA at the -40 C corners (res high)
+to 396 nA at ff, 125 C (res low). The window is narrowest at sf, -40 C, 1.62 V,
 where VREFI (0.163 V) is 0.17 V below its upper edge. A1/A3 moves from 5.9
 to 17 over the corners, because the triode conductance of M13 follows VREF minus
 the NMOS threshold.
@@ -315,46 +315,46 @@ width. The OTA's three rows are met at every corner.
      - Greatest
      - Where
    * - A1
-     - 28846
+     - 27161
      - ss, 1.62 V, 125 C, res and cap low
-     - 86695
+     - 88951
      - ss, 1.62 V, -40 C, res and cap low
    * - GBW, phase-2 load (kHz)
-     - 540.2
+     - 556.2
      - ff, 1.62 V, 125 C, res and cap high
-     - 914.4
+     - 944.5
      - ff, 1.98 V, -40 C
    * - phase margin, phase-2 load (deg)
-     - 62.6
+     - 61.7
      - ss, 1.62 V, 125 C, res and cap low
-     - 78.0
+     - 77.9
      - ff, 1.98 V, -40 C, res and cap high
    * - phase margin, C_H (deg)
-     - 57.8
+     - 56.8
      - ss, 1.62 V, 125 C, res and cap low
-     - 75.3
+     - 75.1
      - ff, 1.98 V, -40 C, res and cap high
    * - A1/A3
-     - 4.8
+     - 4.6
      - ss, 1.62 V, 125 C, res and cap low
-     - 41.4
+     - 40.1
      - ff, 1.98 V, -40 C, res and cap high
    * - bias current per unit (nA)
-     - 183
+     - 189
      - ff, 1.98 V, -40 C, res and cap high
-     - 409
+     - 423
      - ss, 1.62 V, 125 C, res and cap low
    * - VREFI window margin (V)
-     - 0.171
+     - 0.169
      - sf, 1.62 V, -40 C
-     - 0.796
+     - 0.793
      - fs, 1.98 V, 125 C
 
 The window margin is vrefi_max less the bench's VREFI. With the gates of M13 at
 VREF = VDD/2, A1/A3 spreads by a factor of 9, mostly with the supply. The sizing
 binds on that: at ff, 1.98 V, -40 C with res and cap high, eq. 7a with
-A1/A3 = 41.4 binds (the tool predicted 42.4 and a margin of 1.505). Note that the
-phase margin with C_H falls to 57.8 degrees at ss, 1.62 V, 125 C with res and cap
+A1/A3 = 40.1 binds (the tool predicted 41.1 and a margin of 1.508). Note that the
+phase margin with C_H falls to 56.8 degrees at ss, 1.62 V, 125 C with res and cap
 low, which no row holds yet.
 
 Predictions of the sizing tool
@@ -363,8 +363,8 @@ Predictions of the sizing tool
 The sizing report predicts the same figures from the gm/ID tables, and
 ``lincds check ia`` holds A1, A3, A1/A3, GBW with the phase-2 load, the OTA's
 supply current and the bias current to this bench at the five CI corners in CI.
-In the change that drew a table at every unit width every one of them lies within
-5 % (at most -4.2 %, the bias current at ff, 125 C). The table of figures, the
+The check fails beyond 20 %. In the run of the change that drew a table at every
+unit width every figure lay within 4.2 % (the bias current at ff, 125 C). The table of figures, the
 terms that were mended and the comparison over all 25 corners are in
 doc/sizing.rst (Predictions against the OTA bench).
 

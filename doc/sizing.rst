@@ -59,8 +59,8 @@ that cannot be read.
    * - [load]
      - S/H 2.0 pF, ADC 0.2 pF and 0.1 pF of wiring per output, 0.05 pF of
        wiring on each OTA input, and the OTA's own drains and wiring, 0.035 pF
-       on each output and 0.07 pF on each mirror node, taken from the
-       extracted OTA
+       on each output, 0.07 pF on each mirror node and 0.04 pF on each
+       auxiliary gate, taken from the extracted OTA
    * - [settling]
      - ε of 0.13 % in phase 2 and 1 % in phase 1, margin 1.5 at the worst
        corner
@@ -130,7 +130,7 @@ a width without tables is refused. With tables at 5 um only, the tool put A1/A3
 at 68 at its worst corner where the extracted OTA showed 146. With a second
 width of 0.42 um the mirrors, tail, cascodes and reference were still read from
 the 5 um table, and the tool's A1 was 2 to 8 % above the extracted bench at the
-CI corners. With a table at every width it is -3 to +4 %.
+CI corners. With a table at every width it is -2.3 to +4.2 %.
 
 The load of each output holds the OTA's own drains and wiring besides the S/H,
 ADC, CMFB unit and feedback branch, and the floors take the GBW of eq. 8 with it.
@@ -192,7 +192,7 @@ Results
 -------
 
 These figures come from ``make sizes`` in the change that drew a table at every
-unit width (build/sizes/ia.sizing.md). It took 102 s on one core here.
+unit width (build/sizes/ia.sizing.md). It took 113 s on one core here.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ unit width (build/sizes/ia.sizing.md). It took 102 s on one core here.
    * - Choice
      - Value
    * - bias current per unit at tt, 27 C
-     - 270 nA
+     - 279 nA
    * - input pair
      - 4 units of 5/2 um
    * - triode devices
@@ -210,15 +210,17 @@ unit width (build/sizes/ia.sizing.md). It took 102 s on one core here.
    * - VREFI at tt, 27 C
      - 0.210 V
    * - reference resistor
-     - 7 segments of 0.35/36.83 um, 263.2 kOhm
+     - 7 segments of 0.35/35.65 um, 255.0 kOhm
    * - VREFI resistor
-     - 20 segments of 0.35/38.115 um, 777.7 kOhm
+     - 19 segments of 0.35/38.85 um, 752.7 kOhm
    * - start-up
      - injector 0.42/0.5 um, stack of 7 pfet units
 
 Phase 1 binds, at ff, 1.98 V, -40 C with res and cap high
-(ff_1v98_m40c_rchigh), where A1/A3 reaches 42 and the phase-1 GBW is 1.505
-times the eq. 7a floor of 455 kHz.
+(ff_1v98_m40c_rchigh), where A1/A3 reaches 41 and the phase-1 GBW is 1.508
+times the eq. 7a floor of 440 kHz. The phase-1 load now holds the auxiliary gate
+that each output drives in phases 1 and 3 (M13, about 150 fF, and 0.04 pF of
+wiring), which raised the bias current from 270 to 279 nA.
 
 .. list-table::
    :header-rows: 1
@@ -228,58 +230,63 @@ times the eq. 7a floor of 455 kHz.
      - ff_1v98_m40c_rchigh (binding)
      - worst over all corners
    * - GBW phase 2 / eq. 7b floor (kHz)
-     - 719 / 267
-     - 551 / 267
-     - 534 (ff_1v62_125c_rchigh)
+     - 742 / 267
+     - 570 / 267
+     - 550 (ff_1v62_125c_rchigh)
    * - unity-gain frequency, phase-2 load (kHz)
-     - 700
-     - 545
-     - 521 (ff_1v62_125c_rchigh)
+     - 722
+     - 563
+     - 536 (ff_1v62_125c_rchigh)
    * - GBW phase 1 / eq. 7a floor (kHz)
-     - 898 / 151
-     - 685 / 455
-     - 663 (ff_1v62_125c_rchigh)
+     - 865 / 148
+     - 664 / 440
+     - 643 (ff_1v62_125c_rchigh)
    * - PHI3 window floor (kHz)
-     - 167
-     - 430
+     - 165
+     - 422
      -
+   * - phase-1 load per side (pF)
+     - 2.82
+     - 3.15
+     - 3.15 (sf_1v98_m40c)
    * - A1
-     - 52895
-     - 44662
-     - 26068 (ss_1v62_125c_rclow)
+     - 53530
+     - 45363
+     - 24013 (ss_1v62_125c_rclow)
    * - A3
-     - 3948
-     - 1052
+     - 4086
+     - 1105
      -
    * - A1/A3
-     - 13.4
-     - 42.4
-     - 4.7 to 42.4
+     - 13.1
+     - 41.1
+     - 4.6 to 41.1
    * - eq. 3 / eq. 5
-     - 1.56
-     - 1.17
-     - 4.95 (ss_1v62_m40c_rclow)
+     - 1.59
+     - 1.15
+     - 5.08 (ss_1v62_m40c_rclow)
    * - phase-1 output at 3 sigma (mV)
-     - 67
-     - 212
-     - 212
+     - 66
+     - 205
+     - 205
    * - supply current (uA)
-     - 3.73
-     - 2.71
-     - 5.61 (ss_1v62_125c_rclow)
+     - 3.85
+     - 2.79
+     - 5.79 (ss_1v62_125c_rclow)
    * - VREFI and window (V)
-     - 0.210 in 0 to 0.670
-     - 0.166 in 0 to 0.748
-     - 0.167 in 0 to 0.333 (sf_1v62_m40c)
+     - 0.210 in 0 to 0.668
+     - 0.166 in 0 to 0.746
+     - 0.167 in 0 to 0.331 (sf_1v62_m40c)
    * - noise, total (uV)
-     - 70.0
-     - 53.6
-     - 94.4 (ss_1v62_125c_rclow)
+     - 69.3
+     - 53.4
+     - 92.9 (ss_1v62_125c_rclow)
 
-At 125 C the terms are 46.9 uV (sampling), 38.0 uV (phase 2), 54.1 uV (held on
-C_H) and 13.3 uV (kT/C of C_H) at ss, 1.62 V, and 53.5, 46.0, 40.3 and 5.1 uV
-at ff, 1.98 V, against 43.4, 38.7, 38.5 and 5.5 uV at tt, 27 C. The sizing
-report has no point taken at a table's edge.
+At 125 C the terms are 46.9 uV (sampling), 37.9 uV (phase 2), 52.7 uV (held on
+C_H) and 13.6 uV (kT/C of C_H) at ss, 1.62 V, and 53.5, 45.8, 38.9 and 5.2 uV
+at ff, 1.98 V, against 43.4, 38.6, 37.4 and 5.6 uV at tt, 27 C. The sizing
+report has no point taken at a table's edge, and
+test_no_point_is_taken_at_a_tables_edge holds that.
 
 Predictions against the OTA bench
 ---------------------------------
@@ -291,11 +298,14 @@ ota_gbw rows of ``signoff run signoff/ia.toml`` (spec/values.csv, after
 report.json has shown that the run was made from the same sizes file), and A3,
 A1/A3, the OTA's supply current and the bias current per unit, which no row
 holds, from ``signoff sim signoff/ia.toml ota`` (build/check/ota.sim.txt). The
-sim's own A1 and GBW must agree with the run's within 0.1 %. The tool's side is
-build/sizes/ia.predictions.csv, which ``lincds size ia`` writes beside the sizes.
-A figure more than 20 % off fails the command unless signoff/pending lists it
-as ``lincds:miss:prediction_FIGURE_CORNER`` with its reason, and a listed row
-whose figure is within 20 % fails it too. Our own aim is 5 %.
+sim's own A1 and GBW must agree with the run's within 0.1 %, its last line must
+say that it ran the extracted netlists, and its bias at tt must agree with the
+sizes file within 0.5 %. The tool's side is build/sizes/ia.predictions.csv,
+which ``lincds size ia`` writes beside the sizes. A figure more than 20 % off
+fails the command unless signoff/pending lists it as
+``lincds:miss:prediction_FIGURE_CORNER`` with its reason, and a listed row
+whose figure is within 20 % fails it too. Our own aim is 5 %, which CI does not
+hold.
 
 The figures below are from ``make predictions`` in the change that drew a table
 at every unit width. The deviation is the prediction over the bench, less 1.
@@ -310,47 +320,49 @@ at every unit width. The deviation is the prediction over the bench, less 1.
      - fs_1v62_m40c
      - ff_1v98_125c
    * - GBW, phase-2 load (kHz), tool / bench
-     - 700 / 694
-     - 575 / 562
-     - 574 / 556
-     - 568 / 554
-     - 859 / 885
+     - 722 / 717
+     - 592 / 578
+     - 593 / 574
+     - 586 / 571
+     - 886 / 912
    * - A1, tool / bench
-     - 52895 / 51988
-     - 36755 / 37800
-     - 53436 / 52079
-     - 71053 / 68330
-     - 38719 / 38021
+     - 53530 / 52612
+     - 36287 / 37135
+     - 54460 / 53087
+     - 73077 / 70156
+     - 38416 / 37805
    * - A3, tool / bench
-     - 3948 / 3986
-     - 6188 / 6395
-     - 4089 / 4042
-     - 11878 / 11678
-     - 2190 / 2225
+     - 4086 / 4121
+     - 6238 / 6432
+     - 4272 / 4219
+     - 12559 / 12286
+     - 2211 / 2259
    * - A1/A3, tool / bench
-     - 13.40 / 13.04
-     - 5.94 / 5.91
-     - 13.07 / 12.89
-     - 5.98 / 5.85
-     - 17.68 / 17.09
+     - 13.10 / 12.77
+     - 5.82 / 5.77
+     - 12.75 / 12.58
+     - 5.82 / 5.71
+     - 17.37 / 16.74
    * - OTA supply (uA), tool / bench
-     - 2.160 / 2.135
-     - 2.498 / 2.423
-     - 1.554 / 1.497
-     - 1.546 / 1.498
-     - 2.934 / 3.026
+     - 2.232 / 2.206
+     - 2.581 / 2.504
+     - 1.606 / 1.546
+     - 1.598 / 1.548
+     - 3.032 / 3.126
    * - bias current per unit (nA), tool / bench
-     - 270.0 / 270.0
-     - 312.2 / 306.7
-     - 194.2 / 189.6
-     - 193.2 / 189.6
-     - 366.7 / 382.9
+     - 279.0 / 279.0
+     - 322.6 / 316.9
+     - 200.8 / 195.9
+     - 199.7 / 195.9
+     - 379.0 / 395.6
 
-The largest deviations are +3.3 % for GBW (sf, -40 C), +4.0 % for A1 (fs, -40 C),
--3.2 % for A3 (ss, 125 C), +3.4 % for A1/A3 (ff, 125 C), +3.8 % for the supply
+The largest deviations are +3.3 % for GBW (sf, -40 C), +4.2 % for A1 (fs, -40 C),
+-3.0 % for A3 (ss, 125 C), +3.8 % for A1/A3 (ff, 125 C), +3.9 % for the supply
 (sf, -40 C) and -4.2 % for the bias current (ff, 125 C), so every figure meets our
-5 % aim at the CI corners. Before this change the GBW was 2 to 9 % high. Three
-terms made that up, each found with the bench's deck run outside CI:
+5 % aim at the CI corners in this run. Note that the bias current at tt agrees by
+construction, because the bench's PTAT source is set from the sizes file. Before
+this change the GBW was 2 to 9 % high. Three terms made that up, each found with
+the bench's deck run outside CI:
 
 - the tables: the mirrors, tail, cascodes and reference were read from the 5 um
   table, which moved A1 by 2 to 8 %;
@@ -359,11 +371,12 @@ terms made that up, each found with the bench's deck run outside CI:
   bench gave the 7 fF, and the extracted netlist the wiring;
 - the mirror pole: the bench measures where the open-loop gain crosses 1, 2 %
   (tt) to 4 % (ss, 125 C) below the single-pole figure |A(f)| f that the same deck
-  gives at 20 kHz. With the diode's conductance against 77 fF of gates and 70 fF
-  of drains and wiring, the tool puts the pole at 3.0 MHz at tt, and the phase
-  margin that this pole alone leaves (76.9, 71.9, 78.4, 74.0 and 75.5 degrees at
-  the five corners) lies within 2.5 degrees of the bench's (74.8, 71.9, 76.2,
-  73.2 and 73.0).
+  gives at 20 kHz. The tool's pole term lowers it by 2.7 % (tt) to 5.1 %
+  (ss, 125 C). With the diode's conductance against 80 fF of gates and 70 fF of
+  drains and wiring, the tool puts the pole at 3.0 MHz at tt. The phase margin
+  that this pole alone leaves (76.6, 71.3, 78.2, 73.5 and 75.3 degrees at the
+  five corners, worked out outside CI from the sizing report) lies within 2.5
+  degrees of the bench's (74.6, 71.5, 76.0, 72.8 and 72.8).
 
 What is left follows mostly from the bias current. The bench drives the OTA from
 an ideal PTAT voltage on a res_high_po segment, while the tool's current is that
@@ -374,25 +387,26 @@ PTAT source, and this difference with it.
 
 We ran the same comparison once outside CI at the 25 corners of the release
 configuration (``signoff sim signoff/ia_pvt.toml ota`` on the same build, read
-with the check's own readers). Every figure lies within 15 % of the bench, but
-18 lie beyond 5 %, all at the ss corners at -40 C and at ss, 1.62 V, 125 C with
-res and cap low, and at ff, 1.62 V. The largest are A3 +14.9 % and the bias
-current +7.5 % at ss_1v62_m40c_rclow, A1 -9.6 % at ss_1v62_125c_rclow, and GBW
-+6.6 % at ss_1v62_m40c and ss_1v98_m40c. At ss, -40 C the bench's PTAT current is
-5 to 7.5 % below the beta multiplier's, and GBW, supply and A1 follow it. A1 at
-ss, 125 C, res low is the one figure that the current does not explain (+2.8 %
-of current, -9.6 % of A1), and points at the output conductance of the cascodes
-hot at the slow corner.
+with the check's own readers). Every figure lies within 14 % of the bench, but
+17 lie beyond 5 %, all at ss, -40 C, at ss, 1.62 V, 125 C with res and cap low,
+and at ff, 1.62 V, 125 C with res and cap high. The largest are A3 +13.3 % and the
+bias current +7.5 % at ss_1v62_m40c_rclow, A1 -11.6 % and A3 -10.7 % at
+ss_1v62_125c_rclow, and GBW +6.6 % at ss_1v98_m40c. At ss, -40 C the bench's PTAT
+current is 5.7 to 7.5 % below the beta multiplier's, and GBW, supply and A1
+follow it. A1 and A3 at ss, 125 C, res low are the figures that the current does
+not explain (+2.8 % of current), and point at the output conductance of the
+cascodes hot at the slow corner.
 
 Offset-bound check
 ------------------
 
 ``lincds offset-bound ia`` computes eq. 3 from the simulated A1 and A3 of the OTA
-bench (build/check/ota.sim.txt) at each CI corner, with the design's α (5 mV over
-0.1 mV) and a = 10, and fails when it is more than twice the eq. 5 bound, naming
-the corner and both values. Pending rows ``lincds:miss:offset_bound_CORNER`` are
-read as in the prediction check. CI runs it (``make offset-bound``). In the change
-that drew a table at every unit width it gave:
+bench (build/check/ota.sim.txt, with the same provenance checks as above) at each
+CI corner, with the design's α (5 mV over 0.1 mV) and a = 10, and fails when it
+is more than twice the eq. 5 bound, naming the corner and both values. Pending
+rows ``lincds:miss:offset_bound_CORNER`` are read as in the prediction check. CI
+runs it (``make offset-bound``). In the change that drew a table at every unit
+width it gave:
 
 .. list-table::
    :header-rows: 1
@@ -403,39 +417,45 @@ that drew a table at every unit width it gave:
      - eq. 5 (uV)
      - ratio
    * - tt
-     - 13.04
-     - 9.8
+     - 12.77
+     - 10.0
      - 6.2
-     - 1.58
+     - 1.61
    * - ss_1v62_125c
-     - 5.91
-     - 19.5
+     - 5.77
+     - 19.9
      - 7.3
-     - 2.68, listed
+     - 2.71, listed
    * - sf_1v62_m40c
-     - 12.89
-     - 9.9
-     - 6.2
-     - 1.60
+     - 12.58
+     - 10.0
+     - 6.1
+     - 1.64
    * - fs_1v62_m40c
-     - 5.85
-     - 19.3
-     - 5.4
-     - 3.56, listed
+     - 5.71
+     - 19.7
+     - 5.3
+     - 3.69, listed
    * - ff_1v98_125c
-     - 17.09
-     - 8.9
+     - 16.74
+     - 9.0
      - 7.3
-     - 1.23
+     - 1.24
 
 The two CI corners where A1/A3 sits near 6 break the check, as the sizing had
-predicted (2.63 and 3.55). They stay listed until the tracking triode bias of the
-bias block narrows the spread. Over the 25 release corners the bench gives nine
-corners beyond the factor, up to 4.47 at ss_1v62_m40c_rclow. The planted fault
-``aux_pair_offset_bound`` (tests/faults/aux_pair_three_times.patch) gives the
-auxiliary pair three times its units. On a copy outside CI the check then read
-4.04 at tt, 3.70 at sf, -40 C and 2.87 at ff, 125 C, three corners that are not
-listed, and signoff's faults check requires exactly that failure.
+predicted (2.67 and 3.70). They stay listed until the tracking triode bias of the
+bias block narrows the spread. Over the 25 release corners the bench gives ten
+corners beyond the factor, up to 4.64 at ss_1v62_m40c_rclow. Note that a listed
+row holds its corner at any ratio, so the pending reasons give the figures.
+
+The planted fault ``aux_pair_offset_bound`` (tests/faults/aux_pair_five_times.patch)
+gives the auxiliary pair five times its units. In the sign-off run of this change
+(``make signoff``, faults check, build/signoff/ia/faults/aux_pair_offset_bound)
+the check read 5.92 at tt, 5.30 at sf, -40 C and 3.80 at ff, 125 C, three corners
+that are not listed, and failed with the message that the fault entry names.
+A1/A3 fell from 12.8 to 2.8 at tt. At the eq. 5 optimum, five times the auxiliary
+units would still give about 2.7, so the fault stays caught once the tracking
+bias brings A1/A3 to its optimum.
 
 Second simulations
 ------------------
@@ -466,11 +486,16 @@ Second simulations
      - 0.2 %
    * - GBW, A1, A3, A1/A3, OTA and bias current
      - the OTA bench on the extracted layout at the five CI corners
-       (``lincds check ia`` in CI) and once at all 25
-     - within 5 % at the CI corners, within 15 % at all 25
+       (``lincds check ia`` in CI, which fails beyond 20 %) and once at all 25
+     - within 4.2 % at the CI corners, within 14 % at all 25, in the run of
+       this change
    * - mirror pole
-     - the bench's phase margin at the five CI corners
+     - the bench's phase margin at the five CI corners, worked out once
+       outside CI
      - within 2.5 degrees
+   * - auxiliary gate capacitance
+     - Cox W L of the six 0.42/8 um units (test_aux_gate_loads_the_phase1_output)
+     - 20 %
    * - VREF transmission gate Ron at ss, -40 C, 1.62 V
      - one ngspice op probe of the 0.84/0.15 um gate at 0.81 V
      - 647 kOhm against 393 kOhm, because the linear-region surface is taken

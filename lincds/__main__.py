@@ -137,7 +137,7 @@ def cmd_check(args):
 
 def cmd_offset_bound(args):
     from lincds import check, design
-    bounds = check.offset_bounds(args.sim, design.load(args.design))
+    bounds = check.offset_bounds(args.sim, design.load(args.design), args.sizes)
     pending = check.read_pending(args.pending, check.OFFSET_ROW)
     fails = {bound.row: bound for bound in bounds if bound.fails}
     unlisted, stale = check.sort_misses(fails, pending)
@@ -236,6 +236,7 @@ def main(argv=None):
     bound = commands.add_parser("offset-bound", help="compare eq. 3 from the simulated A1 and A3 with eq. 5")
     bound.add_argument("block", choices=["ia"])
     bound.add_argument("--sim", default="build/check/ota.sim.txt")
+    bound.add_argument("--sizes", default="build/sizes/ia.sizes.toml")
     bound.add_argument("--design", default="design/ia.toml")
     bound.add_argument("--pending", default="signoff/pending")
     bound.set_defaults(run=cmd_offset_bound)

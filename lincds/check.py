@@ -8,7 +8,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from lincds import equations
+from lincds import equations, tomlfile
 from lincds.units import positive_number
 
 
@@ -107,6 +107,32 @@ def read_sim(path, corners):
             raise CheckError(f"{path}: no {', '.join(missing)} at {corner}")
         table[corner] = {name: _positive(figures[name], f"{path}: {name} at {corner}") for name in SIM_FIGURES}
     return table
+
+
+# signoff sim's last line names the netlists it ran
+EXTRACTED = "Not a sign-off. Extracted netlists"
+# The bench's bias at tt comes from the sizes file, so a sim file made from other
+# sizes shows there.
+NOMINAL = "tt"
+BIAS_AGREEMENT = 5e-3
+
+
+def read_extracted_sim(path, corners, sizes_path):
+    """The bench's figures, refused unless signoff sim ran them on the extracted netlist
+    with the bias of the sizes file."""
+    sim = read_sim(path, corners)
+    if not any(line.startswith(EXTRACTED) for line in _text(path, "OTA bench output").splitlines()):
+        raise CheckError(f"{path}: signoff sim did not say that it ran the extracted netlists "
+                         f"(no line starting {EXTRACTED!r})")
+    sizes = tomlfile.read(sizes_path, CheckError, "sizes file")
+    try:
+        bias = _positive(sizes["values"]["bias_current_na"], f"{sizes_path}: bias_current_na")
+    except (KeyError, TypeError):
+        raise CheckError(f"{sizes_path}: no [values] bias_current_na") from None
+    if NOMINAL in sim and abs(sim[NOMINAL]["bias_na"] / bias - 1) > BIAS_AGREEMENT:
+        raise CheckError(f"{path}: the bench's bias at {NOMINAL} is {sim[NOMINAL]['bias_na']:.5g} nA, but "
+                         f"{sizes_path} gives {bias:.5g} nA; the two come from different builds")
+    return sim
 
 
 def read_predictions(path, corners):
@@ -244,7 +270,7 @@ def largest(comparisons):
 def predictions(predictions_path, sizes_path, sim_path, values_path, report_path, corners):
     check_report(report_path, sizes_path)
     predicted = read_predictions(predictions_path, corners)
-    sim = read_sim(sim_path, corners)
+    sim = read_extracted_sim(sim_path, corners, sizes_path)
     values = read_values(values_path, corners)
 
     for corner in corners:
@@ -295,9 +321,9 @@ def offset_bound(corner, a1, a3, gain, offset_main, feedthrough_aux):
                        equations.offset_bound(a1, offset_main, feedthrough_aux))
 
 
-def offset_bounds(sim_path, design):
+def offset_bounds(sim_path, design, sizes_path):
     corners = [corner.name for corner in design.ci_corners]
-    sim = read_sim(sim_path, corners)
+    sim = read_extracted_sim(sim_path, corners, sizes_path)
     return [offset_bound(corner, sim[corner]["a1_ph2"], sim[corner]["a3_ph2"], design.gain,
                          design["offsets.main_mv"], design["offsets.aux_feedthrough_mv"])
             for corner in corners]

@@ -111,8 +111,11 @@ def triode_gate(table, l, w, current, vds, vsb, notes, what):
                           f"VDS = {vds * 1e3:.1f} mV")
     rising = np.maximum.accumulate(np.log(id_w))
     gate = float(np.interp(math.log(current / w), rising, table.gate_voltages))
+    # the tables start at 60 mV of VDS, where the gate capacitance of a linear-region
+    # device has hardly moved from its value at a few millivolts
+    cgg_w = table.curve(l, float(table.drain_voltages[0]), vsb)["cgg_w"]
     return {"vgs": gate, "vds": vds, "gm": w * _at_gate(table, gm_w, gate), "gds": w * _at_gate(table, gds_w, gate),
-            "current": current}
+            "cgg": w * _at_gate(table, cgg_w, gate), "current": current}
 
 
 def body_factor(table, l, w, current, vds, vsb, notes, what):

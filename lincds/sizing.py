@@ -360,7 +360,9 @@ def evaluate(design, tables, corner, choice, reference):
     branch = feedback * (summing - feedback) / summing
     own = design["load.ota_output_pf"]
     v["load_phase2"] = sample_hold + design["load.adc_pf"] + design["load.wiring_pf"] + cmfb + branch + own
-    v["load_phase1"] = hold + cmfb + design["load.wiring_pf"] + own
+    # in phases 1 and 3 each output also drives its own auxiliary gate
+    aux_gate = point["m13"]["cgg"] + design["load.ota_aux_pf"]
+    v["load_phase1"] = hold + cmfb + design["load.wiring_pf"] + own + aux_gate
     v["noise_gain"] = summing / feedback
     v["hold"] = hold
     v["sampling"] = sampling

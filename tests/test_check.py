@@ -274,7 +274,8 @@ def run_check(tmp_path, rows="", predictions=PREDICTIONS, sim=SIM, values=VALUES
 
 
 def run_offset_bound(tmp_path, rows="", sim=SIM):
-    return main(["offset-bound", "ia", "--sim", str(sim), "--pending", str(pending(tmp_path, rows))])
+    return main(["offset-bound", "ia", "--sim", str(sim), "--sizes", str(SIZES),
+                 "--pending", str(pending(tmp_path, rows))])
 
 
 def test_check_passes_on_the_captured_run(at_root, tmp_path, capsys):
@@ -385,3 +386,22 @@ def test_offset_bound_fails_without_a_design_file(at_root, tmp_path, capsys):
     assert main(["offset-bound", "ia", "--design", str(tmp_path / "ia.toml"),
                  "--pending", str(pending(tmp_path, BOTH_LISTED))]) == 1
     assert "design file not found" in capsys.readouterr().err
+
+
+# the bench's output must come from the extracted netlist and the same sizes
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Not a sign-off. Extracted netlists", "Not a sign-off. Schematic of ota", "did not say that it ran the extracted"),
+    ("bias_na=266.99,", "bias_na=268.4,", "bias at tt is 268.4 nA, but .* gives 266.99 nA"),
+])
+def test_a_sim_of_another_netlist_or_build_fails(at_root, tmp_path, capsys, old, new, message):
+    sim = edited(tmp_path, SIM, old, new)
+    assert run_offset_bound(tmp_path, BOTH_LISTED, sim=sim) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert run_check(tmp_path, sim=sim) == 1
+    assert re.search(message, capsys.readouterr().err)
+
+
+def test_the_bias_agrees_within_half_a_percent(at_root, tmp_path):
+    sim = edited(tmp_path, SIM, "bias_na=266.99,", "bias_na=268.3,")
+    assert run_offset_bound(tmp_path, BOTH_LISTED, sim=sim) == 0

@@ -356,3 +356,31 @@ def test_triode_above_the_first_step_against_ngspice(tmp_path, current):
     assert model["vds"] == pytest.approx(simulated["vds"], rel=0.05)
     assert model["gm"] == pytest.approx(simulated["gm"], rel=0.10)
     assert model["gds"] == pytest.approx(simulated["gds"], rel=0.10)
+
+
+# The bias block's cascode diodes are sized from the cascode units by ratio and
+# are not looked up, so they need no tables.
+NOT_LOOKED_UP = {("bias", "ncascode_diode"), ("bias", "pcascode_diode")}
+
+
+def test_every_drawn_transistor_width_has_tables(sized):
+    inputs, choice, reference, _ = sized
+    kit = pdk.load("sky130")
+    for cell, group, device, w, _, _ in report.groups(inputs, choice, reference):
+        if device in kit.TABLE_DEVICES and (cell, group) not in NOT_LOOKED_UP:
+            assert any(math.isclose(w, width) for width in kit.TABLE_WIDTHS_UM[device]), (cell, group, w)
+
+
+def test_no_point_is_taken_at_a_tables_edge(sized):
+    _, _, reference, rows = sized
+    notes = [note for row in rows for note in row.notes] + reference.startup["notes"]
+    assert not [note for note in notes if "table's edge" in note]
+
+
+def test_aux_gate_loads_the_phase1_output(sized):
+    row = tt_row(sized)
+    # six 0.42/8 um units in the linear region carry about Cox W L, 8.3 fF/um2
+    assert row["point"]["m13"]["cgg"] == pytest.approx(6 * 0.42 * 8 * 8.3e-15, rel=0.2)
+    hold = 4 * 0.5e-12
+    assert row["load_phase1"] == pytest.approx(hold + 0.5e-12 + 0.1e-12 + 0.035e-12 + row["point"]["m13"]["cgg"]
+                                               + 0.04e-12, rel=0.01)

@@ -38,6 +38,7 @@ wiring_pf = 0.1
 input_wiring_pf = 0.05
 ota_output_pf = 0.035
 ota_mirror_pf = 0.07
+ota_aux_pf = 0.04
 
 # Settling errors of the two phases. Phase 1 settles only the offset
 # correction, so its error comes from the offset budget.
