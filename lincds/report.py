@@ -146,8 +146,8 @@ FIGURES = [
 ]
 # figures whose worst is the least, the rest the greatest
 LEAST = {"GBW phase 2 (kHz)", "unity-gain frequency, phase-2 load (kHz)", "mirror pole (MHz)", "GBW phase 1 (kHz)",
-         "A1", "output range from VREF (mV)", "gm/ID of the pair times n UT", "hold switch pole over offset-loop bandwidth", "tail VSD (V)",
-         "VREFI window high (V)"}
+         "A1", "output range from VREF (mV)", "gm/ID of the pair times n UT",
+         "hold switch pole over offset-loop bandwidth", "tail VSD (V)", "VREFI window high (V)"}
 
 
 def worst(rows, name, get):

@@ -238,7 +238,8 @@ def ota(tables, corner, choice, current, vrefi, notes):
     # VBP from one diode-connected source unit, then what the tail and a source carry
     vsg_bias = 0.9
     for _ in range(3):
-        vsg_bias = saturated(source_table, SOURCE_UNIT[1], SOURCE_UNIT[0], current, vsg_bias, 0.0, notes, "VBP diode")["vgs"]
+        vsg_bias = saturated(source_table, SOURCE_UNIT[1], SOURCE_UNIT[0], current, vsg_bias, 0.0, notes,
+                             "VBP diode")["vgs"]
     source_current = current_at(source_table, SOURCE_UNIT[1], ratio * SOURCE_UNIT[0], vsg_bias, PCASCODE_OFFSET_V, 0.0,
                                 notes, "M6")
 
