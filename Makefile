@@ -38,8 +38,12 @@ $(SIZES) $(SIZES_TCL) $(PREDICTIONS) &: $(TABLES) $(SIZES_SOURCES)
 # netlists
 include mk/xschem.mk
 
-# layout: unit devices and guard rings from Magic, placed and wired with klayout.db
-layout: build/gds/ota.gds
+# layout: unit devices and guard rings from Magic, placed and wired with klayout.db.
+# One Magic run draws the unit devices of every cell, and one more their rings.
+CELLS := ota bias_core bias_startup bias
+PLACED := ota bias_core bias_startup
+
+layout: $(CELLS:%=build/gds/%.gds)
 
 build/layout/devices.stamp: $(SIZES) $(LINCDS)
 	rm -rf build/layout/devices && mkdir -p build/layout/devices
@@ -53,11 +57,14 @@ build/layout/rings.stamp: build/layout/devices.stamp
 	$(MAGIC) build/layout/rings.tcl < /dev/null > build/layout/rings.log 2>&1
 	touch $@
 
-build/gds/ota.gds: build/layout/rings.stamp
-	$(PYTHON) -m lincds layout $(SIZES) build/layout/devices build/layout/rings $@
+$(PLACED:%=build/gds/%.gds): build/gds/%.gds: build/layout/rings.stamp
+	$(PYTHON) -m lincds layout $(SIZES) build/layout/devices build/layout/rings $@ --cell $*
+
+build/gds/bias.gds: build/gds/bias_core.gds build/gds/bias_startup.gds
+	$(PYTHON) -m lincds layout-bias $^ $@
 
 # views
-lef: build/lef/ota.lef
+lef: $(CELLS:%=build/lef/%.lef)
 
 build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	mkdir -p $(dir $@)
@@ -71,12 +78,16 @@ signoff: all
 # The tool against the OTA bench on the extracted netlist. A1 and GBW come from the
 # sign-off run's rows, so predictions runs after signoff; A3, A1/A3 and the currents,
 # which no row holds, from signoff sim.
+# signoff sim exits 1 when a row is missed, so its exit code is not used here. The two
+# checks refuse a file that lacks any figure at any corner or the line of an extracted run.
 OTA_SIM := build/check/ota.sim.txt
 
-$(OTA_SIM): $(SIZES) build/gds/ota.gds build/netlists/ota.spice build/benches/ota_ac.spice signoff/ia.toml \
+$(OTA_SIM): $(SIZES) build/gds/ota.gds build/gds/bias.gds build/netlists/ota.spice build/netlists/bias.spice \
+		build/benches/ota_ac.spice signoff/ia.toml \
 		signoff/ia.cells.toml
 	mkdir -p $(dir $@)
-	signoff sim signoff/ia.toml ota > $@.part
+	echo "sizes sha256 $$(sha256sum $(SIZES) | cut -d' ' -f1)" > $@.part
+	signoff sim signoff/ia.toml ota >> $@.part || true
 	mv $@.part $@
 
 predictions: $(OTA_SIM) $(PREDICTIONS)

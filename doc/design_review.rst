@@ -17,7 +17,7 @@ Cases from a second review of the plan). We probed S1 and S2 once in ngspice. Wr
 the reference's equations as code and recomputing its Table I (doc/equations.rst)
 added E1 to E3, and the sizing tool (doc/sizing.rst) E4 to E8. The plan's third
 review (findings 19 to 26) is carried as rows T19 to T26 as their work is taken
-up, and the comparison of the tool with the extracted OTA added E9 to E13. Every
+up, finding 16 of the review of the change as S16, and the comparison of the tool with the extracted OTA added E9 to E13. Every
 one is a row below.
 
 A row stays open until its last column names a run that CI makes. When that
@@ -79,7 +79,11 @@ the same change.
        and 125 C in tt, hh and ll and holds res_high_po to the kit's
        coefficients within 0.2 %. The xhigh_po case stays as a documented
        case. The reference uses res_high_po, and tests/test_reference.py holds
-       its predicted current to a beta multiplier run in ngspice.
+       its predicted current to a beta multiplier with its pfet mirror run in
+       ngspice, at tt 27 C, tt -40 C and 125 C, hh -40 C and ll 125 C. The
+       bias block's start-up bench prints the reference current at the five
+       CI corners, from 134 nA at -40 C to 281 nA at ff, 125 C (row
+       bias_current, doc/bias.rst).
    * - R5
      - A mis-sized auxiliary pair raises the offset bound 7 to 60 times but
        stays below the 2 mV row, so its planted fault would pass.
@@ -89,11 +93,10 @@ the same change.
      - ``lincds offset-bound ia`` in CI (``make offset-bound``), on A1 and A3
        of the OTA bench from ``signoff sim``. tests/test_check.py holds cases
        just inside and just past the factor, A1 and A3 in both orders of size,
-       and missing, garbled and non-positive figures. The planted fault
-       ``aux_pair_offset_bound`` (five times the auxiliary units) fails it at
-       tt, sf, -40 C and ff, 125 C (5.92, 5.30 and 3.80 times in the faults
-       check of this change's sign-off run), which signoff's faults check
-       requires on every run.
+       and missing, garbled and non-positive figures. With the triode gates
+       at VTRI the planted fault of five times the auxiliary units no longer
+       fails this check (E14). It is now ``aux_pair_five_times`` and fails
+       the ota_a1 row.
    * - R6
      - When all phase-1 switches open together, their charge lands on about
        0.16 pF and gives tens of mV per side, hence systematic offset and a
@@ -127,10 +130,12 @@ the same change.
      - medium
      - VREFI is PTAT, at most 0.33 V at -40 C, and the tool derives the
        window at every corner from the tables.
-     - The OTA bench prints tail Vsd and the VREFI window at sf and fs, -40 C
-       (doc/ota.rst), and the sizing tool places VREFI at least 50 mV inside
-       the window at every corner, with test_vrefi_window_limit at both
-       edges.
+     - The OTA bench, biased by the bias block, prints tail Vsd, the VREFI
+       window and VREFI at every CI corner (doc/ota.rst), and the row
+       ota_vrefi_margin holds VREFI at least 50 mV inside the window in
+       ``signoff run`` (0.247 V at sf, -40 C, the least). The sizing tool
+       places VREFI at least 50 mV inside the window at every corner, with
+       test_vrefi_window_limit at both edges.
    * - S1
      - In phase 2 nothing restores the output common mode. With the
        auxiliary gates held, a rise of the output CM reaches the inputs
@@ -161,11 +166,28 @@ the same change.
        value taken from the same run is the leakage, so the start-up row
        passes a dead chip.
      - high
-     - Not built yet. The startup bench takes the final current from a
-       separate run forced into the conducting state, and fails when either
-       VDD ramp (10 us, 1 ms) ends more than 10 % from it.
-     - Comes with the bias block and its startup bench
-       (``lincds:review:startup_final_value``).
+     - Fixed. The start-up bench of the bias block takes the final current
+       from a bias_core forced on with no start-up circuit, and its rows fail
+       when either VDD ramp (10 us, 1 ms) ends more than 10 % from it or takes
+       more than 100 us (doc/bias.rst).
+     - The start-up bench at the five CI corners in ``signoff run`` (final
+       error at most 0.017 %, delay at most 2.6 us), and the fault
+       injector_gate_to_vss, which leaves the reference at its leakage at the
+       27 C and -40 C corners and must fail the error row.
+   * - S16
+     - A start-up circuit that never lets go is not seen when the forced run
+       holds the same leakage. A pfet injector held at 0.2 V leaks a third of
+       a 0.2 uA branch at ff, 125 C (plan's finding 16).
+     - medium
+     - Fixed. The forced run has no start-up circuit, and the bench fails
+       when the start-up branch carries more than 1 % of the reference at the
+       end of a ramp. Our injector is an nfet of 0.42/0.5 um.
+     - The start-up bench in ``signoff run`` (at most 0.012 % at ff, 125 C).
+       The faults injector_held_at_0v2 and injector_held_at_0v3 hold the
+       injector's gate in the bench. At 0.2 V the nfet leaks only 0.33 %, under
+       the row, but it no longer starts the reference at 27 C and -40 C and
+       takes 136 to 352 us at 125 C, which fails the delay row. At 0.3 V it
+       carries 2.0 % and fails the branch row.
    * - E1
      - Table I's charge-transfer inaccuracy of 0.13 % does not follow from
        its own values. Eq. 7b at the table's 420 kHz and 45 us gives
@@ -224,10 +246,13 @@ the same change.
        0.84 um tables it gives 647 kOhm and 0.6, and one ngspice probe gives
        393 kOhm (E11), about 1, against the 3 asked.
      - high
-     - Open. The PHI3 switches need the bootstrapped cell of the input
-       switches, or another way to conduct at mid-supply at the slow corner.
-     - test_hold_switch_pole_above_the_offset_loop, a strict xfail
-       (``lincds:miss:hold_switch_pole``).
+     - With the auxiliary gates at VTRI (0.60 to 0.75 V) the tool gives the
+       0.84/0.15 um gate at most 183 kOhm (fs, -40 C, 1.62 V), and the pole
+       at least 18.8 times the offset loop's bandwidth. The bootstrapped cell
+       of the input switches still comes for the PHI3 switches (finding 21).
+     - test_hold_switch_pole_above_the_offset_loop in tests/test_sizing.py,
+       now passing. The switch bench of the bootstrapped cell is to compare
+       Ron with the tool (E11).
    * - E6
      - The gm/ID tables were drawn at W = 5 um only. A 0.42 um device carries
        about a fifth less current per um, so the tool put A1/A3 at 68 where
@@ -261,9 +286,11 @@ the same change.
        run with it at 1.0 V, about VDD - VSG at 1.62 V, gave 3 to 4 % more
        current.
      - low
-     - The bias block must hold that drain near 0.6 V, or the tool must
-       follow its topology.
-     - Comes with the bias block and its benches.
+     - Fixed. The tool takes the drain at VDD less the VSG of the pfet diode
+       above it, as the bias block draws it.
+     - tests/test_reference.py now runs the beta multiplier with that pfet
+       mirror in ngspice and holds the tool within 5 % at each corner and
+       2 % in the ratio of 125 C to -40 C.
    * - E9
      - The tool gave the OTA's GBW 2 to 9 % above the extracted bench at the
        CI corners. Three terms made it up: devices read from another width's
@@ -327,17 +354,64 @@ the same change.
        prediction row.
      - low
      - None in the checks. The pending reasons give the figure of each listed
-       miss, and the rows leave when the tracking triode bias lands.
+       miss. The two offset-bound rows left with the tracking triode bias.
      - Reading of the pending list at each change.
+   * - E14
+     - With the triode gates at VTRI, A1/A3 hardly follows the width of the
+       auxiliary pair, since gm13 is about I / (VG - VT) whatever its units.
+       Five times the units only halve A1/A3 (22.4 to 11.0 at tt on the
+       extracted OTA), and eq. 3 stays within 1.53 times eq. 5 at every CI
+       corner, so the offset-bound check passes the planted mis-sized pair.
+     - high
+     - The fault is caught by the OTA's A1 row instead, because five times the
+       units leave A1 at 1112 at ff, 1.98 V, 125 C and 5221 at ss, 1.62 V,
+       125 C. The offset-bound check still guards A1/A3 against a mis-sized
+       VTRI drop, which is now what sets it, and no planted fault tests that
+       yet.
+     - The fault ``aux_pair_five_times`` (spec:ota_a1) in signoff's faults
+       check. One run of ``lincds offset-bound ia`` on the faulted copy,
+       outside CI (ratios 1.10 to 1.53).
+   * - E15
+     - With triode units of 0.42/1 um the tool's A3 runs high at -40 C: 28.1 %
+       at sf and 23.5 % at fs, 1.62 V against the extracted OTA, and its
+       small-signal mirror gain sits 6 to 7.4 % above the ratio of the
+       currents there. The tool then predicts an A1/A3 spread of 1.45 over
+       the 25 corners where the bench gives 1.73, and A1 at sf, 125 C about
+       11 % above the bench (20995 against 18898 at 1.98 V).
+     - high
+     - Open. The cause in the tool's triode model is not found. The misses are
+       listed with their figures.
+     - ``lincds check ia`` in CI (lincds:miss:prediction_a3_sf_1v62_m40c and
+       lincds:miss:prediction_a3_fs_1v62_m40c),
+       test_mirror_gain_is_the_current_ratio_at_every_corner (a strict xfail,
+       lincds:miss:mirror_gain_cold), and one run of ``signoff sim
+       signoff/ia_pvt.toml ota`` outside CI (lincds:miss:a1_release and
+       lincds:miss:ratio_spread_release).
    * - T19
      - A1/A3 spreads from 4.7 to 42.4 over the 25 corners with the triode
        gates at VREF = VDD/2, so phase 1 binds and eq. 3 exceeds twice eq. 5
        at two CI corners.
      - high
-     - Open. The tracking triode bias (VTRI) of the bias block. The tables of
-       T22 left the spread as it was (4.6 to 40.1 on the bench).
-     - ``lincds offset-bound ia`` and ``lincds check ia`` in CI, which print
-       A1/A3 at every CI corner; test_phase2_binds (a strict xfail).
+     - Fixed. The triode gates go to VTRI from the bias block, MT (a copy of
+       M11) on one unit of current plus a PTAT drop that the tool chooses
+       (140 mV at 27 C). The tool gives A1/A3 from 19.0 to 27.4 over the 25
+       corners (1.45 to 1), eq. 3 at most 1.15 times eq. 5, and phase 2
+       binding at every corner.
+     - The sizing report (VTRI and A1/A3 at all 25 corners),
+       test_vtri_meets_its_targets_at_every_corner and test_phase2_binds in
+       tests/test_sizing.py, and on the extracted OTA in CI ``lincds
+       offset-bound ia`` (1.10 to 1.15 times the bound) and ``lincds check
+       ia`` (A1/A3 18.6 to 26.2 at the CI corners, doc/ota.rst).
+   * - T25
+     - A VTRI diode of one 0.42/8 unit puts VTRI 0.05 to 0.1 V higher than a
+       copy of M11 and A1/A3 up to 34.8, where phase 1 binds again.
+     - medium
+     - Fixed. MT is a copy of M11, the same units and length from the same
+       sizes group, so it follows the triode choice of the sizing.
+     - The sizing report gives VTRI, A1/A3 and the binding floor at every
+       corner. test_vtri_is_the_diode_and_the_drop in tests/test_sizing.py
+       and the hand calculation of doc/bias.rst (0.685 V against 0.686 V on
+       the bench at tt).
    * - T22
      - The tables served only their own width bins, while the OTA draws
        units of 2, 4, 5 and 8 um that were read from the 5 um table. Tool

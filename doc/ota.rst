@@ -7,15 +7,17 @@ Block for Integrated Low-Level Signal Processing*, section II: a PMOS input pair
 weak inversion, NMOS mirrors of ratio 3 with triode degeneration, and PMOS current
 sources at the outputs. We added weak-inversion cascodes to both output branches,
 because the kit's devices alone give A1 of only a few hundred. The degeneration
-devices of the diode side (M11, M12) have their gates at VREF. Those of the output
-side (M13, M14) form the auxiliary pair, whose gates are driven from the outputs in
-phases 1 and 3 and held on C_H in phase 2.
+devices of the diode side (M11, M12) have their gates at VTRI from the bias block
+(doc/bias.rst), which tracks their threshold with a PTAT overdrive. Those of the
+output side (M13, M14) form the auxiliary pair, whose gates are driven from the
+outputs in phases 1 and 3 and held on C_H in phase 2.
 
 Each side works the same way. The input transistor (M1) drives the diode M3, which
 mirrors three times its current through M5 and the cascode M15 into the output. The
-source M6 with its cascode M17 supplies the matching current from VDD. When the
-auxiliary gate sits at VREF, M13 matches M11 and the output common mode settles at
-VREF.
+source M6 with its cascode M17 supplies the matching current from VDD. With the
+offset loop closed, the auxiliary gate settles where M13 matches M11, so the output
+common mode in phase 1 sits near VTRI. The CMFB of the IA moves it to VREF in
+phase 2.
 
 Ports
 -----
@@ -38,9 +40,9 @@ Ports
    * - AUXP, AUXN
      - input
      - auxiliary inputs, the gates of M13 and M14 (AUXP acts on OUTP)
-   * - VREF
+   * - VTRI
      - input
-     - gates of M11 and M12, VDD/2
+     - gates of M11 and M12, from the bias block
    * - VBP
      - input
      - gate of the tail M9 and of the sources M6 and M7
@@ -55,7 +57,7 @@ Every device is built from equal units of the size below, and the schematic give
 each device its unit count as its multiplier. ``lincds size ia`` chooses them
 (doc/sizing.rst) and writes them to build/sizes/, where xschem and the layout
 generator read them. design/ia.sizes.toml is the committed record of that output.
-The unit bias current is 279 nA at tt, 27 C.
+The unit bias current is 194 nA at tt, 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +75,8 @@ The unit bias current is 279 nA at tt, 27 C.
    * - M1, M2
      - pair
      - pfet_01v8
-     - 5 / 2
-     - 4
+     - 5 / 0.5
+     - 16
    * - M3, M4
      - diode
      - nfet_01v8
@@ -83,8 +85,8 @@ The unit bias current is 279 nA at tt, 27 C.
    * - M11, M12
      - degeneration
      - nfet_01v8
-     - 0.42 / 8
-     - 2
+     - 0.42 / 1
+     - 4
    * - M5, M8
      - mirror
      - nfet_01v8
@@ -93,8 +95,8 @@ The unit bias current is 279 nA at tt, 27 C.
    * - M13, M14
      - aux
      - nfet_01v8
-     - 0.42 / 8
-     - 6
+     - 0.42 / 1
+     - 12
    * - M15, M16
      - ncascode
      - nfet_01v8
@@ -111,10 +113,8 @@ The unit bias current is 279 nA at tt, 27 C.
      - 4 / 4
      - 3
 
-The triode devices are made of long units (0.42/8) rather than half as many
-0.42/4 units, so that M11 and M13 have even unit counts. That lets both pairs sit
-in a common-centroid pattern, and it keeps the W/L and so the triode conductance
-of the earlier 0.42/4 choice.
+The triode devices have even unit counts, so that both pairs sit in a
+common-centroid pattern.
 
 Layout
 ------
@@ -154,13 +154,11 @@ the CMFB sensing capacitor (1 unit) to ground, the feedback unit in series with
 the 10 input units, and 0.3 pF of ADC and wiring. The C_H load is 4 hold units,
 the CMFB unit and 0.1 pF of wiring. At tt that is 3.26 pF and 2.60 pF.
 
-The bench biases the OTA the way the bias block will. An ideal PTAT voltage (the
-beta multiplier's ΔVGS at 27 C, over the segment count) drives one segment of the
-reference resistor (res_high_po), so the bias current follows the resistor's
-corner and temperature coefficient. Every bias current copies it. VREFI is PTAT,
-0.210 V at 27 C. VBP comes from a diode-connected source unit, VBNC from a diode
-cascode unit sitting on 0.28 V, and VBPC from a diode cascode unit hanging 0.22 V
-below VDD. These values come from the sizes file.
+The bench biases the OTA from one instance of the bias block (xbias, cell
+bias), so no ideal source is left but the supplies, VREF and the inputs. xbias
+gives VBP, VBNC, VBPC and VTRI to all four copies, and the input sources are
+referred to its VREFI. A bench pfet of the bias sources' size (4/4 um), on a
+supply of its own with its drain at VREF, senses the bias current per unit.
 
 To run it on the schematic while designing, use
 ``signoff sim signoff/ia.toml ota --schematic --corner tt``, which adds the
@@ -181,7 +179,16 @@ models, the temperature and the cells to the deck. The figures are these:
    * - supply_ua
      - current of the OTA's own VDD pin
    * - bias_na
-     - the bias current per unit, as sensed in the reference resistor
+     - the bias current per unit, as the bench's sensing pfet copies it
+   * - vrefi, vtri
+     - VREFI and VTRI from the bias block, at the operating point
+   * - vrefi_margin
+     - the nearer distance of VREFI to an edge of its window (row
+       ota_vrefi_margin, at least 50 mV)
+   * - vtri_margin
+     - the output range left at the nearer end (0.4 V and VDD - 0.3 V) when
+       the phase-1 output at 3 sigma, A1/A3 times 5 mV, sits about VTRI (row
+       ota_vtri_margin, at least 0 V)
    * - tail_vsd
      - source-drain voltage of the tail at the bench's VREFI
    * - vrefi_min, vrefi_max
@@ -193,13 +200,13 @@ Results
 -------
 
 These figures were made by ``signoff run signoff/ia.toml`` and ``signoff sim
-signoff/ia.toml ota`` on the extracted netlist (Magic's extraction, 639 fF of
-wiring capacitance in all), in the change that drew a gm/ID table at every unit
-width. Each corner's log is in
-build/signoff/ia/spec/ota/CORNER/run.log. The three rows ota_a1, ota_gbw and
-ota_phase_margin of signoff/ia.toml hold the plan's targets (A1 of at least
-2·10^4, GBW of at least 280 kHz with the phase-2 load and at least 60 degrees of
-phase margin) at every CI corner.
+signoff/ia.toml ota`` on the extracted netlists of ota and bias (Magic's
+extraction), in the change that built the bias block. Each corner's log is in
+build/signoff/ia/spec/ota/CORNER/run.log. The rows ota_a1, ota_gbw and
+ota_phase_margin of signoff/ia.cells.toml hold the plan's targets (A1 of at
+least 2·10^4, GBW of at least 280 kHz with the phase-2 load and at least 60
+degrees of phase margin) at every CI corner, and ota_vrefi_margin and
+ota_vtri_margin the bias block's (doc/bias.rst).
 
 .. list-table::
    :header-rows: 1
@@ -211,100 +218,110 @@ phase margin) at every CI corner.
      - fs, 1.62 V, -40 C
      - ff, 1.98 V, 125 C
    * - A1
-     - 52612
-     - 37135
-     - 53087
-     - 70156
-     - 37805
+     - 35050
+     - 31767
+     - 24310
+     - 25260
+     - 24307
    * - A3
-     - 4121
-     - 6432
-     - 4219
-     - 12286
-     - 2259
+     - 1564
+     - 1704
+     - 1042
+     - 965
+     - 1119
    * - A1/A3
-     - 12.8
-     - 5.8
-     - 12.6
-     - 5.7
-     - 16.7
+     - 22.4
+     - 18.6
+     - 23.3
+     - 26.2
+     - 21.7
    * - GBW, phase-2 load (kHz)
-     - 716.7
-     - 578.1
-     - 574.0
-     - 571.4
-     - 911.5
+     - 584.6
+     - 536.5
+     - 386.1
+     - 390.8
+     - 847.0
    * - phase margin, phase-2 load (deg)
-     - 74.6
-     - 71.5
-     - 76.0
-     - 72.8
-     - 72.8
-   * - A1, C_H
-     - 52612
-     - 37135
-     - 53088
-     - 70157
-     - 37805
+     - 75.6
+     - 75.2
+     - 78.3
+     - 78.4
+     - 72.2
    * - GBW, C_H (kHz)
-     - 885.6
-     - 704.4
-     - 706.8
-     - 699.3
-     - 1130.9
+     - 723.1
+     - 659.3
+     - 476.4
+     - 482.4
+     - 1049.3
    * - phase margin, C_H (deg)
-     - 71.1
-     - 67.7
-     - 72.8
-     - 69.1
-     - 68.8
+     - 72.3
+     - 71.9
+     - 75.6
+     - 75.7
+     - 68.2
    * - bias current per unit (nA)
-     - 279.0
-     - 316.9
-     - 195.9
-     - 195.9
-     - 395.6
+     - 193.2
+     - 216.6
+     - 133.5
+     - 134.0
+     - 279.5
    * - supply current (uA)
-     - 2.21
-     - 2.50
-     - 1.55
-     - 1.55
-     - 3.13
+     - 1.53
+     - 1.72
+     - 1.05
+     - 1.05
+     - 2.22
    * - VREFI (V)
-     - 0.210
-     - 0.279
-     - 0.163
-     - 0.163
-     - 0.279
+     - 0.356
+     - 0.465
+     - 0.272
+     - 0.273
+     - 0.481
+   * - VTRI (V)
+     - 0.686
+     - 0.683
+     - 0.645
+     - 0.743
+     - 0.649
    * - tail Vsd (V)
-     - 0.522
-     - 0.452
-     - 0.287
-     - 0.353
-     - 0.754
-   * - VREFI window (V)
-     - 0 to 0.669
-     - 0 to 0.657
-     - 0 to 0.333
-     - 0 to 0.413
-     - 0 to 1.027
+     - 0.589
+     - 0.501
+     - 0.348
+     - 0.430
+     - 0.803
+   * - VREFI window upper edge (V)
+     - 0.899
+     - 0.907
+     - 0.519
+     - 0.620
+     - 1.293
+   * - VREFI margin (V)
+     - 0.356
+     - 0.442
+     - 0.247
+     - 0.273
+     - 0.481
+   * - output range left about VTRI (V)
+     - 0.174
+     - 0.189
+     - 0.129
+     - 0.213
+     - 0.141
 
-Every target is met at every CI corner. The tightest are A1 at ss and ff, 125 C
-(about 3.7·10^4 against 2·10^4), GBW at fs and sf, -40 C (571 kHz against
-280 kHz) and phase margin with C_H at ss, 125 C (67.7 degrees). The bias current
-follows the resistor, so it ranges from 196 nA at the -40 C corners (res high)
-to 396 nA at ff, 125 C (res low). The window is narrowest at sf, -40 C, 1.62 V,
-where VREFI (0.163 V) is 0.17 V below its upper edge. A1/A3 moves from 5.9
-to 17 over the corners, because the triode conductance of M13 follows VREF minus
-the NMOS threshold.
+Every target is met at every CI corner. The tightest are A1 at ff, 125 C and
+sf, -40 C (about 2.43·10^4 against 2·10^4), and GBW at sf and fs, -40 C (386
+and 391 kHz against 280 kHz). A1 equals with both loads, so only the first is
+printed. With the triode gates at VTRI, A1/A3 lies between 18.6 and 26.2 at the
+CI corners, a spread of 1.40, where it ran from 5.7 to 16.7 with the gates at
+VREF = VDD/2. The bias current follows the reference resistor, from 134 nA at
+the -40 C corners (res high) to 279 nA at ff, 125 C (res low).
 
 Over the full ranges
 --------------------
 
 We ran the same bench once outside CI at the 25 corners of the release
 configuration (``signoff sim signoff/ia_pvt.toml ota``, on the extracted
-netlist), with the sizes of the change that drew a gm/ID table at every unit
-width. The OTA's three rows are met at every corner.
+netlists), with the sizes of the change that built the bias block.
 
 .. list-table::
    :header-rows: 1
@@ -315,47 +332,43 @@ width. The OTA's three rows are met at every corner.
      - Greatest
      - Where
    * - A1
-     - 27161
-     - ss, 1.62 V, 125 C, res and cap low
-     - 88951
-     - ss, 1.62 V, -40 C, res and cap low
+     - 18898
+     - sf, 1.98 V, 125 C
+     - 35050
+     - tt
    * - GBW, phase-2 load (kHz)
-     - 556.2
-     - ff, 1.62 V, 125 C, res and cap high
-     - 944.5
-     - ff, 1.98 V, -40 C
-   * - phase margin, phase-2 load (deg)
-     - 61.7
-     - ss, 1.62 V, 125 C, res and cap low
-     - 77.9
-     - ff, 1.98 V, -40 C, res and cap high
-   * - phase margin, C_H (deg)
-     - 56.8
-     - ss, 1.62 V, 125 C, res and cap low
-     - 75.1
-     - ff, 1.98 V, -40 C, res and cap high
-   * - A1/A3
-     - 4.6
-     - ss, 1.62 V, 125 C, res and cap low
-     - 40.1
-     - ff, 1.98 V, -40 C, res and cap high
-   * - bias current per unit (nA)
-     - 189
-     - ff, 1.98 V, -40 C, res and cap high
-     - 423
-     - ss, 1.62 V, 125 C, res and cap low
-   * - VREFI window margin (V)
-     - 0.169
+     - 386.1
      - sf, 1.62 V, -40 C
-     - 0.793
-     - fs, 1.98 V, 125 C
+     - 871.0
+     - ff
+   * - phase margin, phase-2 load (deg)
+     - 71.2
+     - ss, 1.62 V, 125 C, res and cap low
+     - 78.6
+     -
+   * - A1/A3
+     - 17.9
+     - ss, 1.62 V, 125 C, res and cap low
+     - 31.0
+     - ff, 1.98 V, -40 C, res and cap high
+   * - VREFI window margin (V)
+     - 0.247
+     - sf, 1.62 V, -40 C
+     - 0.481
+     - ff, 1.98 V, 125 C
+   * - output range left about VTRI (V)
+     - 0.104
+     - sf, 1.62 V, 125 C
+     - 0.246
+     -
 
-The window margin is vrefi_max less the bench's VREFI. With the gates of M13 at
-VREF = VDD/2, A1/A3 spreads by a factor of 9, mostly with the supply. The sizing
-binds on that: at ff, 1.98 V, -40 C with res and cap high, eq. 7a with
-A1/A3 = 40.1 binds (the tool predicted 41.1 and a margin of 1.508). Note that the
-phase margin with C_H falls to 56.8 degrees at ss, 1.62 V, 125 C with res and cap
-low, which no row holds yet.
+Two targets are missed there. A1 falls below 2·10^4 at sf, 125 C at both
+supplies (18898 at 1.98 V and 19797 at 1.62 V), where the tool predicted 20995
+and 21455. The A1/A3 spread is 1.73 to 1 on the bench against the 1.45 that the
+tool predicts, because the bench's A1/A3 runs 11 to 15 % higher than the tool's
+at -40 C (lincds:miss:prediction_a3_sf_1v62_m40c). Both stay on signoff/pending
+as lincds:miss:a1_release and lincds:miss:ratio_spread_release until the tool's
+cold triode model is mended and the sizing is renewed.
 
 Predictions of the sizing tool
 ------------------------------
@@ -363,8 +376,9 @@ Predictions of the sizing tool
 The sizing report predicts the same figures from the gm/ID tables, and
 ``lincds check ia`` holds A1, A3, A1/A3, GBW with the phase-2 load, the OTA's
 supply current and the bias current to this bench at the five CI corners in CI.
-The check fails beyond 20 %. In the run of the change that drew a table at every
-unit width every figure lay within 4.2 % (the bias current at ff, 125 C). The table of figures, the
+The check fails beyond 20 %. In the run of the change that built the bias block every
+figure lay within 10 % except A3 and A1/A3 at the -40 C corners, where the tool's
+A3 is 23.5 and 28.1 % high (listed misses). The table of figures, the
 terms that were mended and the comparison over all 25 corners are in
 doc/sizing.rst (Predictions against the OTA bench).
 

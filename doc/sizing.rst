@@ -107,12 +107,16 @@ the diode and mirror (2/2, ratio 3) are fixed, and so are the cascode offsets
 6. VREFI is the reference current on a resistor of the same kind, so it is
    PTAT. Its value at 27 C is the middle of the window scaled to 27 C from every
    corner.
+   VTRI is the gate-source voltage of a copy of M11 on one unit of current plus
+   a PTAT drop, which the tool searches before the auxiliary pair in each round
+   (doc/bias.rst, VTRI). The cascode offsets (0.28 V and 0.22 V at 27 C) are
+   the reference current on resistors too, so they scale PTAT over the corners.
 7. The start-up circuit is an nfet injector (0.42 um wide) that pulls VBP down,
    driven from a node that an always-on stack of 0.42/8 pfets pulls up and a
    four-unit mirror of the reference pulls down. The injector is the shortest
    that leaks under 1 % of the reference at 0.05 V of gate and drives at least
-   ten times it, and the stack the shortest whose current stays under half of
-   what the mirror sinks.
+   ten times it. The stack holds ten 0.42 um units, and its unit length is the
+   shortest whose current stays under half of what the mirror sinks.
 8. The switches are 0.84/0.15 um with 0.42/0.15 um dummies.
 
 At each corner the OTA's operating point is the one of phase 1 with the offset
@@ -191,8 +195,8 @@ review.
 Results
 -------
 
-These figures come from ``make sizes`` in the change that drew a table at every
-unit width (build/sizes/ia.sizing.md). It took 113 s on one core here.
+These figures come from ``make sizes`` in the change that built the bias block
+(build/sizes/ia.sizing.md). It took 187 s on one core here.
 
 .. list-table::
    :header-rows: 1
@@ -200,93 +204,71 @@ unit width (build/sizes/ia.sizing.md). It took 113 s on one core here.
    * - Choice
      - Value
    * - bias current per unit at tt, 27 C
-     - 279 nA
+     - 194 nA
    * - input pair
-     - 4 units of 5/2 um
+     - 16 units of 5/0.5 um
    * - triode devices
-     - 2 (M11) and 6 (M13) units of 0.42/8 um
+     - 4 (M11) and 12 (M13) units of 0.42/1 um
    * - C_H
      - 4 units, 2.0 pF
    * - VREFI at tt, 27 C
-     - 0.210 V
+     - 0.356 V
+   * - VTRI drop at tt, 27 C
+     - 140 mV, on a copy of M11
    * - reference resistor
-     - 7 segments of 0.35/35.65 um, 255.0 kOhm
-   * - VREFI resistor
-     - 19 segments of 0.35/38.85 um, 752.7 kOhm
+     - 9 segments of 0.35/39.74 um, 364.5 kOhm
+   * - VREFI, VTRI, NMOS and PMOS cascode resistors
+     - 46, 18, 36 and 28 segments of about 39.5 um
    * - start-up
-     - injector 0.42/0.5 um, stack of 7 pfet units
+     - injector 0.42/0.5 um, stack of 10 pfet units of 0.42/8 um
 
-Phase 1 binds, at ff, 1.98 V, -40 C with res and cap high
-(ff_1v98_m40c_rchigh), where A1/A3 reaches 41 and the phase-1 GBW is 1.508
-times the eq. 7a floor of 440 kHz. The phase-1 load now holds the auxiliary gate
-that each output drives in phases 1 and 3 (M13, about 150 fF, and 0.04 pF of
-wiring), which raised the bias current from 270 to 279 nA.
+Phase 2 binds, at ff, 1.98 V, -40 C with res and cap high
+(ff_1v98_m40c_rchigh), where the phase-2 GBW is 1.501 times the eq. 7b floor.
+With the triode gates at VTRI phase 2 binds at every one of the 25 corners, and
+the input pair of 0.5 um, which needs the least current for phase 2, now passes
+every other limit too, so the current fell from 279 to 194 nA.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt, 27 C
-     - ff_1v98_m40c_rchigh (binding)
      - worst over all corners
-   * - GBW phase 2 / eq. 7b floor (kHz)
-     - 742 / 267
-     - 570 / 267
-     - 550 (ff_1v62_125c_rchigh)
+   * - GBW phase 2 (kHz)
+     - 612
+     - 397 (ff_1v98_m40c_rchigh)
    * - unity-gain frequency, phase-2 load (kHz)
-     - 722
-     - 563
-     - 536 (ff_1v62_125c_rchigh)
+     - 604
+     - 394 (ff_1v98_m40c_rchigh)
    * - GBW phase 1 / eq. 7a floor (kHz)
-     - 865 / 148
-     - 664 / 440
-     - 643 (ff_1v62_125c_rchigh)
-   * - PHI3 window floor (kHz)
-     - 165
-     - 422
-     -
-   * - phase-1 load per side (pF)
-     - 2.82
-     - 3.15
-     - 3.15 (sf_1v98_m40c)
+     - 743 / 248
+     - 481 (ff_1v98_m40c_rchigh) / 298 (fs_1v98_m40c)
    * - A1
-     - 53530
-     - 45363
-     - 24013 (ss_1v62_125c_rclow)
-   * - A3
-     - 4086
-     - 1105
-     -
+     - 36117
+     - 20995 (sf_1v98_125c)
    * - A1/A3
-     - 13.1
-     - 41.1
-     - 4.6 to 41.1
+     - 22.7
+     - 19.0 to 27.4
    * - eq. 3 / eq. 5
-     - 1.59
-     - 1.15
-     - 5.08 (ss_1v62_m40c_rclow)
+     - 1.12
+     - 1.15 (ss_1v62_125c_rclow)
+   * - VTRI (V)
+     - 0.686
+     - 0.60 to 0.75
    * - phase-1 output at 3 sigma (mV)
-     - 66
-     - 205
-     - 205
+     - 113
+     - 137 (fs_1v98_m40c)
    * - supply current (uA)
-     - 3.85
-     - 2.79
-     - 5.79 (ss_1v62_125c_rclow)
-   * - VREFI and window (V)
-     - 0.210 in 0 to 0.668
-     - 0.166 in 0 to 0.746
-     - 0.167 in 0 to 0.331 (sf_1v62_m40c)
+     - 2.88
+     - 4.30 (ss_1v62_125c_rclow)
    * - noise, total (uV)
-     - 69.3
-     - 53.4
-     - 92.9 (ss_1v62_125c_rclow)
+     - 66.8
+     - 79.9 (ss_1v62_125c_rclow)
 
-At 125 C the terms are 46.9 uV (sampling), 37.9 uV (phase 2), 52.7 uV (held on
-C_H) and 13.6 uV (kT/C of C_H) at ss, 1.62 V, and 53.5, 45.8, 38.9 and 5.2 uV
-at ff, 1.98 V, against 43.4, 38.6, 37.4 and 5.6 uV at tt, 27 C. The sizing
-report has no point taken at a table's edge, and
-test_no_point_is_taken_at_a_tables_edge holds that.
+At 125 C the noise terms are 46.8 uV (sampling), 40.6 uV (phase 2), 32.4 uV
+(held on C_H) and 3.8 uV (kT/C of C_H) at ss, 1.62 V, against 43.3, 40.4, 30.7
+and 3.2 uV at tt, 27 C. The sizing report has no point taken at a table's edge,
+and test_no_point_is_taken_at_a_tables_edge holds that.
 
 Predictions against the OTA bench
 ---------------------------------
@@ -405,8 +387,8 @@ bench (build/check/ota.sim.txt, with the same provenance checks as above) at eac
 CI corner, with the design's α (5 mV over 0.1 mV) and a = 10, and fails when it
 is more than twice the eq. 5 bound, naming the corner and both values. Pending
 rows ``lincds:miss:offset_bound_CORNER`` are read as in the prediction check. CI
-runs it (``make offset-bound``). In the change that drew a table at every unit
-width it gave:
+runs it (``make offset-bound``). In the change that built the bias block it
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -417,45 +399,41 @@ width it gave:
      - eq. 5 (uV)
      - ratio
    * - tt
-     - 12.77
-     - 10.0
-     - 6.2
-     - 1.61
+     - 22.41
+     - 8.4
+     - 7.6
+     - 1.12
    * - ss_1v62_125c
-     - 5.77
-     - 19.9
-     - 7.3
-     - 2.71, listed
+     - 18.64
+     - 9.1
+     - 7.9
+     - 1.15
    * - sf_1v62_m40c
-     - 12.58
+     - 23.33
      - 10.0
-     - 6.1
-     - 1.64
+     - 9.1
+     - 1.10
    * - fs_1v62_m40c
-     - 5.71
-     - 19.7
-     - 5.3
-     - 3.69, listed
+     - 26.17
+     - 9.9
+     - 8.9
+     - 1.11
    * - ff_1v98_125c
-     - 16.74
-     - 9.0
-     - 7.3
-     - 1.24
+     - 21.72
+     - 10.0
+     - 9.1
+     - 1.10
 
-The two CI corners where A1/A3 sits near 6 break the check, as the sizing had
-predicted (2.67 and 3.70). They stay listed until the tracking triode bias of the
-bias block narrows the spread. Over the 25 release corners the bench gives ten
-corners beyond the factor, up to 4.64 at ss_1v62_m40c_rclow. Note that a listed
-row holds its corner at any ratio, so the pending reasons give the figures.
+Before it, with the triode gates at VREF = VDD/2, the check read 2.71 at
+ss_1v62_125c and 3.69 at fs_1v62_m40c, both listed misses. Those two rows of signoff/pending were dropped.
 
-The planted fault ``aux_pair_offset_bound`` (tests/faults/aux_pair_five_times.patch)
-gives the auxiliary pair five times its units. In the sign-off run of this change
-(``make signoff``, faults check, build/signoff/ia/faults/aux_pair_offset_bound)
-the check read 5.92 at tt, 5.30 at sf, -40 C and 3.80 at ff, 125 C, three corners
-that are not listed, and failed with the message that the fault entry names.
-A1/A3 fell from 12.8 to 2.8 at tt. At the eq. 5 optimum, five times the auxiliary
-units would still give about 2.7, so the fault stays caught once the tracking
-bias brings A1/A3 to its optimum.
+The planted fault of five times the auxiliary units
+(tests/faults/aux_pair_five_times.patch) no longer trips this check. A1/A3 then
+only halves, 22.4 to 11.0 at tt, because gm13 is about I / (VG - VT) whatever
+the units, and one run of the check on the faulted copy outside CI read at most
+1.53 (ff, 125 C). The fault is now ``aux_pair_five_times`` and is caught by the
+ota_a1 row, since A1 falls to 1112 at ff, 1.98 V, 125 C (doc/design_review.rst,
+E14).
 
 Second simulations
 ------------------

@@ -31,24 +31,31 @@ def cmd_size(args):
 
 
 def cmd_layout_devices(args):
-    from lincds.layout import magic, ota
+    from lincds.layout import cells, magic
     design = sizes.load(args.sizes)
-    magic.write(magic.devices_script(design["kit"], ota.unit_cells(design), args.outdir), args.script)
+    units = [unit for _, unit_cells, _ in cells().values() for unit in unit_cells(design)]
+    magic.write(magic.devices_script(design["kit"], units, args.outdir), args.script)
 
 
 def cmd_layout_rings(args):
-    from lincds.layout import magic, ota, place
+    from lincds.layout import cells, magic, place
     design = sizes.load(args.sizes)
-    plan = ota.floorplan(design, args.devices)
-    magic.write(magic.rings_script(place.ring_cells(plan), args.outdir), args.script)
+    plans = [floorplan(design, args.devices) for _, _, floorplan in cells().values()]
+    magic.write(magic.rings_script(place.ring_cells(*plans), args.outdir), args.script)
 
 
 def cmd_layout(args):
-    from lincds.layout import ota, place
+    from lincds.layout import cells, place
     design = sizes.load(args.sizes)
-    plan = ota.floorplan(design, args.devices)
+    ports, _, floorplan = cells()[args.cell]
+    plan = floorplan(design, args.devices)
     files = sorted(Path(args.devices).glob("*.gds")) + sorted(Path(args.rings).glob("*.gds"))
-    place.draw(plan, files, args.cell, ota.PORTS, args.output)
+    place.draw(plan, files, args.cell, ports, args.output)
+
+
+def cmd_layout_bias(args):
+    from lincds.layout import bias
+    bias.join(args.core, args.startup, args.output)
 
 
 def cmd_tables(args):
@@ -200,13 +207,19 @@ def main(argv=None):
     rings.add_argument("outdir")
     rings.set_defaults(run=cmd_layout_rings)
 
-    layout = commands.add_parser("layout", help="place and wire the OTA")
+    layout = commands.add_parser("layout", help="place and wire a cell")
     layout.add_argument("sizes")
     layout.add_argument("devices")
     layout.add_argument("rings")
     layout.add_argument("output")
-    layout.add_argument("--cell", default="ota")
+    layout.add_argument("--cell", default="ota", choices=["ota", "bias_core", "bias_startup"])
     layout.set_defaults(run=cmd_layout)
+
+    joined = commands.add_parser("layout-bias", help="join bias_core and bias_startup into the cell bias")
+    joined.add_argument("core")
+    joined.add_argument("startup")
+    joined.add_argument("output")
+    joined.set_defaults(run=cmd_layout_bias)
 
     build = commands.add_parser("tables", help="build the gm/ID tables from ngspice sweeps")
     build.add_argument("outdir")

@@ -111,27 +111,27 @@ def read_sim(path, corners):
 
 # signoff sim's last line names the netlists it ran
 EXTRACTED = "Not a sign-off. Extracted netlists"
-# The bench's bias at tt comes from the sizes file, so a sim file made from other
-# sizes shows there.
-NOMINAL = "tt"
-BIAS_AGREEMENT = 5e-3
+# The Makefile writes the sha256 of the sizes file it simulated as the first line, so a
+# sim file made from other sizes shows there.
+SIZES_LINE = re.compile(r"sizes sha256 ([0-9a-f]{64})")
 
 
 def read_extracted_sim(path, corners, sizes_path):
     """The bench's figures, refused unless signoff sim ran them on the extracted netlist
-    with the bias of the sizes file."""
+    of the sizes file."""
     sim = read_sim(path, corners)
-    if not any(line.startswith(EXTRACTED) for line in _text(path, "OTA bench output").splitlines()):
+    lines = _text(path, "OTA bench output").splitlines()
+    if not any(line.startswith(EXTRACTED) for line in lines):
         raise CheckError(f"{path}: signoff sim did not say that it ran the extracted netlists "
                          f"(no line starting {EXTRACTED!r})")
-    sizes = tomlfile.read(sizes_path, CheckError, "sizes file")
-    try:
-        bias = _positive(sizes["values"]["bias_current_na"], f"{sizes_path}: bias_current_na")
-    except (KeyError, TypeError):
-        raise CheckError(f"{sizes_path}: no [values] bias_current_na") from None
-    if NOMINAL in sim and abs(sim[NOMINAL]["bias_na"] / bias - 1) > BIAS_AGREEMENT:
-        raise CheckError(f"{path}: the bench's bias at {NOMINAL} is {sim[NOMINAL]['bias_na']:.5g} nA, but "
-                         f"{sizes_path} gives {bias:.5g} nA; the two come from different builds")
+    stamp = SIZES_LINE.fullmatch(lines[0].strip()) if lines else None
+    if not stamp:
+        raise CheckError(f"{path}: the first line does not give the sha256 of the sizes it ran")
+    sizes = Path(sizes_path)
+    if not sizes.is_file():
+        raise CheckError(f"{sizes}: sizes file not found")
+    if hashlib.sha256(sizes.read_bytes()).hexdigest() != stamp[1]:
+        raise CheckError(f"{path}: it ran other sizes than {sizes}; the two come from different builds")
     return sim
 
 

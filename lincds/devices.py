@@ -82,8 +82,10 @@ def triode(table, l, w, current, vgs, vsb, notes, what):
     vgs = clamp(vgs, table.gate_voltages[0], table.gate_voltages[-1], notes, f"{what} VGS")
     target = current / w
 
+    surface, _ = _linear_region(table, float(l), float(vsb))
+
     def carried(vds):
-        id_w, _, _ = _columns(table, l, vds, vsb)
+        id_w = np.maximum(surface(vds), 1e-30)
         return math.exp(_at_gate(table, np.log(id_w), vgs))
 
     low, high = 0.0, float(table.drain_voltages[-1])

@@ -31,16 +31,24 @@ def groups(design, choice, reference):
         ("ota", "source", PFET, *sizing.SOURCE_UNIT, ratio),
         ("bias", "reference", NFET, *sizing.REFERENCE_UNIT, 1),
         ("bias", "reference_wide", NFET, *sizing.REFERENCE_UNIT, sizing.REFERENCE_RATIO),
-        ("bias", "sources", PFET, *sizing.SOURCE_UNIT, 4),
+        ("bias", "sources", PFET, *sizing.SOURCE_UNIT, sizing.BIAS_SOURCES),
         ("bias", "sink", NFET, *sizing.REFERENCE_UNIT, 1),
         ("bias", "resistor", sizing.RESISTOR, sizing.RESISTOR_WIDTH_UM, reference.length, reference.segments),
         ("bias", "vrefi_resistor", sizing.RESISTOR, sizing.RESISTOR_WIDTH_UM, reference.vrefi_length,
          reference.vrefi_segments),
+        ("bias", "vtri_resistor", sizing.RESISTOR, sizing.RESISTOR_WIDTH_UM, reference.resistors["vtri"][1],
+         reference.resistors["vtri"][0]),
+        ("bias", "vtri_diode", NFET, *triode, choice.triode_units),
         ("bias", "ncascode_diode", NFET, _grid(sizing.NCASCODE_UNIT[0] / ratio), sizing.NCASCODE_UNIT[1], 1),
+        ("bias", "ncascode_resistor", sizing.RESISTOR, sizing.RESISTOR_WIDTH_UM, reference.resistors["ncascode"][1],
+         reference.resistors["ncascode"][0]),
         ("bias", "pcascode_diode", PFET, _grid(sizing.PCASCODE_UNIT[0] / ratio), sizing.PCASCODE_UNIT[1], 1),
+        ("bias", "pcascode_resistor", sizing.RESISTOR, sizing.RESISTOR_WIDTH_UM, reference.resistors["pcascode"][1],
+         reference.resistors["pcascode"][0]),
         ("bias", "injector", NFET, dummy[0], reference.startup["injector_length"], 1),
         ("bias", "sense", NFET, *sizing.REFERENCE_UNIT, sizing.STARTUP_SENSE_UNITS),
-        ("bias", "pullup", PFET, *sizing.STARTUP_PULLUP_UNIT, reference.startup["pullup_series"]),
+        ("bias", "pullup", PFET, sizing.STARTUP_PULLUP_WIDTH_UM, reference.startup["pullup_length"],
+         sizing.STARTUP_PULLUP_SERIES),
         ("switches", "vrefi", NFET, *switch, 1),
         ("switches", "vrefi_dummy", NFET, *dummy, 1),
         ("switches", "plate_n", NFET, *switch, 1),
@@ -69,13 +77,14 @@ def values(design, choice, reference):
                                  f"whole number of {design.unit * 1e12:g} pF units")
     return {
         "bias_current_na": round(choice.current * 1e9, 3),
-        "ptat_mv": round(choice.current * reference.resistance * 1e3, 3),
         "vrefi_mv": round(choice.vrefi * 1e3, 3),
-        "ncascode_offset_mv": round(sizing.NCASCODE_OFFSET_V * 1e3, 3),
-        "pcascode_offset_mv": round(sizing.PCASCODE_OFFSET_V * 1e3, 3),
+        "vtri_drop_mv": round(choice.vtri_drop * 1e3, 3),
         "sample_hold_units": round(sample_hold),
         "adc_pf": round(design["load.adc_pf"] * 1e12, 6),
         "wiring_pf": round(design["load.wiring_pf"] * 1e12, 6),
+        "output_low_mv": round(design["ota.output_low_v"] * 1e3, 3),
+        "output_headroom_mv": round(design["ota.output_headroom_v"] * 1e3, 3),
+        "main_offset_mv": round(design["offsets.main_mv"] * 1e3, 3),
     }
 
 
@@ -120,7 +129,9 @@ FIGURES = [
     ("eq. 3 (uV)", lambda v: v["offset_eq3"] * 1e6, "{:.1f}"),
     ("eq. 5 bound (uV)", lambda v: v["offset_eq5"] * 1e6, "{:.1f}"),
     ("eq. 3 / eq. 5", lambda v: v["offset_eq3"] / v["offset_eq5"], "{:.2f}"),
+    ("VTRI (V)", lambda v: v["vtri"], "{:.3f}"),
     ("phase-1 output at 3 sigma (mV)", lambda v: v["phase1_output"] * 1e3, "{:.0f}"),
+    ("output range from VTRI (mV)", lambda v: v["phase1_room"] * 1e3, "{:.0f}"),
     ("output range from VREF (mV)", lambda v: v["output_room"] * 1e3, "{:.0f}"),
     ("PHI1 charge left at PHI3 fall (uV)", lambda v: v["phi3_residual"] * 1e6, "{:.2f}"),
     ("gm/ID of the pair times n UT", lambda v: v["efficiency"], "{:.3f}"),
@@ -141,12 +152,13 @@ FIGURES = [
     ("Ron shorting switch, highest over the input range (kOhm)", lambda v: v["ron_shorting"] / 1e3, "{:.1f}"),
     ("Ron VREFI switch (kOhm)", lambda v: v["ron_vrefi"] / 1e3, "{:.1f}"),
     ("Ron VREF transmission gate (kOhm)", lambda v: v["ron_vref"] / 1e3, "{:.1f}"),
+    ("Ron hold transmission gate at VTRI (kOhm)", lambda v: v["ron_hold"] / 1e3, "{:.1f}"),
     ("hold switch pole over offset-loop bandwidth", lambda v: v["hold_switch_pole"] / v["offset_loop_bandwidth"],
      "{:.1f}"),
 ]
 # figures whose worst is the least, the rest the greatest
 LEAST = {"GBW phase 2 (kHz)", "unity-gain frequency, phase-2 load (kHz)", "mirror pole (MHz)", "GBW phase 1 (kHz)",
-         "A1", "output range from VREF (mV)", "gm/ID of the pair times n UT",
+         "A1", "output range from VREF (mV)", "output range from VTRI (mV)", "gm/ID of the pair times n UT",
          "hold switch pole over offset-loop bandwidth", "tail VSD (V)", "VREFI window high (V)"}
 
 
@@ -170,21 +182,39 @@ def report_text(design, choice, reference, rows, seconds):
                            f"units of {sizing.TRIODE_WIDTH_UM:g}/{choice.triode_length:g} um"),
         ("C_H", f"{choice.hold_units} units, {choice.hold_units * design.unit * 1e12:.1f} pF"),
         ("VREFI at tt, 27 C", f"{choice.vrefi:.3f} V"),
+        ("VTRI drop at tt, 27 C", f"{choice.vtri_drop * 1e3:.1f} mV, on a copy of M11 ({choice.triode_units} units "
+                                  f"of {sizing.TRIODE_WIDTH_UM:g}/{choice.triode_length:g} um)"),
         ("reference resistor", f"{reference.segments} x res_high_po {sizing.RESISTOR_WIDTH_UM:g}/"
                                f"{reference.length:g} um, {reference.resistance / 1e3:.1f} kOhm"),
         ("VREFI resistor", f"{reference.vrefi_segments} x res_high_po {sizing.RESISTOR_WIDTH_UM:g}/"
                            f"{reference.vrefi_length:g} um, {reference.vrefi_resistance / 1e3:.1f} kOhm"),
+        *[(f"{name} resistor", f"{segments} x res_high_po {sizing.RESISTOR_WIDTH_UM:g}/{length:g} um, "
+                               f"{value / 1e3:.1f} kOhm")
+          for name, (segments, length, value) in (("VTRI", reference.resistors["vtri"]),
+                                                  ("NMOS cascode", reference.resistors["ncascode"]),
+                                                  ("PMOS cascode", reference.resistors["pcascode"]))],
         ("start-up injector", f"nfet {sizing.DUMMY[0]:g}/{reference.startup['injector_length']:g} um, "
                               f"leak {reference.startup['injector_leak']:.2%} of the reference at worst, "
                               f"drive {reference.startup['injector_drive']:.0f} times it at least"),
-        ("start-up pull-up", f"{reference.startup['pullup_series']} pfet units of "
-                             f"{sizing.STARTUP_PULLUP_UNIT[0]:g}/{sizing.STARTUP_PULLUP_UNIT[1]:g} um in series"),
+        ("start-up pull-up", f"{sizing.STARTUP_PULLUP_SERIES} pfet units of {sizing.STARTUP_PULLUP_WIDTH_UM:g}/"
+                             f"{reference.startup['pullup_length']:g} um in series"),
     ]
     lines += _table(("Choice", "Value"), summary)
     lines += ["", "## CI corners", ""]
     ci = [by_name[corner.name] for corner in design.ci_corners]
     header = ["Figure"] + [row.corner.name for row in ci]
     lines += _table(header, [[name] + [fmt.format(get(row.values)) for row in ci] for name, get, fmt in FIGURES])
+    lines += ["", f"## VTRI and A1/A3 at all {len(rows)} corners", "",
+              f"A1/A3 spreads {sizing.ratio_spread(rows):.2f} to 1 over the corners "
+              f"(target at most {sizing.RATIO_SPREAD_MAX:g}). The binding floor is the one that asks the most "
+              f"current at that corner, and its margin is GBW over that floor.", ""]
+    every = []
+    for row in rows:
+        factor, floor, _ = sizing._required_current(design, [row], sizing.ALL_FLOORS)
+        every.append([row.corner.name, f"{row['vtri']:.3f}", f"{row['ratio']:.1f}",
+                      f"{row['offset_eq3'] / row['offset_eq5']:.2f}", floor,
+                      f"{design['settling.margin'] / factor:.2f}"])
+    lines += _table(("Corner", "VTRI (V)", "A1/A3", "eq. 3 / eq. 5", "binding floor", "margin"), every)
     lines += ["", f"## Worst over all {len(rows)} corners", ""]
     extremes = []
     for name, get, fmt in FIGURES:

@@ -33,6 +33,14 @@ TRIODE_WIDTH_UM = 0.42
 TRIODE_LENGTHS_UM = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 TRIODE_UNITS = (2, 4)
 
+# VTRI: the PTAT drop at 27 C is searched on this grid (V), for an A1/A3 spread over the
+# corners of at most RATIO_SPREAD_MAX and eq. 3 within OFFSET_BOUND_FACTOR times eq. 5
+VTRI_DROP_RANGE_V = (0.12, 0.36)
+VTRI_DROP_COARSE_V = 0.04
+VTRI_DROP_STEP_V = 0.01
+RATIO_SPREAD_MAX = 1.5
+OFFSET_BOUND_FACTOR = 2.0
+
 # gm/ID of the pair at least this fraction of its subthreshold value 1/(n UT)
 WEAK_INVERSION_FRACTION = 0.5
 # the offset loop must leave at most this much of the eq. 5 bound from the PHI1 charge
@@ -51,8 +59,12 @@ STARTUP_DRIVE_RATIO = 10.0
 STARTUP_SENSE_UNITS = 4
 STARTUP_PULLUP_FRACTION = 0.5
 STARTUP_INJECTOR_LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 8.0)
-STARTUP_PULLUP_UNIT = (0.42, 8.0)
-STARTUP_PULLUP_SERIES_MAX = 16
+# The pull-up is a stack of a fixed count of 0.42 um units, drawn so in the sheet; the
+# sizing chooses their length. The kit's pfet has no model for one 0.42 um device of the
+# whole length.
+STARTUP_PULLUP_WIDTH_UM = 0.42
+STARTUP_PULLUP_SERIES = 10
+STARTUP_PULLUP_LENGTHS_UM = (2.0, 4.0, 6.0, 8.0)
 # gate left on an injector that is off, from the sense device's pull-down
 STARTUP_OFF_VGS_V = 0.05
 
@@ -62,8 +74,11 @@ DUMMY = (0.42, 0.15)
 BOOST_RATIO = 0.97
 BOOTSTRAPPED = 3
 
-# reference (2), VREFI and the two cascode bias diodes, each at the unit current
-BIAS_BRANCHES = 5
+# reference (2), VREFI, VTRI and the two cascode bias branches, each at the unit current
+BIAS_BRANCHES = 6
+# pfet units of the bias block: the reference diode and its copies to the reference's other
+# side, VREFI, VTRI and the NMOS cascode bias
+BIAS_SOURCES = 5
 
 CURRENT_STEP_A = 1e-9
 FIXED_POINT_STEPS = 16
@@ -86,6 +101,8 @@ class Choice:
     triode_units: int
     hold_units: int
     vrefi: float
+    # PTAT drop of the VTRI branch at 27 C (V)
+    vtri_drop: float = 0.3
 
 
 @dataclass
@@ -102,6 +119,8 @@ class Tables:
     def __init__(self, root):
         self.root = root
         self._loaded = {}
+        # rows of every choice evaluated in this run, by (choice, id of the reference)
+        self.evaluated = {}
 
     def get(self, device, corner, width):
         """The table of the device at the corner, drawn at exactly its unit width (um)."""
@@ -165,16 +184,21 @@ def resistance(segments, length, corner):
 
 def _reference_difference(tables, corner, current, resistance_value, notes):
     """VGS of the single unit less VGS of the wide device, at one current. The wide device's
-    drain is taken at 0.6 V, where the bias block must hold it."""
+    drain is the gate of the pfet diode above it, VDD less its VSG."""
     width, length = REFERENCE_UNIT
     table = tables.get(NFET, corner, width)
+    source_table = tables.get(PFET, corner, SOURCE_UNIT[0])
+    vsg = 0.9
+    for _ in range(3):
+        vsg = saturated(source_table, SOURCE_UNIT[1], SOURCE_UNIT[0], current, vsg, 0.0, notes,
+                        "reference pfet diode")["vgs"]
     # the single unit is diode connected, so its VDS is its own VGS
     vgs = 0.6
     for _ in range(3):
         single = saturated(table, length, width, current, vgs, 0.0, notes, "reference unit")
         vgs = single["vgs"]
-    wide = saturated(table, length, width * REFERENCE_RATIO, current, 0.6, current * resistance_value,
-                     notes, "reference wide device")
+    wide = saturated(table, length, width * REFERENCE_RATIO, current, corner.vdd - vsg - current * resistance_value,
+                     current * resistance_value, notes, "reference wide device")
     return single["vgs"] - wide["vgs"], single, wide
 
 
@@ -221,9 +245,24 @@ def _source_side(table, l, w, current, vds, vsb, notes, what):
     return device
 
 
-def ota(tables, corner, choice, current, vrefi, notes):
+def vtri_diode(tables, corner, choice, current, notes):
+    """Gate-source voltage of the diode-connected copy of M11 on one unit of current."""
+    table = tables.get(NFET, corner, TRIODE_WIDTH_UM)
+    width = TRIODE_WIDTH_UM * choice.triode_units
+    vgs = 0.6
+    for _ in range(3):
+        vgs = saturated(table, choice.triode_length, width, current, vgs, 0.0, notes, "VTRI diode")["vgs"]
+    return vgs
+
+
+def ota(tables, corner, choice, current, vrefi, vtri, ptat, notes):
     """Operating point of one side of the OTA in phase 1, with the offset loop settled, and
-    its small-signal figures with the auxiliary gates held."""
+    its small-signal figures with the auxiliary gates held.
+
+    The triode gates of the diode side sit at VTRI, so the loop settles the outputs near
+    VTRI, which is where the OTA bench measures them. The cascode offsets are drops of
+    the PTAT current on resistors, so they scale with ptat, the PTAT factor of the corner.
+    """
     # each device from the table of its own unit width
     source_table = tables.get(PFET, corner, SOURCE_UNIT[0])
     tail_table = tables.get(PFET, corner, TAIL_UNIT[0])
@@ -232,22 +271,23 @@ def ota(tables, corner, choice, current, vrefi, notes):
     mirror_table = tables.get(NFET, corner, DIODE_UNIT[0])
     ncascode_table = tables.get(NFET, corner, NCASCODE_UNIT[0])
     triode_table = tables.get(NFET, corner, TRIODE_WIDTH_UM)
-    vdd, vref = corner.vdd, corner.vdd / 2
+    vdd = corner.vdd
     ratio = MIRROR_RATIO
+    noffset, poffset = NCASCODE_OFFSET_V * ptat, PCASCODE_OFFSET_V * ptat
 
     # VBP from one diode-connected source unit, then what the tail and a source carry
     vsg_bias = 0.9
     for _ in range(3):
         vsg_bias = saturated(source_table, SOURCE_UNIT[1], SOURCE_UNIT[0], current, vsg_bias, 0.0, notes,
                              "VBP diode")["vgs"]
-    source_current = current_at(source_table, SOURCE_UNIT[1], ratio * SOURCE_UNIT[0], vsg_bias, PCASCODE_OFFSET_V, 0.0,
+    source_current = current_at(source_table, SOURCE_UNIT[1], ratio * SOURCE_UNIT[0], vsg_bias, poffset, 0.0,
                                 notes, "M6")
 
     triode_width = TRIODE_WIDTH_UM * choice.triode_units
     pair_width = PAIR_WIDTH_UM * choice.pair_units
     pair_current, vsg1, vgs3 = current, 0.9, 0.55
     for _ in range(3):
-        m11 = triode(triode_table, choice.triode_length, triode_width, pair_current, vref, 0.0, notes, "M11")
+        m11 = triode(triode_table, choice.triode_length, triode_width, pair_current, vtri, 0.0, notes, "M11")
         vgs3 = saturated(mirror_table, DIODE_UNIT[1], DIODE_UNIT[0], pair_current, vgs3, m11["vds"], notes, "M3")["vgs"]
         drain1 = m11["vds"] + vgs3
         tail = vrefi + vsg1
@@ -261,7 +301,7 @@ def ota(tables, corner, choice, current, vrefi, notes):
 
     # With the offset loop settled, M5 carries what the source gives, which sets the
     # source of M5 and from it the gate of M13.
-    y = NCASCODE_OFFSET_V
+    y = noffset
     low, high = 0.0, min(y, drain1) - 0.06
     # 14 halvings leave 15 uV
     for _ in range(14):
@@ -271,11 +311,12 @@ def ota(tables, corner, choice, current, vrefi, notes):
         low, high = (middle, high) if carried > source_current else (low, middle)
     m13 = triode_gate(triode_table, choice.triode_length, ratio * triode_width, source_current, low, 0.0, notes, "M13")
     m5 = _source_side(mirror_table, DIODE_UNIT[1], ratio * DIODE_UNIT[0], source_current, y - low, low, notes, "M5")
-    m15 = _source_side(ncascode_table, NCASCODE_UNIT[1], NCASCODE_UNIT[0], source_current, vref - y, y, notes, "M15")
-    m6 = saturated(source_table, SOURCE_UNIT[1], ratio * SOURCE_UNIT[0], source_current, PCASCODE_OFFSET_V, 0.0,
-                   notes, "M6")
-    m17 = _source_side(pcascode_table, PCASCODE_UNIT[1], PCASCODE_UNIT[0], source_current,
-                       vdd - PCASCODE_OFFSET_V - vref, PCASCODE_OFFSET_V, notes, "M17")
+    output = vtri
+    m15 = _source_side(ncascode_table, NCASCODE_UNIT[1], NCASCODE_UNIT[0], source_current, output - y, y, notes,
+                       "M15")
+    m6 = saturated(source_table, SOURCE_UNIT[1], ratio * SOURCE_UNIT[0], source_current, poffset, 0.0, notes, "M6")
+    m17 = _source_side(pcascode_table, PCASCODE_UNIT[1], PCASCODE_UNIT[0], source_current, vdd - poffset - output,
+                       poffset, notes, "M17")
 
     # small signal
     g11, g13 = m11["gds"], m13["gds"]
@@ -342,8 +383,12 @@ def evaluate(design, tables, corner, choice, reference):
     # the reference sets every current, and VREFI is its current on a resistor of the same kind
     current = choice.current * reference.scales[corner.name]
     v["current"] = current
-    v["vrefi"] = choice.vrefi * reference.scales[corner.name] * reference.resistor_factors[corner.name]
-    point = ota(tables, corner, choice, current, v["vrefi"], notes)
+    ptat = reference.scales[corner.name] * reference.resistor_factors[corner.name]
+    v["vrefi"] = choice.vrefi * ptat
+    v["vtri_diode"] = vtri_diode(tables, corner, choice, current, notes)
+    v["vtri"] = v["vtri_diode"] + choice.vtri_drop * ptat
+    v["ncascode_offset"], v["pcascode_offset"] = NCASCODE_OFFSET_V * ptat, PCASCODE_OFFSET_V * ptat
+    point = ota(tables, corner, choice, current, v["vrefi"], v["vtri"], ptat, notes)
     v["point"] = point
     for key in ("a1", "a3", "ratio", "gamma", "efficiency", "tail_vsd", "pair_vsd", "vrefi_low", "vrefi_high",
                 "gm1", "cin"):
@@ -380,6 +425,11 @@ def evaluate(design, tables, corner, choice, reference):
     n_gate = on_resistance(n_table, SWITCH[1], SWITCH[0], corner.vdd - vref, vref, notes, "VREF gate nfet")
     p_gate = on_resistance(p_table, SWITCH[1], SWITCH[0], vref, corner.vdd - vref, notes, "VREF gate pfet")
     v["ron_vref"] = n_gate * p_gate / (n_gate + p_gate)
+    # the PHI3 switches hold the auxiliary gates, which sit near VTRI
+    level = min(v["vtri"], corner.vdd)
+    n_gate = on_resistance(n_table, SWITCH[1], SWITCH[0], corner.vdd - level, level, notes, "hold gate nfet")
+    p_gate = on_resistance(p_table, SWITCH[1], SWITCH[0], level, corner.vdd - level, notes, "hold gate pfet")
+    v["ron_hold"] = n_gate * p_gate / (n_gate + p_gate)
 
     # settling
     v["gbw_phase2"] = equations.gbw_from_load(point["gm_out"], v["load_phase2"])
@@ -404,7 +454,7 @@ def evaluate(design, tables, corner, choice, reference):
                          if charge > allowed else 0.0)
     v["phi3_left"] = equations.settling_error(v["gbw_phase1"], 1 + v["ratio"], window)
     v["phi3_residual"] = (1 + 1 / a) * v["phi3_left"] * design["offsets.phase1_charge_mv"]
-    v["hold_switch_pole"] = 1 / (2 * math.pi * v["ron_vref"] * hold)
+    v["hold_switch_pole"] = 1 / (2 * math.pi * v["ron_hold"] * hold)
     v["offset_loop_bandwidth"] = v["gbw_phase1"] / (1 + v["ratio"])
 
     # offset
@@ -414,6 +464,9 @@ def evaluate(design, tables, corner, choice, reference):
     v["optimum_ratio"] = v["a1"] / equations.optimum_a3(v["a1"], equations.alpha(main, aux))
     v["phase1_output"] = v["ratio"] * main
     v["output_room"] = min(vref - design["ota.output_low_v"], corner.vdd - design["ota.output_headroom_v"] - vref)
+    # in phase 1 the outputs sit at VTRI and move by the phase-1 output
+    v["phase1_room"] = min(v["vtri"] - design["ota.output_low_v"],
+                           corner.vdd - design["ota.output_headroom_v"] - v["vtri"])
 
     # supply: OTA, reference, VREFI branch, two cascode bias branches, start-up pull-up and
     # the charge of the clocked gates and boost capacitors
@@ -463,8 +516,8 @@ def check_vrefi(vrefi, low, high, margin, where):
 
 def check_phase1_swing(output, room, where):
     if output > room:
-        raise SizingError(f"{where}: the phase-1 output of {output * 1e3:.0f} mV at 3 sigma is beyond "
-                          f"the {room * 1e3:.0f} mV of output range")
+        raise SizingError(f"{where}: the phase-1 output of {output * 1e3:.0f} mV at 3 sigma about VTRI is "
+                          f"beyond the {room * 1e3:.0f} mV of output range left there")
 
 
 def check_supply(supply, limit, where):
@@ -509,10 +562,20 @@ def _required_current(design, rows, floors):
 
 
 def _evaluate_all(design, tables, choice, reference):
-    try:
-        return [evaluate(design, tables, corner, choice, reference) for corner in design.corners]
-    except (DeviceError, equations.EquationError) as error:
-        raise SizingError(str(error)) from None
+    # The search meets the same choice many times over, so the rows are kept for the run.
+    # The reference is sized anew only at the end, and its identity is part of the key.
+    key = (choice, id(reference))
+    if key not in tables.evaluated or tables.evaluated[key][0] is not reference:
+        try:
+            rows = [evaluate(design, tables, corner, choice, reference) for corner in design.corners]
+        except (DeviceError, equations.EquationError) as error:
+            rows = SizingError(str(error))
+        # the reference is kept with its rows, so that its id cannot pass to another
+        tables.evaluated[key] = (reference, rows)
+    rows = tables.evaluated[key][1]
+    if isinstance(rows, SizingError):
+        raise SizingError(str(rows))
+    return rows
 
 
 def _settle_current(design, tables, choice, reference, floors, step=None):
@@ -593,12 +656,12 @@ def _choose_aux(design, tables, choice, reference):
                 # A1/A3 and the phase-1 output grow with the current, so a size already far
                 # out of range at the starting current is not settled
                 rows = _evaluate_all(design, tables, trial, reference)
-                if any(row["phase1_output"] > 2 * row["output_room"] for row in rows):
+                if any(row["phase1_output"] > 2 * row["phase1_room"] for row in rows):
                     continue
                 trial, rows = _settle_current(design, tables, trial, reference, ALL_FLOORS, SEARCH_STEP_A)
             except SizingError:
                 continue
-            if any(row["phase1_output"] > row["output_room"] or row["a1"] < design["ota.a1_min"]
+            if any(row["phase1_output"] > row["phase1_room"] or row["a1"] < design["ota.a1_min"]
                    for row in rows):
                 continue
             worst = max(rows, key=lambda row: row["supply"])
@@ -655,6 +718,8 @@ class Reference:
     vrefi_segments: int = 0
     vrefi_length: float = 0.0
     vrefi_resistance: float = 0.0
+    # the other resistors of the bias block, name: (segments, length, resistance at tt)
+    resistors: dict = field(default_factory=dict)
 
 
 def size_reference(design, tables, current, notes):
@@ -671,13 +736,78 @@ def size_reference(design, tables, current, notes):
                       for corner in design.corners})
 
 
+def ratio_spread(rows):
+    ratios = [row["ratio"] for row in rows]
+    return max(ratios) / min(ratios)
+
+
+def _drop_key(design, rows):
+    """Rank of a VTRI drop: the targets it misses, then the lesser of its two margins, on the
+    offset bound and on A1, at their worst corners (the wider the better).
+
+    A larger drop raises A1/A3 towards the eq. 5 optimum but lifts the outputs in phase 1,
+    which squeezes the PMOS cascode and lowers A1, so the two margins trade.
+    """
+    _, floor, _ = _required_current(design, rows, ALL_FLOORS)
+    misses = (ratio_spread(rows) > RATIO_SPREAD_MAX,
+              _offset_score(rows) > OFFSET_BOUND_FACTOR,
+              floor != "phase 2")
+    margin = min(OFFSET_BOUND_FACTOR / _offset_score(rows), min(row["a1"] for row in rows) / design["ota.a1_min"])
+    return sum(misses), max(ratio_spread(rows) - RATIO_SPREAD_MAX, 0.0), -round(margin, 3)
+
+
+def _drop_grid(centre):
+    """The coarse grid, or the fine steps about an earlier choice."""
+    if centre is None:
+        low, high = VTRI_DROP_RANGE_V
+        steps = round((high - low) / VTRI_DROP_COARSE_V)
+        return [round(low + step * VTRI_DROP_COARSE_V, 6) for step in range(steps + 1)]
+    return [round(centre + step * VTRI_DROP_STEP_V, 6) for step in (-2, -1, 0, 1, 2)
+            if VTRI_DROP_RANGE_V[0] - 1e-9 <= centre + step * VTRI_DROP_STEP_V <= VTRI_DROP_RANGE_V[1] + 1e-9]
+
+
+def _choose_drop(design, tables, choice, reference, centre=None):
+    """The PTAT drop of VTRI that meets the spread, the offset bound and a binding phase 2,
+    with the phase-1 output inside the output range and A1 at its target; the best of the
+    rest when none does. A coarse grid is refined about its best point."""
+    best = None
+    tried = set()
+
+    def rank(grid):
+        nonlocal best
+        for drop in grid:
+            if drop in tried:
+                continue
+            tried.add(drop)
+            trial = replace(choice, vtri_drop=drop)
+            try:
+                rows = _evaluate_all(design, tables, trial, reference)
+            except SizingError:
+                continue
+            if any(row["phase1_output"] > row["phase1_room"] or row["a1"] < design["ota.a1_min"] for row in rows):
+                continue
+            key = _drop_key(design, rows)
+            if best is None or key < best[0]:
+                best = (key, trial)
+
+    rank(_drop_grid(centre))
+    if centre is None and best is not None:
+        rank(_drop_grid(best[1].vtri_drop))
+    if best is None:
+        raise SizingError("no VTRI drop keeps the phase-1 output inside the output range and A1 at its target "
+                          "at every corner")
+    return best[1]
+
+
 def _search(design, tables, choice, reference):
+    start = choice
     for _ in range(SEARCH_ROUNDS):
         before = choice
+        choice = _choose_drop(design, tables, choice, reference, None if before is start else before.vtri_drop)
         choice = _choose_aux(design, tables, choice, reference)
         choice = _choose_hold(design, tables, choice, reference)
-        if (choice.triode_length, choice.triode_units, choice.hold_units) == \
-                (before.triode_length, before.triode_units, before.hold_units):
+        if (choice.triode_length, choice.triode_units, choice.hold_units, choice.vtri_drop) == \
+                (before.triode_length, before.triode_units, before.hold_units, before.vtri_drop):
             break
     return choice
 
@@ -726,11 +856,20 @@ def size(design, tables_root, current_guess=150e-9):
     if not math.isclose(choice.current, reference.current, rel_tol=1e-9):
         reference = size_reference(design, tables, choice.current, notes)
         choice = replace(choice, current=reference.current)
+    tt = nominal(design)
     reference.vrefi_segments, reference.vrefi_length = resistor_segments(choice.vrefi / reference.current)
-    reference.vrefi_resistance = resistance(reference.vrefi_segments, reference.vrefi_length, nominal(design))
+    reference.vrefi_resistance = resistance(reference.vrefi_segments, reference.vrefi_length, tt)
     choice = replace(choice, vrefi=reference.vrefi_resistance * reference.current)
+    # the drawn resistors give the drops at tt
+    for name, drop in (("vtri", choice.vtri_drop), ("ncascode", NCASCODE_OFFSET_V), ("pcascode", PCASCODE_OFFSET_V)):
+        segments, length = resistor_segments(drop / reference.current)
+        reference.resistors[name] = (segments, length, resistance(segments, length, tt))
+    choice = replace(choice, vtri_drop=reference.resistors["vtri"][2] * reference.current)
     reference.startup, reference.pullup = size_startup(tables, design, reference)
-    rows = _evaluate_all(design, tables, choice, reference)
+    try:
+        rows = [evaluate(design, tables, corner, choice, reference) for corner in design.corners]
+    except (DeviceError, equations.EquationError) as error:
+        raise SizingError(str(error)) from None
     for row in rows:
         for note in notes:
             row.notes.add(note)
@@ -760,24 +899,25 @@ def size_startup(tables, design, reference):
         raise SizingError("no start-up injector both leaks less than "
                           f"{STARTUP_LEAK_FRACTION:.0%} of the reference and drives "
                           f"{STARTUP_DRIVE_RATIO:g} times it")
-    series = None
+    unit_length = None
     pullup = {}
-    for count in range(1, STARTUP_PULLUP_SERIES_MAX + 1):
+    for length in STARTUP_PULLUP_LENGTHS_UM:
         pullup = {}
         for corner in design.corners:
-            width, length = STARTUP_PULLUP_UNIT
+            width = STARTUP_PULLUP_WIDTH_UM
             table = tables.get(PFET, corner, width)
-            # a stack of count units carries about what one unit count times longer would
+            # a stack of units carries about what one unit as long as the stack would
             pullup[corner.name] = current_at(table, length, width, corner.vdd, corner.vdd - 0.1, 0.0,
-                                             notes, "start-up pull-up") / count
+                                             notes, "start-up pull-up") / STARTUP_PULLUP_SERIES
         if all(pullup[name] <= STARTUP_PULLUP_FRACTION * STARTUP_SENSE_UNITS * currents[name] for name in pullup):
-            series = count
+            unit_length = length
             break
-    if series is None:
-        raise SizingError(f"no stack of up to {STARTUP_PULLUP_SERIES_MAX} pull-up units stays under "
+    if unit_length is None:
+        raise SizingError(f"no stack of {STARTUP_PULLUP_SERIES} pull-up units up to "
+                          f"{STARTUP_PULLUP_LENGTHS_UM[-1]:g} um long stays under "
                           f"{STARTUP_PULLUP_FRACTION:.0%} of what the sense device sinks")
     startup = {"injector_length": chosen[0], "injector_leak": chosen[1], "injector_drive": chosen[2],
-               "pullup_series": series, "notes": list(notes)}
+               "pullup_length": unit_length, "notes": list(notes)}
     return startup, pullup
 
 
@@ -789,7 +929,7 @@ def check(design, rows):
         where = f"corner {row.corner.name}"
         check_weak_inversion(row["efficiency"], where)
         check_vrefi(row["vrefi"], row["vrefi_low"], row["vrefi_high"], margin, where)
-        check_phase1_swing(row["phase1_output"], row["output_room"], where)
+        check_phase1_swing(row["phase1_output"], row["phase1_room"], where)
         check_supply(row["supply"], design["supply.limit_ua"],
                      f"{where}, with the current that the {binding_floor} floor at {binding_corner} asks for")
         check_phi3_window(row["phi3_residual"], row["offset_eq5"], where)

@@ -8,7 +8,8 @@ XSCHEM = mkdir -p $$HOME/.xschem && xschem --rcfile xschem/xschemrc -n -s -q -x 
 	--tcl 'set undo_type memory; $(1) source $(SIZES_TCL)' -o $(dir $@) -N $(notdir $@) $< \
 	&& ! grep -nE '=[?]( |$$)|tcleval' $@ || (rm -f $@ && false)
 
-NETLISTS := build/netlists/ota.spice build/benches/ota_ac.spice
+NETLISTS := build/netlists/ota.spice build/netlists/bias_core.spice build/netlists/bias_startup.spice \
+	build/netlists/bias.spice build/benches/ota_ac.spice build/benches/bias_startup.spice
 
 netlist: $(NETLISTS)
 
@@ -17,7 +18,26 @@ build/netlists/ota.spice: xschem/ota.sch xschem/ota.sym xschem/xschemrc $(SIZES_
 	mkdir -p $(dir $@)
 	$(call XSCHEM,set top_is_subckt 1;)
 
+build/netlists/bias_core.spice: xschem/bias_core.sch xschem/bias_core.sym xschem/xschemrc $(SIZES_TCL)
+	mkdir -p $(dir $@)
+	$(call XSCHEM,set top_is_subckt 1;)
+
+build/netlists/bias_startup.spice: xschem/bias_startup.sch xschem/bias_startup.sym xschem/xschemrc $(SIZES_TCL)
+	mkdir -p $(dir $@)
+	$(call XSCHEM,set top_is_subckt 1;)
+
+# the instances are netlisted by name only, so the cells' sheets are not needed here
+build/netlists/bias.spice: xschem/bias.sch xschem/bias.sym xschem/bias_core.sym xschem/bias_startup.sym \
+		xschem/xschemrc $(SIZES_TCL)
+	mkdir -p $(dir $@)
+	$(call XSCHEM,set top_is_subckt 1;)
+
 # benches
-build/benches/ota_ac.spice: xschem/ota_ac.sch xschem/ota.sym xschem/xschemrc $(SIZES_TCL)
+build/benches/ota_ac.spice: xschem/ota_ac.sch xschem/ota.sym xschem/bias.sym xschem/xschemrc $(SIZES_TCL)
+	mkdir -p $(dir $@)
+	$(call XSCHEM,)
+
+build/benches/bias_startup.spice: xschem/bias_startup_tb.sch xschem/bias_core.sym xschem/bias_startup.sym \
+		xschem/xschemrc $(SIZES_TCL)
 	mkdir -p $(dir $@)
 	$(call XSCHEM,)

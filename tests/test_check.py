@@ -392,7 +392,9 @@ def test_offset_bound_fails_without_a_design_file(at_root, tmp_path, capsys):
 
 @pytest.mark.parametrize("old, new, message", [
     ("Not a sign-off. Extracted netlists", "Not a sign-off. Schematic of ota", "did not say that it ran the extracted"),
-    ("bias_na=266.99,", "bias_na=268.4,", "bias at tt is 268.4 nA, but .* gives 266.99 nA"),
+    ("sizes sha256 21b7", "sizes sha256 31b7", "it ran other sizes than"),
+    ("sizes sha256 21b7", "sizes sha256 21b", "does not give the sha256 of the sizes"),
+    ("sizes sha256 21b7", "ota sizes sha256 21b7", "cannot read"),
 ])
 def test_a_sim_of_another_netlist_or_build_fails(at_root, tmp_path, capsys, old, new, message):
     sim = edited(tmp_path, SIM, old, new)
@@ -402,6 +404,8 @@ def test_a_sim_of_another_netlist_or_build_fails(at_root, tmp_path, capsys, old,
     assert re.search(message, capsys.readouterr().err)
 
 
-def test_the_bias_agrees_within_half_a_percent(at_root, tmp_path):
-    sim = edited(tmp_path, SIM, "bias_na=266.99,", "bias_na=268.3,")
-    assert run_offset_bound(tmp_path, BOTH_LISTED, sim=sim) == 0
+def test_a_sim_without_the_sizes_line_fails(at_root, tmp_path, capsys):
+    sim = tmp_path / SIM.name
+    sim.write_text("".join(SIM.read_text().splitlines(keepends=True)[1:]))
+    assert run_offset_bound(tmp_path, BOTH_LISTED, sim=sim) == 1
+    assert "does not give the sha256" in capsys.readouterr().err

@@ -1,6 +1,12 @@
+from pathlib import Path
+from types import SimpleNamespace
+
 import pytest
 
-from lincds.layout import centroid, magic
+from lincds import sizes
+from lincds.layout import bias, centroid, magic, ota, place
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_common_centroid_pair_shares_centroid():
@@ -69,7 +75,168 @@ def test_stubs_of_different_nets_must_not_meet():
 
 def test_stub_spacing_limit():
     from lincds.layout import place
-    reach = place.STUB_WIDTH + 0.14
-    place.check_stubs([("D1", 1.0, 0.0, 3.0), ("D2", 1.0 + reach, 0.0, 3.0)])
+    reach = place.STUB_REACH
+    place.check_stubs([("D1", 1.0, 0.0, 3.0), ("D2", 1.0 + reach, 0.0, -3.0)])
     with pytest.raises(place.PlacementError):
-        place.check_stubs([("D1", 1.0, 0.0, 3.0), ("D2", 1.0 + reach - 0.005, 0.0, 3.0)])
+        place.check_stubs([("D1", 1.0, 0.0, 3.0), ("D2", 1.0 + reach - 0.005, 0.0, -3.0)])
+
+
+def test_via2_landing_needs_room_beside_a_stub():
+    from lincds.layout import place
+    landing_reach = place.LANDING_REACH
+    place.check_stubs([("D1", 1.0, 0.0, 3.0), ("D2", 1.0 + landing_reach, 0.0, 5.0)])
+    with pytest.raises(place.PlacementError, match="via2 landing"):
+        place.check_stubs([("D1", 1.0, 0.0, 3.0), ("D2", 1.0 + landing_reach - 0.005, 0.0, 5.0)])
+
+
+def test_close_landings_of_one_net_are_bridged():
+    from lincds.layout import place
+    assert place.bridges([2.0, 1.0, 1.475], 3.0) == [(1.0, 2.815, 1.475, 3.185)]
+    assert place.bridges([1.0, 1.6], 3.0) == []
+
+
+# bias block
+
+def bias_sizes():
+    return sizes.load(CASES / "bias.sizes.toml")
+
+
+def placed_units(cell, design):
+    placed = {}
+    for group in cell.groups(design):
+        for row in group.rows:
+            for unit in row.units:
+                placed.setdefault(unit.device, []).append(unit)
+    return placed
+
+
+@pytest.mark.parametrize("cell", [bias.CORE, bias.STARTUP], ids=lambda cell: cell.name)
+def test_every_device_is_placed_with_its_nets(cell):
+    design = bias_sizes()
+    placed = placed_units(cell, design)
+    assert set(placed) - {"dummy"} == set(cell.devices) | set(cell.resistors)
+    for name, (_, drain, gate, source) in cell.devices.items():
+        assert len(placed[name]) == cell.units(design, name)
+        assert all(unit.nets == {"d": drain, "g": gate, "s": source} for unit in placed[name])
+    for name, (group, _, _) in cell.resistors.items():
+        assert len(placed[name]) == design["cells"]["bias"][group]["units"]
+
+
+def test_sources_are_one_unit_each_and_the_reference_shares_a_row():
+    design = bias_sizes()
+    placed = placed_units(bias.CORE, design)
+    assert [len(placed[name]) for name in ("MP1", "MP2", "MP3", "MP4", "MP5")] == [1] * 5
+    (reference,) = [group for group in bias.CORE.groups(design) if group.name == "core_reference"]
+    names = [unit.device for unit in reference.rows[0].units]
+    assert names[0] == names[-1] == "dummy"
+    assert names.count("MN1") == 1 and names.count("MN2") == 8
+    assert names.index("MN1") == names.index("MN2") + 4
+
+
+def segment_geometries(cell):
+    return {cell: place.SegmentGeometry(cell, (-0.6, -20, 0.6, 20), (0, 19), (0, -19), -0.3)}
+
+
+@pytest.mark.parametrize("count", [1, 2, 7, 28])
+def test_chain_runs_in_series(count):
+    units = bias.chain("R", "segment", count, "A", "B")
+    assert len(units) == count
+    net = "A"
+    for unit in units:
+        ends = [unit.nets["top"], unit.nets["bottom"]]
+        assert net in ends
+        net = ends[1] if ends[0] == net else ends[0]
+    assert net == "B"
+    row = place.Row(units)
+    geometries = segment_geometries("segment")
+    joins = [(units.index(left), end) for left, _, end in place.straps(row, geometries)]
+    assert joins == [(index, "top" if index % 2 == 0 else "bottom") for index in range(count - 1)]
+    pads = [pad for unit in units for pad in place.terminals(row, unit, geometries["segment"])]
+    assert sorted(pad[0] for pad in pads) == ["A", "B"]
+
+
+def test_head_with_no_partner_fails():
+    units = bias.chain("R", "segment", 3, "A", "B")
+    del units[1]
+    with pytest.raises(place.PlacementError, match="exactly one neighbour"):
+        place.straps(place.Row(units), segment_geometries("segment"))
+
+
+def test_missing_or_wrong_group_fails():
+    design = bias_sizes()
+    del design["cells"]["bias"]["vtri_resistor"]
+    with pytest.raises(place.PlacementError, match=r"bias\.vtri_resistor: no such group .*RTRI"):
+        bias.CORE.groups(design)
+    design = bias_sizes()
+    design["cells"]["bias"]["sink"]["device"] = "res_high_po"
+    with pytest.raises(place.PlacementError, match="MN3 needs a transistor"):
+        bias.CORE.groups(design)
+    design = bias_sizes()
+    design["cells"]["bias"]["sources"]["units"] = 6
+    with pytest.raises(place.PlacementError, match="expected 5 units, one for each of MP1"):
+        bias.CORE.groups(design)
+    design = bias_sizes()
+    del design["cells"]["bias"]
+    with pytest.raises(place.PlacementError, match=r"no \[bias\.\*\] groups"):
+        bias.STARTUP.groups(design)
+
+
+def test_missing_unit_cell_fails(tmp_path):
+    with pytest.raises(place.PlacementError, match="unit cell not drawn"):
+        bias.STARTUP.floorplan(bias_sizes(), tmp_path)
+
+
+def test_devices_script_draws_resistor_segments():
+    script = magic.devices_script("sky130", [("res_high_po", 0.35, 38.0), ("res_high_po", 0.35, 38.0)], "out")
+    assert script.count("lincds_segment lincds_res_high_po_w0p35_l38 sky130_fd_pr__res_high_po_0p35 0.35 38") == 1
+    with pytest.raises(magic.LayoutError, match="only at w"):
+        magic.devices_script("sky130", [("res_high_po", 0.5, 38.0)], "out")
+
+
+def test_ring_names_are_not_shared():
+    design = sizes.load(Path(__file__).parent.parent / "design" / "ia.sizes.toml")
+    ota_names = {group.name for group in ota.groups(design)}
+    bias_names = [group.name for cell in (bias.CORE, bias.STARTUP) for group in cell.groups(bias_sizes())]
+    assert len(set(bias_names)) == len(bias_names)
+    assert not ota_names & set(bias_names)
+    first = SimpleNamespace(groups=[place.Group("x", "ptap", [], [("ring_x", "ptap", (0, 0, 5, 5), "VSS")])])
+    second = SimpleNamespace(groups=[place.Group("x", "ptap", [], [("ring_x", "ptap", (0, 0, 6, 5), "VSS")])])
+    assert place.ring_cells(first, first) == {"ring_x": ("ptap", 5, 5)}
+    with pytest.raises(place.PlacementError, match="two sizes"):
+        place.ring_cells(first, second)
+
+
+def test_ota_degeneration_gates_are_vtri():
+    assert "VREF" not in ota.PORTS and "VTRI" in ota.PORTS
+    assert ota.DEVICES["M11"][2] == ota.DEVICES["M12"][2] == "VTRI"
+
+
+def short_unit(path):
+    """met1 of Magic's nfet 0.84/0.3 um unit."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("short")
+    met1 = layout.layer(68, 20)
+    for box in [(-0.145, 0.58, 0.145, 0.81), (-0.41, -0.42, -0.18, 0.42), (0.18, -0.42, 0.41, 0.42),
+                (-0.145, -0.81, 0.145, -0.58)]:
+        cell.shapes(met1).insert(db.DBox(*box))
+    cell.shapes(layout.layer(66, 20)).insert(db.DBox(-0.565, -0.88, 0.565, 0.88))
+    layout.write(str(path))
+    return place.read_unit(path)
+
+
+def test_short_gate_moves_its_via_onto_a_tab(tmp_path):
+    unit = short_unit(tmp_path / "short.gds")
+    x, y = unit.gate_top_pad
+    assert x <= unit.drain[0] - place.LANDING_REACH
+    assert y - place.VIA1_PAD[1] / 2 >= 0.42 + place.MET1_SPACING - 1e-9
+    assert unit.gate_top_tab[0] <= x - place.VIA1_PAD[0] / 2 and unit.gate_top_tab[3] >= y + place.VIA1_PAD[1] / 2
+    assert len(unit.fills) == 2
+    for left, bottom, right, top in unit.fills:
+        assert (right - left) * (top - bottom) >= place.MET1_AREA
+    row = place.Row([place.Unit("MI", "short", {"d": "VBP", "g": "SU", "s": "VSS"})])
+    place.assign_gates(row)
+    pads = place.terminals(row, row.units[0], unit)
+    tracks = {"VBP": 3.0, "SU": 3.8, "VSS": -3.0}
+    place.check_stubs([(net, x, y, tracks[net]) for net, x, y, _ in pads])

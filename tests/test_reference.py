@@ -69,9 +69,13 @@ def deck(corner, segments, length):
     nodes = ["source"] + [f"r{index}" for index in range(1, segments)] + ["0"]
     resistors = [f"xr{index + 1} {nodes[index]} {nodes[index + 1]} 0 {sky130.spice_name(sizing.RESISTOR)} "
                  f"w={sizing.RESISTOR_WIDTH_UM:g} l={length:g}" for index in range(segments)]
+    pfet, (pfet_width, pfet_length) = sizing.PFET, sizing.SOURCE_UNIT
+    mirror = [sky130.instance_line("xdiode", "drain", "drain", "vdd", "vdd", pfet, pfet_width, pfet_length),
+              sky130.instance_line("xcopy", "gate", "drain", "vdd", "vdd", pfet, pfet_width, pfet_length)]
     return DECK.read_text().format(library=sky130.model_library().as_posix(), section=section(corner),
-                                   temp=f"{corner.temp:g}", single=single, wide="\n".join(wide),
-                                   resistors="\n".join(resistors))
+                                   temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", single=single,
+                                   wide="\n".join(wide), resistors="\n".join(resistors),
+                                   mirror="\n".join(mirror))
 
 
 @pytest.fixture(scope="module")

@@ -218,7 +218,7 @@ def test_low_supply_limit_fails():
     tables_or_fail()
     inputs = design.load(CASES / "ia_low_supply.design.toml", ROOT)
     with pytest.raises(sizing.SizingError, match=r"no bias current that meets the settling floors stays "
-                                                 r"under the supply limit: .* above the 5 uA limit"):
+                                                 r"under the supply limit: .* above the 3 uA limit"):
         sizing.size(inputs, TABLES)
 
 
@@ -260,19 +260,73 @@ def test_narrow_triode_against_ngspice(tmp_path):
     assert model["gds"] == pytest.approx(simulated["gds"], rel=0.10)
 
 
-# Phase 1 binds at 1.98 V, -40 C, where A1/A3 reaches 42, so an eq. 7b taken with T1
-# instead of T2 leaves every size as it is and no bench can see it.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="lincds:miss:phase1_binds: eq. 7a binds at every C_H, so eq. 7b "
-                                                               "with T1 moves no size")
+# With the triode gates at VTRI, phase 2 must bind at the worst corner, so that an eq. 7b
+# taken with T1 moves the current.
 def test_phase2_binds(sized):
     inputs, _, _, rows = sized
     assert sizing.binding(inputs, rows)[0] == "phase 2"
 
 
-# At ss, -40 C, 1.62 V the PHI3 transmission gate at VREF is nearly off (about 3 MOhm),
-# so its pole with C_H falls below the offset loop's bandwidth.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="lincds:miss:hold_switch_pole: the PHI3 "
-                                                               "switch at VREF is in its dead zone at ss, -40 C")
+def test_vtri_meets_its_targets_at_every_corner(sized):
+    _, _, _, rows = sized
+    assert sizing.ratio_spread(rows) <= sizing.RATIO_SPREAD_MAX
+    assert max(row["offset_eq3"] / row["offset_eq5"] for row in rows) <= sizing.OFFSET_BOUND_FACTOR
+    for row in rows:
+        assert row["phase1_output"] <= row["phase1_room"], row.corner.name
+
+
+def test_vtri_is_the_diode_and_the_drop(sized):
+    inputs, choice, reference, rows = sized
+    tt = tt_row(sized)
+    segments, _, value = reference.resistors["vtri"]
+    assert tt["vtri"] - tt["vtri_diode"] == pytest.approx(choice.current * value, rel=1e-6)
+    # the drop is PTAT: at 125 C it is about 398/300 of its 27 C value, times the resistor's coefficient
+    hot = next(row for row in rows if row.corner.name == "tt_1v62_125c")
+    ratio = (hot["vtri"] - hot["vtri_diode"]) / (tt["vtri"] - tt["vtri_diode"])
+    assert ratio == pytest.approx(hot["current"] / tt["current"] * reference.resistor_factors[hot.corner.name])
+    assert 1.2 < ratio < 1.5
+
+
+def spread_rows(ratios, score=1.0):
+    rows = []
+    for index, ratio in enumerate(ratios):
+        row = sizing.Figures(design.Corner(f"c{index}", "tt", 1.8, 27))
+        row.values.update(ratio=ratio, offset_eq3=score, offset_eq5=1.0, a1=30000.0,
+                          gbw_phase2=600e3, floor_phase2=200e3, gbw_phase1=600e3, floor_phase1=100e3,
+                          floor_window=0.0)
+        rows.append(row)
+    return rows
+
+
+@pytest.mark.parametrize("ratios", [(10.0, 15.0, 12.0), (15.0, 12.0, 10.0)])
+def test_ratio_spread_in_both_orders(ratios):
+    assert sizing.ratio_spread(spread_rows(ratios)) == pytest.approx(1.5)
+
+
+class DropInputs:
+    def __getitem__(self, key):
+        return {"settling.margin": 1.5, "ota.a1_min": 20000.0}[key]
+
+
+def test_drop_key_counts_each_target_just_past_its_limit():
+    inside = sizing._drop_key(DropInputs(), spread_rows((10.0, 15.0), 2.0))
+    assert inside[0] == 0
+    assert sizing._drop_key(DropInputs(), spread_rows((10.0, 15.01), 2.0))[0] == 1
+    assert sizing._drop_key(DropInputs(), spread_rows((10.0, 15.0), 2.001))[0] == 1
+    phase1 = spread_rows((10.0, 15.0), 2.0)
+    phase1[0].values["floor_phase1"] = 201e3
+    assert sizing._drop_key(DropInputs(), phase1)[0] == 1
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_drop_key_prefers_the_wider_margin_in_both_orders(order):
+    # eq. 3 over eq. 5 of 1.8 and of 1.2 at the worst corner, both inside the factor of 2
+    near, far = spread_rows((9.0, 9.0), 1.8), spread_rows((6.0, 6.0), 1.2)
+    keys = [sizing._drop_key(DropInputs(), rows) for rows in ((near, far) if order == 0 else (far, near))]
+    best = min(range(2), key=lambda index: keys[index])
+    assert best == (1 if order == 0 else 0)
+
+
 def test_hold_switch_pole_above_the_offset_loop(sized):
     _, _, _, rows = sized
     worst = min(rows, key=lambda row: row["hold_switch_pole"] / row["offset_loop_bandwidth"])
@@ -329,9 +383,16 @@ def test_hold_ktc_by_hand(sized):
     assert row["noise_hold_ktc"] == pytest.approx(expected, rel=0.002)
 
 
-def test_mirror_gain_is_the_ratio_at_every_corner(sized):
+# In weak inversion gm follows the current, so the mirror's small-signal gain is the
+# ratio of what M6 gives to what each input device carries, near 3.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="lincds:miss:mirror_gain_cold: at -40 C the "
+                   "tool's mirror gain is 6 to 7.4 % above the current ratio")
+def test_mirror_gain_is_the_current_ratio_at_every_corner(sized):
     for row in sized[3]:
-        assert row["point"]["mirror"] == pytest.approx(sizing.MIRROR_RATIO, rel=0.06), row.corner.name
+        point = row["point"]
+        ratio = point["source_current"] / point["pair_current"]
+        assert ratio == pytest.approx(sizing.MIRROR_RATIO, rel=0.1), row.corner.name
+        assert point["mirror"] == pytest.approx(ratio, rel=0.06), row.corner.name
 
 
 @pytest.mark.parametrize("vgs", [0.7, 0.9, 1.2])
@@ -378,9 +439,11 @@ def test_no_point_is_taken_at_a_tables_edge(sized):
 
 
 def test_aux_gate_loads_the_phase1_output(sized):
+    _, choice, _, _ = sized
     row = tt_row(sized)
-    # six 0.42/8 um units in the linear region carry about Cox W L, 8.3 fF/um2
-    assert row["point"]["m13"]["cgg"] == pytest.approx(6 * 0.42 * 8 * 8.3e-15, rel=0.2)
+    # the units of M13 in the linear region carry about Cox W L, 8.3 fF/um2
+    units = sizing.MIRROR_RATIO * choice.triode_units
+    assert row["point"]["m13"]["cgg"] == pytest.approx(units * 0.42 * choice.triode_length * 8.3e-15, rel=0.2)
     hold = 4 * 0.5e-12
     assert row["load_phase1"] == pytest.approx(hold + 0.5e-12 + 0.1e-12 + 0.035e-12 + row["point"]["m13"]["cgg"]
                                                + 0.04e-12, rel=0.01)

@@ -32,7 +32,7 @@ B 5 97.5 -22.5 102.5 -17.5 {name=OUTP dir=out}
 B 5 97.5 17.5 102.5 22.5 {name=OUTN dir=out}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=AUXP dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=AUXN dir=in}
-B 5 -102.5 37.5 -97.5 42.5 {name=VREF dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=VTRI dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=VBP dir=in}
 B 5 -102.5 77.5 -97.5 82.5 {name=VBNC dir=in}
 B 5 -102.5 97.5 -97.5 102.5 {name=VBPC dir=in}
@@ -44,7 +44,7 @@ T {OUTP} 75 -26 0 1 0.2 0.2 {}
 T {OUTN} 75 14 0 1 0.2 0.2 {}
 T {AUXP} -75 -26 0 0 0.2 0.2 {}
 T {AUXN} -75 -6 0 0 0.2 0.2 {}
-T {VREF} -75 34 0 0 0.2 0.2 {}
+T {VTRI} -75 34 0 0 0.2 0.2 {}
 T {VBP} -75 54 0 0 0.2 0.2 {}
 T {VBNC} -75 74 0 0 0.2 0.2 {}
 T {VBPC} -75 94 0 0 0.2 0.2 {}

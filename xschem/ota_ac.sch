@@ -24,109 +24,54 @@ N 360 -30 360 -50 {}
 C {devices/lab_pin.sym} 360 -50 0 0 {name=l7 sig_type=std_logic lab=vref}
 N 360 30 360 50 {}
 C {devices/lab_pin.sym} 360 50 0 0 {name=l8 sig_type=std_logic lab=0}
-C {devices/bsource.sym} 480 0 0 0 {name=BREFI VAR=V FUNC="tcleval([set ::vrefi_mv]e-3*(temper+273.15)/300.15)"}
+C {devices/vsource.sym} 480 0 0 0 {name=VDDS value=\{vdd\}}
 N 480 -30 480 -50 {}
-C {devices/lab_pin.sym} 480 -50 0 0 {name=l9 sig_type=std_logic lab=refi}
+C {devices/lab_pin.sym} 480 -50 0 0 {name=l9 sig_type=std_logic lab=vdds}
 N 480 30 480 50 {}
 C {devices/lab_pin.sym} 480 50 0 0 {name=l10 sig_type=std_logic lab=0}
-T {VDDO feeds xota alone and gives the OTA supply current. VREFI is PTAT, and the bias currents copy
-the current of a PTAT voltage through a res_high_po chain, so they follow the resistor corner.} -60 -170 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -30 0 0 {name=MB1
-W=tcleval($::ota_source_w)
-L=tcleval($::ota_source_l)
+T {VDDO feeds xota alone and gives the OTA supply current.
+VDDS feeds MSENSE alone, one unit of the bias sources
+with its drain at VREF, and gives the bias current per unit.} -60 -260 0 0 0.4 0.4 {}
+C {bias.sym} 800 0 0 0 {name=xbias}
+N 800 -100 800 -120 {}
+C {devices/lab_pin.sym} 800 -120 0 0 {name=l11 sig_type=std_logic lab=vdd}
+N 800 100 800 120 {}
+C {devices/lab_pin.sym} 800 120 0 0 {name=l12 sig_type=std_logic lab=0}
+N 900 -60 1060 -60 {}
+C {devices/lab_wire.sym} 960 -60 0 0 {name=l13 sig_type=std_logic lab=vbp}
+N 900 -30 940 -30 {}
+C {devices/lab_pin.sym} 940 -30 0 1 {name=l14 sig_type=std_logic lab=vbnc}
+N 900 0 940 0 {}
+C {devices/lab_pin.sym} 940 0 0 1 {name=l15 sig_type=std_logic lab=vbpc}
+N 900 30 940 30 {}
+C {devices/lab_pin.sym} 940 30 0 1 {name=l16 sig_type=std_logic lab=vrefi}
+N 900 60 940 60 {}
+C {devices/lab_pin.sym} 940 60 0 1 {name=l17 sig_type=std_logic lab=vtri}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -60 0 0 {name=MSENSE
+W=tcleval($::bias_sources_w)
+L=tcleval($::bias_sources_l)
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-N 680 -30 680 0 {}
-N 680 0 720 0 {}
-N 720 -60 720 -80 {}
-C {devices/lab_pin.sym} 720 -80 0 0 {name=l11 sig_type=std_logic lab=vdd}
-N 720 -30 740 -30 {}
-C {devices/lab_pin.sym} 740 -30 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 0 0 1 {name=l13 sig_type=std_logic lab=vbp}
-C {devices/bsource.sym} 720 110 0 0 {name=BIBP VAR=I FUNC="i(VSENSE)"}
-N 720 80 720 60 {}
-C {devices/lab_pin.sym} 720 60 0 0 {name=l14 sig_type=std_logic lab=vbp}
-N 720 140 720 160 {}
-C {devices/lab_pin.sym} 720 160 0 0 {name=l15 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 970 -110 0 0 {name=VSBPC value="tcleval([set ::pcascode_offset_mv]e-3)"}
-N 970 -140 970 -160 {}
-C {devices/lab_pin.sym} 970 -160 0 0 {name=l16 sig_type=std_logic lab=vdd}
-N 970 -80 970 -60 {}
-C {devices/lab_pin.sym} 970 -60 0 0 {name=l17 sig_type=std_logic lab=sbpc}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -30 0 0 {name=MB2
-W=tcleval($::ota_pcascode_w)
-L=tcleval($::ota_pcascode_l)
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-N 930 -30 930 0 {}
-N 930 0 970 0 {}
-N 970 -30 990 -30 {}
-C {devices/lab_pin.sym} 990 -30 0 1 {name=l18 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 970 0 0 1 {name=l19 sig_type=std_logic lab=vbpc}
-C {devices/bsource.sym} 970 110 0 0 {name=BIBPC VAR=I FUNC="3*i(VSENSE)"}
-N 970 80 970 60 {}
-C {devices/lab_pin.sym} 970 60 0 0 {name=l20 sig_type=std_logic lab=vbpc}
-N 970 140 970 160 {}
-C {devices/lab_pin.sym} 970 160 0 0 {name=l21 sig_type=std_logic lab=0}
-C {devices/bsource.sym} 1220 -110 0 0 {name=BIBNC VAR=I FUNC="3*i(VSENSE)"}
-N 1220 -140 1220 -160 {}
-C {devices/lab_pin.sym} 1220 -160 0 0 {name=l22 sig_type=std_logic lab=vdd}
-N 1220 -80 1220 -60 {}
-C {devices/lab_pin.sym} 1220 -60 0 0 {name=l23 sig_type=std_logic lab=vbnc}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -30 0 0 {name=MB3
-W=tcleval($::ota_ncascode_w)
-L=tcleval($::ota_ncascode_l)
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 1180 -30 1180 -60 {}
-N 1180 -60 1220 -60 {}
-N 1220 -30 1240 -30 {}
-C {devices/lab_pin.sym} 1240 -30 0 1 {name=l24 sig_type=std_logic lab=0}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l25 sig_type=std_logic lab=sbnc}
-C {devices/vsource.sym} 1220 110 0 0 {name=VSBNC value="tcleval([set ::ncascode_offset_mv]e-3)"}
-N 1220 80 1220 60 {}
-C {devices/lab_pin.sym} 1220 60 0 0 {name=l26 sig_type=std_logic lab=sbnc}
-N 1220 140 1220 160 {}
-C {devices/lab_pin.sym} 1220 160 0 0 {name=l27 sig_type=std_logic lab=0}
-C {devices/bsource.sym} 1400 0 0 0 {name=BPTAT VAR=V FUNC="tcleval([expr $::ptat_mv / $::bias_resistor_units]e-3*(temper+273.15)/300.15)"}
-N 1400 -30 1400 -80 {}
-N 1400 -80 1470 -80 {}
-N 1400 30 1400 50 {}
-C {devices/lab_pin.sym} 1400 50 0 0 {name=l126 sig_type=std_logic lab=0}
-C {sky130_fd_pr/res_high_po.sym} 1500 -80 3 0 {name=RB1
-W=tcleval($::bias_resistor_w)
-L=tcleval($::bias_resistor_l)
-model=res_high_po
-spiceprefix=X
-mult=1}
-N 1500 -60 1500 -40 {}
-C {devices/lab_pin.sym} 1500 -40 0 0 {name=l127 sig_type=std_logic lab=0}
-N 1530 -80 2000 -80 {}
-N 2000 -80 2000 -30 {}
-C {devices/vsource.sym} 2000 0 0 0 {name=VSENSE value=0}
-N 2000 30 2000 50 {}
-C {devices/lab_pin.sym} 2000 50 0 0 {name=l132 sig_type=std_logic lab=0}
-T {One segment of the reference resistor carries the PTAT voltage over the segment count,
-so the current is that of the whole chain with its corner and temperature coefficient.} 1380 -170 0 0 0.4 0.4 {}
+N 1100 -90 1100 -120 {}
+C {devices/lab_pin.sym} 1100 -120 0 1 {name=l18 sig_type=std_logic lab=vdds}
+N 1100 -60 1100 -90 {}
+N 1100 -30 1100 -10 {}
+C {devices/lab_pin.sym} 1100 -10 0 1 {name=l19 sig_type=std_logic lab=vref}
+T {xbias is the bias block on its own supply VDD.
+It biases all four OTAs.} 640 -260 0 0 0.4 0.4 {}
 C {devices/vsource.sym} -200 400 0 0 {name=VIP value="dc 0 ac 0.5"}
 N -200 370 -200 350 {}
 C {devices/lab_pin.sym} -200 350 0 0 {name=l28 sig_type=std_logic lab=inp}
 N -200 430 -200 450 {}
-C {devices/lab_pin.sym} -200 450 0 0 {name=l29 sig_type=std_logic lab=refi}
+C {devices/lab_pin.sym} -200 450 0 0 {name=l29 sig_type=std_logic lab=vrefi}
 C {devices/vsource.sym} -80 400 0 0 {name=VIN value="dc 0 ac -0.5"}
 N -80 370 -80 350 {}
 C {devices/lab_pin.sym} -80 350 0 0 {name=l30 sig_type=std_logic lab=inn}
 N -80 430 -80 450 {}
-C {devices/lab_pin.sym} -80 450 0 0 {name=l31 sig_type=std_logic lab=refi}
+C {devices/lab_pin.sym} -80 450 0 0 {name=l31 sig_type=std_logic lab=vrefi}
 C {ota.sym} 200 400 0 0 {name=xota}
 N 200 260 200 240 {}
 C {devices/lab_pin.sym} 200 240 0 0 {name=l32 sig_type=std_logic lab=vddo}
@@ -145,7 +90,7 @@ C {devices/lab_pin.sym} 80 380 0 0 {name=l38 sig_type=std_logic lab=auxp}
 N 100 400 80 400 {}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l39 sig_type=std_logic lab=auxn}
 N 100 440 80 440 {}
-C {devices/lab_pin.sym} 80 440 0 0 {name=l40 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 80 440 0 0 {name=l40 sig_type=std_logic lab=vtri}
 N 100 460 80 460 {}
 C {devices/lab_pin.sym} 80 460 0 0 {name=l41 sig_type=std_logic lab=vbp}
 N 100 480 80 480 {}
@@ -270,12 +215,12 @@ C {devices/vsource.sym} -200 800 0 0 {name=VIPH value="dc 0 ac 0.5"}
 N -200 770 -200 750 {}
 C {devices/lab_pin.sym} -200 750 0 0 {name=l56 sig_type=std_logic lab=inph}
 N -200 830 -200 850 {}
-C {devices/lab_pin.sym} -200 850 0 0 {name=l57 sig_type=std_logic lab=refi}
+C {devices/lab_pin.sym} -200 850 0 0 {name=l57 sig_type=std_logic lab=vrefi}
 C {devices/vsource.sym} -80 800 0 0 {name=VINH value="dc 0 ac -0.5"}
 N -80 770 -80 750 {}
 C {devices/lab_pin.sym} -80 750 0 0 {name=l58 sig_type=std_logic lab=innh}
 N -80 830 -80 850 {}
-C {devices/lab_pin.sym} -80 850 0 0 {name=l59 sig_type=std_logic lab=refi}
+C {devices/lab_pin.sym} -80 850 0 0 {name=l59 sig_type=std_logic lab=vrefi}
 C {ota.sym} 200 800 0 0 {name=xotah}
 N 200 660 200 640 {}
 C {devices/lab_pin.sym} 200 640 0 0 {name=l60 sig_type=std_logic lab=vddc}
@@ -294,7 +239,7 @@ C {devices/lab_pin.sym} 80 780 0 0 {name=l66 sig_type=std_logic lab=auxph}
 N 100 800 80 800 {}
 C {devices/lab_pin.sym} 80 800 0 0 {name=l67 sig_type=std_logic lab=auxnh}
 N 100 840 80 840 {}
-C {devices/lab_pin.sym} 80 840 0 0 {name=l68 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 80 840 0 0 {name=l68 sig_type=std_logic lab=vtri}
 N 100 860 80 860 {}
 C {devices/lab_pin.sym} 80 860 0 0 {name=l69 sig_type=std_logic lab=vbp}
 N 100 880 80 880 {}
@@ -374,9 +319,9 @@ C {devices/lab_pin.sym} 200 1040 0 0 {name=l84 sig_type=std_logic lab=vddc}
 N 200 1340 200 1360 {}
 C {devices/lab_pin.sym} 200 1360 0 0 {name=l85 sig_type=std_logic lab=0}
 N 100 1120 80 1120 {}
-C {devices/lab_pin.sym} 80 1120 0 0 {name=l86 sig_type=std_logic lab=refi}
+C {devices/lab_pin.sym} 80 1120 0 0 {name=l86 sig_type=std_logic lab=vrefi}
 N 100 1140 80 1140 {}
-C {devices/lab_pin.sym} 80 1140 0 0 {name=l87 sig_type=std_logic lab=refi}
+C {devices/lab_pin.sym} 80 1140 0 0 {name=l87 sig_type=std_logic lab=vrefi}
 N 300 1180 320 1180 {}
 C {devices/lab_pin.sym} 320 1180 0 1 {name=l88 sig_type=std_logic lab=outpa}
 N 300 1220 320 1220 {}
@@ -386,7 +331,7 @@ C {devices/lab_pin.sym} 80 1180 0 0 {name=l90 sig_type=std_logic lab=auxpa}
 N 100 1200 80 1200 {}
 C {devices/lab_pin.sym} 80 1200 0 0 {name=l91 sig_type=std_logic lab=auxna}
 N 100 1240 80 1240 {}
-C {devices/lab_pin.sym} 80 1240 0 0 {name=l92 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 80 1240 0 0 {name=l92 sig_type=std_logic lab=vtri}
 N 100 1260 80 1260 {}
 C {devices/lab_pin.sym} 80 1260 0 0 {name=l93 sig_type=std_logic lab=vbp}
 N 100 1280 80 1280 {}
@@ -457,7 +402,7 @@ C {devices/lab_pin.sym} 80 1580 0 0 {name=l120 sig_type=std_logic lab=outpw}
 N 100 1600 80 1600 {}
 C {devices/lab_pin.sym} 80 1600 0 0 {name=l121 sig_type=std_logic lab=outnw}
 N 100 1640 80 1640 {}
-C {devices/lab_pin.sym} 80 1640 0 0 {name=l122 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 80 1640 0 0 {name=l122 sig_type=std_logic lab=vtri}
 N 100 1660 80 1660 {}
 C {devices/lab_pin.sym} 80 1660 0 0 {name=l123 sig_type=std_logic lab=vbp}
 N 100 1680 80 1680 {}
@@ -465,17 +410,25 @@ C {devices/lab_pin.sym} 80 1680 0 0 {name=l124 sig_type=std_logic lab=vbnc}
 N 100 1700 80 1700 {}
 C {devices/lab_pin.sym} 80 1700 0 0 {name=l125 sig_type=std_logic lab=vbpc}
 T {VREFI window, DC sweep of VCMW with each output on its own auxiliary gate} -200 1400 0 0 0.4 0.4 {}
+C {devices/code_shown.sym} 1300 100 0 0 {name=LIMITS
+only_toplevel=false
+value="tcleval(.csparam output_low = [set ::output_low_mv]e-3
+.csparam output_headroom = [set ::output_headroom_mv]e-3
+.csparam main_offset = [set ::main_offset_mv]e-3
+.csparam supply = 'vdd')"}
 C {devices/code_shown.sym} 1300 300 0 0 {name=MEASURE
 only_toplevel=false
 value=".param vdd=1.8
 .control
 * operating point
 op
-let vrefi = v(refi)
+set op_plot = $curplot
+let vrefi = v(vrefi)
+let vtri = v(vtri)
 let tail_vsd = v(vddo) - v(xota.tail)
 let supply_ua = -1e6 * i(vddo)
-let bias_na = 1e9 * i(vsense)
-print vrefi tail_vsd supply_ua bias_na
+let bias_na = -1e9 * i(vdds)
+print vrefi vtri tail_vsd supply_ua bias_na
 
 * open loop, auxiliary gates held
 ac dec 100 0.01 100meg
@@ -494,6 +447,13 @@ meas ac a1_ch find gain_ch at=0.01
 meas ac gbw_ch when gain_ch=1 fall=1
 meas ac pm_ch find margin_ch when gain_ch=1 fall=1
 
+* phase-1 output at the offset bound, on VTRI, against the output range
+let phase1 = a1_over_a3 * main_offset
+let above_vtri = supply - output_headroom - (\{$op_plot\}.vtri + phase1)
+let below_vtri = \{$op_plot\}.vtri - phase1 - output_low
+let vtri_margin = (above_vtri + below_vtri - abs(above_vtri - below_vtri)) / 2
+print vtri_margin
+
 * The window edges are taken only where the sweep brackets them. A figure
 * that lies outside 0 V to 1.4 V is left out rather than printed wrong.
 dc vcmw 0 1.4 0.02
@@ -502,6 +462,7 @@ let pair_sd1 = v(xotaw.tail) - v(xotaw.d1)
 let pair_sd2 = v(xotaw.tail) - v(xotaw.d2)
 let pair_sd = (pair_sd1 + pair_sd2 - abs(pair_sd1 - pair_sd2)) / 2
 let last = length(tail_sd) - 1
+let found = 0
 if tail_sd[0] lt 0.15
   echo no VREFI window, the tail is below 0.15 V at 0 V common mode
 else
@@ -509,15 +470,27 @@ else
     echo vrefi_max lies above the 1.4 V sweep
   else
     meas dc vrefi_max when tail_sd=0.15 fall=last
+    let found = found + 1
   end
 end
 if pair_sd[0] ge 0.15
   echo vrefi_min = 0
+  let vrefi_min = 0
+  let found = found + 1
 else
   if pair_sd[last] lt 0.15
     echo no VREFI window, the input pair is below 0.15 V across the sweep
   else
     meas dc vrefi_min when pair_sd=0.15 rise=last
+    let found = found + 1
   end
+end
+
+* margin of the bias cell's VREFI, only inside a window found at both edges
+if found eq 2
+  let above_min = \{$op_plot\}.vrefi - vrefi_min
+  let below_max = vrefi_max - \{$op_plot\}.vrefi
+  let vrefi_margin = (above_min + below_max - abs(above_min - below_max)) / 2
+  print vrefi_margin
 end
 .endc"}

@@ -1,1 +1,10 @@
 """Layout generation: Magic device generators, klayout.db placement and wiring."""
+
+
+def cells():
+    """Cell name -> ports, unit cells of a sizes file, and floorplan of a sizes file and device folder."""
+    from lincds.layout import bias, ota
+    out = {"ota": (ota.PORTS, ota.unit_cells, ota.floorplan)}
+    for cell in (bias.CORE, bias.STARTUP):
+        out[cell.name] = (cell.ports, cell.unit_cells, cell.floorplan)
+    return out

@@ -25,7 +25,10 @@ def check_size(kit, device, w, l):
 
 
 def devices_script(kit_name, units, outdir):
-    """Magic script drawing one unit cell per (device, w, l), each written to OUTDIR/CELL.gds."""
+    """Magic script drawing one unit cell per (device, w, l), each written to OUTDIR/CELL.gds.
+
+    A resistor's unit is one segment, drawn without its own guard ring.
+    """
     kit = pdk.load(kit_name)
     lines = ["drc off", "snap internal", "",
              "proc lincds_unit {name device w l} {",
@@ -37,6 +40,15 @@ def devices_script(kit_name, units, outdir):
              "    sky130::${device}_draw $parameters",
              "    gds write [file join $::outdir $name.gds]",
              "}", "",
+             "proc lincds_segment {name device w l} {",
+             "    cellname create $name",
+             "    load $name",
+             "    box 0 0 0 0",
+             "    set parameters [dict merge [sky130::${device}_defaults] "
+             "[dict create w $w l $l nx 1 m 1 guard 0]]",
+             "    sky130::${device}_draw $parameters",
+             "    gds write [file join $::outdir $name.gds]",
+             "}", "",
              f"set ::outdir {{{outdir}}}"]
     seen = set()
     for device, w, l in units:
@@ -45,7 +57,14 @@ def devices_script(kit_name, units, outdir):
         if name in seen:
             continue
         seen.add(name)
-        lines.append(f"lincds_unit {name} {kit.spice_name(device)} {w:g} {l:g}")
+        if kit.is_resistor(device):
+            generator = kit.generator_name(device, w)
+            if generator is None:
+                widths = ", ".join(f"{width:g}" for width in kit.RESISTORS[device]["widths"])
+                raise LayoutError(f"{device} w={w:g}: Magic draws it only at w = {widths} um")
+            lines.append(f"lincds_segment {name} {generator} {w:g} {l:g}")
+        else:
+            lines.append(f"lincds_unit {name} {kit.spice_name(device)} {w:g} {l:g}")
     lines += ["", "quit -noprompt", ""]
     return "\n".join(lines)
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from lincds.layout import centroid, magic, place
 
-PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "AUXP", "AUXN", "VREF", "VBP", "VBNC", "VBPC"]
+PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "AUXP", "AUXN", "VTRI", "VBP", "VBNC", "VBPC"]
 
 # device: (sizes group, drain, gate, source)
 DEVICES = {
@@ -13,8 +13,8 @@ DEVICES = {
     "M2": ("pair", "D2", "INN", "TAIL"),
     "M3": ("diode", "D1", "D1", "X1"),
     "M4": ("diode", "D2", "D2", "X2"),
-    "M11": ("degeneration", "X1", "VREF", "VSS"),
-    "M12": ("degeneration", "X2", "VREF", "VSS"),
+    "M11": ("degeneration", "X1", "VTRI", "VSS"),
+    "M12": ("degeneration", "X2", "VTRI", "VSS"),
     "M5": ("mirror", "Y1", "D1", "Z1"),
     "M8": ("mirror", "Y2", "D2", "Z2"),
     "M13": ("aux", "Z1", "AUXP", "VSS"),

@@ -40,6 +40,21 @@ def spice_name(device):
     return f"sky130_fd_pr__{device}"
 
 
+# Magic's res_high_po generators come in the kit's fixed widths, one name each
+def generator_name(device, w):
+    facts = RESISTORS.get(device)
+    if facts is None:
+        return spice_name(device)
+    for width in facts["widths"]:
+        if abs(w - width) < 1e-6:
+            return f"{spice_name(device)}_{width:g}".replace(".", "p")
+    return None
+
+
+def is_resistor(device):
+    return device in RESISTORS
+
+
 def magic_rcfile():
     return kit_dir() / "libs.tech" / "magic" / "sky130A.magicrc"
 

@@ -1,4 +1,4 @@
-* beta multiplier reference, nfets and res_high_po only, with an ideal pfet mirror
+* beta multiplier reference, nfets on res_high_po under a pfet mirror
 .lib "{library}" {section}
 .temp {temp}
 
@@ -15,18 +15,16 @@
 * resistor chain to VSS
 {resistors}
 
-* Mirror stand-in. The wide drain is held 0.6 V above its source, and the unit is
-* fed a copy of the current that vsense sees, so both branches carry the same current.
-edrain drain top source 0 1
-vsense top 0 0.6
-fmirror gate 0 vsense 1
+* pfet mirror: the diode sits on the wide device, its copy feeds the unit
+vdd vdd 0 {vdd}
+{mirror}
 
 * keep off the zero-current state
 .nodeset v(gate)=0.5
 
 .control
 op
-let iref = -i(vsense)
+let iref = -i(vdd) / 2
 echo iref = $&iref
 .endc
 

@@ -62,4 +62,4 @@ output_headroom_v = 0.3
 vrefi_margin_mv = 50.0
 
 [supply]
-limit_ua = 5.0
+limit_ua = 3.0

@@ -9,7 +9,11 @@ instrumentation amplifier with a gain of 10, and the bootstrapped sample-and-hol
 So far `lincds size ia` sizes the instrumentation amplifier's OTA, bias reference, switches and
 capacitors from design/ia.toml at the 25 corners of the specification (doc/sizing.rst). The OTA
 is drawn in xschem from those sizes, laid out from Magic's sky130A device generators and placed
-and wired with klayout.db, and its drc, lvs, pex and lef checks pass. The sizing stands on gm/ID
+and wired with klayout.db, and its drc, lvs, pex and lef checks pass. The bias block (a
+weak-inversion beta multiplier with its start-up circuit, giving VBP, the cascode biases, VREFI and
+the triode bias VTRI) is drawn and laid out the same way as three cells, bias_core, bias_startup and
+bias, and biases the OTA bench; its start-up bench runs on the extracted cells (doc/bias.rst,
+doc/bias_layout.rst). The sizing stands on gm/ID
 tables of nfet_01v8 and pfet_01v8 at every unit width it draws, built from ngspice sweeps at every
 process corner, supply end and temperature end (doc/gmid.rst). `lincds check ia` holds the tool's
 A1, A3, A1/A3, GBW and currents to the OTA bench on the extracted layout, and `lincds offset-bound
@@ -38,7 +42,7 @@ is then dropped.
 The tables alone are `make PYTHON=.venv/bin/python tables` (about 7.5 minutes on 2 cores), and
 `.venv/bin/python -m lincds tables-check --survey build/gmid build/gmid/survey` measures the
 lookup between grid lengths. `make PYTHON=.venv/bin/python sizes` sizes the amplifier into
-build/sizes/ (about two minutes) and prints the sizing report. After a change that moves a size,
+build/sizes/ (about three minutes) and prints the sizing report. After a change that moves a size,
 renew the committed record with `cp build/sizes/ia.sizes.toml design/ia.sizes.toml`, or sign-off's
 rebuilt check fails. `make PYTHON=.venv/bin/python predictions offset-bound`, after a sign-off
 run, makes the two checks against the OTA bench. A prediction more than 20 % off or an eq. 3 above
