@@ -281,14 +281,35 @@ current.
 Planted faults
 --------------
 
-Three patches in tests/faults/ must each fail the start-up bench. The first
-ties the injector's gate to VSS in the sheet and the layout, so the start-up
-circuit does nothing. The reference then stays at its leakage current at the
-three corners of 27 C and -40 C, and the error rows read 99.996 to 99.998 %. The other two
-hold the injector's gate, node SU, at a fixed voltage in both ramps. At 0.2 V
-(the plan's finding 16) our nfet injector leaks only 0.33 % of the reference at
-ff, 1.98 V, 125 C, under the branch row. It is too weak to start the reference,
-though: the ramps end at the leakage current at 27 C and -40 C, and the 10 us
-ramp takes 352 us to settle at ss, 125 C and 136 us at ff, 125 C, so the delay
-row fails. At 0.3 V the injector carries 2.0 % at ff, 125 C and fails the
-branch row. In the CI run of this change all three faults were caught.
+Four patches in tests/faults/ must each fail the start-up bench, and signoff's
+faults check runs them on every sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What it plants
+     - Row that fails
+   * - injector_gate_to_vss
+     - the injector's gate tied to VSS in the sheet and the layout, so the
+       start-up circuit does nothing
+     - bias_startup_error_slow: the reference stays at its leakage at the
+       three corners of 27 C and -40 C (99.996 to 99.998 %)
+   * - injector_held_at_0v2
+     - the injector's gate, node SU, held at 0.2 V in both ramps (the plan's
+       finding 16)
+     - bias_startup_delay_fast. Our nfet injector leaks only 0.33 % at ff,
+       1.98 V, 125 C, under the branch row, but it is too weak to start the
+       reference: the ramps end at the leakage current at 27 C and -40 C, and
+       the 10 us ramp takes 352 us at ss, 125 C and 136 us at ff, 125 C.
+   * - injector_held_at_0v3
+     - SU held at 0.3 V in both ramps
+     - bias_startup_branch_slow, 2.0 % at ff, 125 C
+   * - injector_held_on
+     - SU tied to the ramp's VDD, a start-up circuit that never lets go
+     - bias_startup_branch_fast, at every corner (78 times the reference at tt)
+
+Note that the delay row of the 1 ms ramp cannot fail on its own. That ramp
+reaches 1.619 V only after 0.82 to 1 ms, and a reference that starts at all has
+settled by then, so its delay reads 0. A reference that never starts fails the
+error row instead.

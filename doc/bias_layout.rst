@@ -99,8 +99,8 @@ fixed widths) without a guard ring of its own. Segments sit side by side at a pi
 of their psdm width plus the 0.38 um psdm spacing, 0.95 um for w = 0.35 um. At that
 pitch their rpm overlaps and merges. The heads of neighbouring segments are
 strapped on met1, alternately at the top and the bottom, so only the two ends of a
-chain are wired to their nets. For example, RREF with 7 segments runs from RS at
-the bottom of its first segment to VSS at the top of its seventh.
+chain are wired to their nets. For example, RREF with 9 segments runs from RS at
+the bottom of its first segment to VSS at the top of its ninth.
 
 Both resistor rows end in a dummy segment whose two heads are wired to VSS, which
 LVS drops as a shorted device. Dummies left open fail LVS, because netgen counts
@@ -124,8 +124,11 @@ internal to bias, is not labelled.
 Results
 -------
 
-With the provisional sizes, ``signoff run signoff/ia.toml --only drc,lvs,pex,lef``
-passes every item of the four cells against their xschem netlists.
+With the sizes of the change that built the bias block, ``signoff run
+signoff/ia.toml`` passes drc, lvs, pex and lef for the four cells against their
+xschem netlists. The wiring capacitance is signoff's pex figure. Note that the
+generator draws the cascode diodes MC and MPC at 1.34 and 2.67 um for the sizes'
+1.335 and 2.665 um (as extracted), about 0.4 % wider, which LVS accepts.
 
 .. list-table::
    :header-rows: 1
@@ -135,22 +138,21 @@ passes every item of the four cells against their xschem netlists.
      - Area (um²)
      - Wiring capacitance (fF)
    * - bias_core
-     - 64.0 by 155.1
-     - 9925
-     - 359
+     - 102.0 by 156.6
+     - 15971
+     - 438
    * - bias_startup
-     - 179.8 by 25.5
-     - 4583
-     - 190
+     - 128.8 by 39.9
+     - 5140
+     - 320
    * - bias
-     - 247.8 by 162.4
-     - 40244
-     - 630
+     - 234.8 by 163.9
+     - 38490
+     - 820
    * - ota
-     - 97.0 by 119.6
-     - 11599
-     - 639
+     - 77.0 by 119.6
+     - 9208
+     - 679
 
-The width of bias_startup comes from MU. The pull-up is a single 56 um long unit,
-and with a dummy at each end its row is 171 um long. Without those two dummies
-bias_startup would be about 65 um wide and bias about 133 by 162 um.
+The width of bias_startup comes from the pull-up, ten 0.42/8 um units in one
+row with a dummy at each end.

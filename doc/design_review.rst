@@ -184,7 +184,9 @@ the same change.
        end of a ramp. Our injector is an nfet of 0.42/0.5 um.
      - The start-up bench in ``signoff run`` (at most 0.012 % at ff, 125 C).
        The faults injector_held_at_0v2 and injector_held_at_0v3 hold the
-       injector's gate in the bench. At 0.2 V the nfet leaks only 0.33 %, under
+       injector's gate in the bench, and injector_held_on ties it to VDD,
+       which fails the branch row at every corner. At 0.2 V the nfet leaks
+       only 0.33 %, under
        the row, but it no longer starts the reference at 27 C and -40 C and
        takes 136 to 352 us at 125 C, which fails the delay row. At 0.3 V it
        carries 2.0 % and fails the branch row.
@@ -367,7 +369,7 @@ the same change.
        units leave A1 at 1112 at ff, 1.98 V, 125 C and 5221 at ss, 1.62 V,
        125 C. The offset-bound check still guards A1/A3 against a mis-sized
        VTRI drop, which is now what sets it, and no planted fault tests that
-       yet.
+       yet (``lincds:miss:offset_bound_fault``).
      - The fault ``aux_pair_five_times`` (spec:ota_a1) in signoff's faults
        check. One run of ``lincds offset-bound ia`` on the faulted copy,
        outside CI (ratios 1.10 to 1.53).
@@ -387,6 +389,19 @@ the same change.
        lincds:miss:mirror_gain_cold), and one run of ``signoff sim
        signoff/ia_pvt.toml ota`` outside CI (lincds:miss:a1_release and
        lincds:miss:ratio_spread_release).
+   * - E16
+     - The NMOS cascode offset is a PTAT drop on RN, 0.36 to 0.38 V at 125 C,
+       so at 1.62 V, 125 C the output range ends near 0.5 V at the bottom,
+       where the tool and the bench's vtri_margin take 0.4 V. A probe of the
+       extracted OTA with the outputs held at VREF - 0.3 V gave A1 of 15.5k
+       at ss and 16.0k at sf (31.8k at VTRI). The secant gain over the full
+       swing is about 29.8k at ss, inside the static error share.
+     - medium
+     - Open. A lower NMOS offset (about 0.20 V at 27 C leaves M5 enough
+       VDS at 125 C) or a floor of the offset plus VDsat of M15 in the tool.
+     - One probe of this change's review, outside CI
+       (``lincds:miss:output_low_125c``). An OTA bench copy that holds A1 at
+       VREF ± 0.3 V is to cover it.
    * - T19
      - A1/A3 spreads from 4.7 to 42.4 over the 25 corners with the triode
        gates at VREF = VDD/2, so phase 1 binds and eq. 3 exceeds twice eq. 5
