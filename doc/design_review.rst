@@ -369,7 +369,7 @@ the same change.
        units leave A1 at 1112 at ff, 1.98 V, 125 C and 5221 at ss, 1.62 V,
        125 C. The offset-bound check still guards A1/A3 against a mis-sized
        VTRI drop, which is now what sets it, and no planted fault tests that
-       yet (``lincds:miss:offset_bound_fault``).
+       yet (``lincds:miss:planted_offset_bound_fault``).
      - The fault ``aux_pair_five_times`` (spec:ota_a1) in signoff's faults
        check. One run of ``lincds offset-bound ia`` on the faulted copy,
        outside CI (ratios 1.10 to 1.53).
