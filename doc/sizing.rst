@@ -281,16 +281,17 @@ report.json has shown that the run was made from the same sizes file), and A3,
 A1/A3, the OTA's supply current and the bias current per unit, which no row
 holds, from ``signoff sim signoff/ia.toml ota`` (build/check/ota.sim.txt). The
 sim's own A1 and GBW must agree with the run's within 0.1 %, its last line must
-say that it ran the extracted netlists, and its bias at tt must agree with the
-sizes file within 0.5 %. The tool's side is build/sizes/ia.predictions.csv,
+say that it ran the extracted netlists, and its first line, which the Makefile
+writes, must give the sha256 of the sizes file. The tool's side is build/sizes/ia.predictions.csv,
 which ``lincds size ia`` writes beside the sizes. A figure more than 20 % off
 fails the command unless signoff/pending lists it as
 ``lincds:miss:prediction_FIGURE_CORNER`` with its reason, and a listed row
 whose figure is within 20 % fails it too. Our own aim is 5 %, which CI does not
 hold.
 
-The figures below are from ``make predictions`` in the change that drew a table
-at every unit width. The deviation is the prediction over the bench, less 1.
+The figures below are from ``make predictions`` in the change that built the
+bias block, with the OTA biased by it. The deviation is the prediction over the
+bench, less 1.
 
 .. list-table::
    :header-rows: 1
@@ -302,82 +303,51 @@ at every unit width. The deviation is the prediction over the bench, less 1.
      - fs_1v62_m40c
      - ff_1v98_125c
    * - GBW, phase-2 load (kHz), tool / bench
-     - 722 / 717
-     - 592 / 578
-     - 593 / 574
-     - 586 / 571
-     - 886 / 912
+     - 604 / 585
+     - 574 / 537
+     - 400 / 386
+     - 407 / 391
+     - 854 / 847
    * - A1, tool / bench
-     - 53530 / 52612
-     - 36287 / 37135
-     - 54460 / 53087
-     - 73077 / 70156
-     - 38416 / 37805
+     - 36117 / 35050
+     - 33784 / 31767
+     - 26425 / 24310
+     - 27660 / 25260
+     - 25231 / 24307
    * - A3, tool / bench
-     - 4086 / 4121
-     - 6238 / 6432
-     - 4272 / 4219
-     - 12559 / 12286
-     - 2211 / 2259
+     - 1594 / 1564
+     - 1651 / 1704
+     - 1335 / 1042
+     - 1192 / 965
+     - 1073 / 1119
    * - A1/A3, tool / bench
-     - 13.10 / 12.77
-     - 5.82 / 5.77
-     - 12.75 / 12.58
-     - 5.82 / 5.71
-     - 17.37 / 16.74
-   * - OTA supply (uA), tool / bench
-     - 2.232 / 2.206
-     - 2.581 / 2.504
-     - 1.606 / 1.546
-     - 1.598 / 1.548
-     - 3.032 / 3.126
+     - 22.7 / 22.4
+     - 20.5 / 18.6
+     - 19.8 / 23.3
+     - 23.2 / 26.2
+     - 23.5 / 21.7
+   * - OTA supply current (uA), tool / bench
+     - 1.55 / 1.53
+     - 1.79 / 1.72
+     - 1.08 / 1.05
+     - 1.08 / 1.05
+     - 2.15 / 2.22
    * - bias current per unit (nA), tool / bench
-     - 279.0 / 279.0
-     - 322.6 / 316.9
-     - 200.8 / 195.9
-     - 199.7 / 195.9
-     - 379.0 / 395.6
+     - 194.0 / 193.2
+     - 223.5 / 216.6
+     - 134.4 / 133.5
+     - 134.7 / 134.0
+     - 268.7 / 279.5
 
-The largest deviations are +3.3 % for GBW (sf, -40 C), +4.2 % for A1 (fs, -40 C),
--3.0 % for A3 (ss, 125 C), +3.8 % for A1/A3 (ff, 125 C), +3.9 % for the supply
-(sf, -40 C) and -4.2 % for the bias current (ff, 125 C), so every figure meets our
-5 % aim at the CI corners in this run. Note that the bias current at tt agrees by
-construction, because the bench's PTAT source is set from the sizes file. Before
-this change the GBW was 2 to 9 % high. Three terms made that up, each found with
-the bench's deck run outside CI:
-
-- the tables: the mirrors, tail, cascodes and reference were read from the 5 um
-  table, which moved A1 by 2 to 8 %;
-- the load: the OTA's own drains and wiring (7 fF and 21 to 27 fF per output)
-  were left out. A fit of the unity-gain frequency at two loads on the schematic
-  bench gave the 7 fF, and the extracted netlist the wiring;
-- the mirror pole: the bench measures where the open-loop gain crosses 1, 2 %
-  (tt) to 4 % (ss, 125 C) below the single-pole figure |A(f)| f that the same deck
-  gives at 20 kHz. The tool's pole term lowers it by 2.7 % (tt) to 5.1 %
-  (ss, 125 C). With the diode's conductance against 80 fF of gates and 70 fF of
-  drains and wiring, the tool puts the pole at 3.0 MHz at tt. The phase margin
-  that this pole alone leaves (76.6, 71.3, 78.2, 73.5 and 75.3 degrees at the
-  five corners, worked out outside CI from the sizing report) lies within 2.5
-  degrees of the bench's (74.6, 71.5, 76.0, 72.8 and 72.8).
-
-What is left follows mostly from the bias current. The bench drives the OTA from
-an ideal PTAT voltage on a res_high_po segment, while the tool's current is that
-of the beta multiplier, which tests/test_reference.py holds to ngspice within
-0.7 %. The two differ by +2.5 % to -4.2 % at the CI corners, and the GBW and the
-supply follow them. The bias block of the next change replaces the bench's
-PTAT source, and this difference with it.
-
-We ran the same comparison once outside CI at the 25 corners of the release
-configuration (``signoff sim signoff/ia_pvt.toml ota`` on the same build, read
-with the check's own readers). Every figure lies within 14 % of the bench, but
-17 lie beyond 5 %, all at ss, -40 C, at ss, 1.62 V, 125 C with res and cap low,
-and at ff, 1.62 V, 125 C with res and cap high. The largest are A3 +13.3 % and the
-bias current +7.5 % at ss_1v62_m40c_rclow, A1 -11.6 % and A3 -10.7 % at
-ss_1v62_125c_rclow, and GBW +6.6 % at ss_1v98_m40c. At ss, -40 C the bench's PTAT
-current is 5.7 to 7.5 % below the beta multiplier's, and GBW, supply and A1
-follow it. A1 and A3 at ss, 125 C, res low are the figures that the current does
-not explain (+2.8 % of current), and point at the output conductance of the
-cascodes hot at the slow corner.
+Every figure lies within 10 % except A3 and A1/A3 at the -40 C corners. There the
+tool's A3 is 28.1 % (sf) and 23.5 % (fs) above the bench, and A1/A3 15.2 and
+11.3 % below. Both A3 rows are listed misses (doc/design_review.rst, E15). The
+bias current now comes from the bias block on both sides, and the tool's beta
+multiplier agrees with it within 3.9 %. In the change before this one, with the
+bench's ideal PTAT bias and the triode gates at VREF, every figure lay within
+4.2 %, after three terms were mended in the tool: the tables of every width, the
+OTA's own drains and wiring in the load, and the mirror pole, whose phase margin
+lay within 2.5 degrees of the bench's.
 
 Offset-bound check
 ------------------
@@ -445,9 +415,11 @@ Second simulations
      - Compared with
      - Agreement
    * - reference current
-     - ngspice beta multiplier with the sized devices and resistor chain at
-       tt 27 C, tt -40 C and 125 C, hh -40 C, ll 125 C (tests/test_reference.py)
-     - within 0.7 %
+     - ngspice beta multiplier with the sized devices, resistor chain and pfet
+       mirror at tt 27 C, tt -40 C and 125 C, hh -40 C, ll 125 C
+       (tests/test_reference.py)
+     - within the test's 5 % at each corner and 2 % in the ratio of 125 C to
+       -40 C
    * - resistor values and coefficients
      - ngspice at -40, 27 and 125 C in tt, hh and ll (tests/test_resistors.py)
      - within 0.0001 %
