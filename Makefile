@@ -10,6 +10,7 @@ TABLE_SOURCES := lincds/__main__.py lincds/tables.py lincds/gmid.py lincds/spice
 SIZES := build/sizes/ia.sizes.toml
 SIZES_TCL := build/sizes/ia.sizes.tcl
 PREDICTIONS := build/sizes/ia.predictions.csv
+WELLS_TCL := build/layout/bootstrap_switch.wells.tcl
 LINCDS := $(wildcard lincds/*.py lincds/*/*.py)
 SIZES_SOURCES := design/ia.toml signoff/ia.limits.toml signoff/ia_pvt.limits.toml $(LINCDS)
 
@@ -62,6 +63,10 @@ $(PLACED:%=build/gds/%.gds): build/gds/%.gds: build/layout/rings.stamp
 
 build/gds/bias.gds: build/gds/bias_core.gds build/gds/bias_startup.gds
 	$(PYTHON) -m lincds layout-bias $^ $@
+
+# the switch's well junctions, which extraction leaves out, for its bench
+$(WELLS_TCL): build/gds/bootstrap_switch.gds
+	$(PYTHON) -m lincds wells $< $@
 
 # views
 lef: $(CELLS:%=build/lef/%.lef)

@@ -20,7 +20,9 @@ E8. The plan's third review (findings 19 to 26) is carried as rows T19 to T26
 as their work is taken up, findings 16 to 18 of the review of the change as
 S16 to S18, and the comparison of the tool with the extracted OTA added E9 to
 E13. The bias block added E14 to E16, the bootstrapped switch E17 to E19, and
-the review of the switch W1 to W7. Every one is a row below.
+the review of the switch W1 to W7. The plan's fourth review (findings 27 to 30)
+is carried as rows F27 and F29 as their work is taken up. Every one is a row
+below.
 
 A row stays open until its last column names a run that CI makes. When that
 run lands, the row is updated and its pending key leaves signoff/pending in
@@ -507,12 +509,11 @@ the same change.
        hides it. From 1 MOhm and 1 pF the PHI3 copy left up to -56.7 fC on
        2 pF, and the review's probe drew 92 to 197 fC from a stiff input.
      - high
-     - Fixed in part. A transmission gate (MN6, MP4) now cuts IN from MN2
-       within the clock edge, and a weak MN7 holds the node between them at
-       VSS while the switch is off. From the weak input the copy still leaves
-       -0.40 to -1.15 fC, against 0.4 fC.
-     - The printed row switch_charge_weak_in in ``signoff run``
-       (``lincds:miss:switch_charge_weak_input``).
+     - Fixed. A transmission gate (MN6, MP4) cut IN from MN2 within the
+       clock edge, which left -0.40 to -1.15 fC from the weak input. Since
+       F27 the cascoded pair MN8 and MN9 pulls G down before anything else
+       moves, and the gate and MN1 follow one and two inverter delays later.
+     - Row switch_charge_ota in ``signoff run`` (F27).
    * - W2
      - The charge row is one switch's common-mode step, while the offset
        sees the difference between the two sides, near 1.4 fC per volt of
@@ -530,10 +531,15 @@ the same change.
        88 ppm of tracking error, 113 to 141 mV of gate droop), and with CK
        high for 1 ms the switch turned off.
      - medium
-     - Open. A row now holds the tracking error under 100 ppm (12.7 ppm at
-       most without the junctions). The junctions are not in the bench.
-     - Row switch_tracking in ``signoff run``
-       (``lincds:miss:switch_well_junctions``).
+     - Fixed in the bench. The layout generator reads the wells' areas and
+       perimeters from the GDS (``lincds wells``), and every copy of the
+       switch bench gets the leakage and capacitance that the kit's diode
+       models give for them. At 125 C that is about 98 pA at BOT, 27 pA at
+       TOP and 22 pA at X, far below the probe's 0.9 nA. The models
+       themselves stop ngspice's transient, so the bench takes their
+       operating point (``lincds:miss:well_diode_transient``).
+     - Rows switch_tracking and switch_gate_end in ``signoff run`` (gate
+       level at the end of 78.5 us, at least 0.85 VDD).
    * - W4
      - With CK high while VDD comes up, CB is never charged and the switch
        stays nearly off until CK has been low once.
@@ -567,6 +573,38 @@ the same change.
        the IA. The sizes keep only the VREFI switch, which the switch bench
        uses, and the tool still reports the 0.84/0.15 um VREF gate.
      - None yet. It comes with the IA sheet.
+   * - F27
+     - As CK fell, the transmission gate's pfet stayed on at the top of the
+       range while the clock, coupled onto BOT and its neighbours, pulled
+       them down, and IN refilled them while MS was still closed. From a
+       model of the OTA output the cell left -3.26 fC on 2 pF at VDD - 0.3 V
+       and -0.49 fC at VTRI at tt (one plain deck on the extracted cell of
+       b84883f, doc/switch.rst), and the review's S/H error was 0.98 mV.
+     - high
+     - Fixed. CK drives only the cell's first inverter. The cascoded pair
+       MN8 (gate at VDD, in a p-well of its own tied to X) and MN9 (gate on
+       CKB) pulls G to VSS first, and MP5 holds X at VDD while the switch is
+       on. The transmission gate opens one and two inverter delays later, then
+       MP3 lifts P and MN1 with MN10 pull BOT down. The trunks and tracks of
+       IN and Y sit between quiet wires. The same plain deck gives -1.16 fC
+       and -0.20 fC on the new cell, and weak and stiff inputs now differ by
+       under 0.1 fC at VTRI.
+     - Rows switch_charge_ota (binding, VTRI from the phase-1 model) and
+       switch_charge_low, _mid, _high and switch_held_* (printed) in
+       ``signoff run``. The S/H's sampling-error row comes with the S/H.
+   * - F29
+     - Every bootstrapped switch that an OTA output drives restarts its BOT
+       and boosted nodes from VSS when it closes, and the OTA recharges them.
+       The phase loads left it out.
+     - medium
+     - Fixed for the PHI3 switches. design/ia.toml records the charge from
+       the switch bench (95.6 fC at VTRI at tt, with the well junctions), and
+       the tool adds it as 0.129 pF per side to the phase-1 load in eq. 7a
+       and 8. The S/H's switch enters phase 2 with the S/H. The tool has no
+       CMFB step yet, so it enters that with the CMFB.
+     - Rows switch_closing_* (printed) in ``signoff run``; the sizing report's
+       closing-load row at every corner;
+       test_phase1_load_holds_the_closing_switch in tests/test_sizing.py.
    * - T19
      - A1/A3 spreads from 4.7 to 42.4 over the 25 corners with the triode
        gates at VREF = VDD/2, so phase 1 binds and eq. 3 exceeds twice eq. 5
@@ -576,7 +614,9 @@ the same change.
        M11) on one unit of current plus a PTAT drop that the tool chooses
        (160 mV at 27 C with ΔV3 of 0.2 mV). The tool gives A1/A3 from 20.1
        to 29.6 over the 25 corners (1.47 to 1), eq. 3 at most 1.38 times
-       eq. 5, and phase 2 binding at every corner (``make sizes``).
+       eq. 5, and phase 2 binding at every corner (``make sizes``). Since F29
+       the PHI3 switch's closing charge loads phase 1, and eq. 7a binds at
+       ff, 1.98 V, -40 C, res high by a hair (``lincds:miss:phase1_binds``).
      - The sizing report (VTRI and A1/A3 at all 25 corners),
        test_vtri_meets_its_targets_at_every_corner and test_phase2_binds in
        tests/test_sizing.py, and on the extracted OTA in CI ``lincds
@@ -588,7 +628,7 @@ the same change.
        loop's bandwidth.
      - high
      - Fixed. The PHI3 switches are the bootstrapped cell with its dummy on
-       the C_H side. The dummy's gate is P, which rises as G falls, and near
+       the C_H side. The dummy's gate is P, which rises after G has fallen, and near
        VTRI it takes up most of the main device's charge. Its common-mode part
        is left to the CMFB, and the budget takes the whole step as ΔV3.
      - The switch bench in ``signoff run``: Ron at VTRI (at most 5.6 kOhm,

@@ -20,7 +20,7 @@ def cmd_size(args):
     seconds = time.monotonic() - start
     outdir = Path(args.outdir)
     sizes_path = outdir / f"{args.block}.sizes.toml"
-    report.write(sizes_path, report.sizes_text(inputs, choice, reference))
+    report.write(sizes_path, report.sizes_text(inputs, choice, reference, rows))
     sizes.write_tcl(sizes.load(sizes_path), outdir / f"{args.block}.sizes.tcl")
     report.write(outdir / f"{args.block}.sizing.md", report.report_text(inputs, choice, reference, rows, seconds))
     report.write(outdir / f"{args.block}.predictions.csv", report.predictions_text(rows))
@@ -51,6 +51,11 @@ def cmd_layout(args):
     plan = floorplan(design, args.devices)
     files = sorted(Path(args.devices).glob("*.gds")) + sorted(Path(args.rings).glob("*.gds"))
     place.draw(plan, files, args.cell, ports, args.output)
+
+
+def cmd_wells(args):
+    from lincds.layout import bootstrap, magic
+    magic.write(bootstrap.wells_tcl(bootstrap.well_junctions(args.gds)), args.output)
 
 
 def cmd_layout_bias(args):
@@ -234,6 +239,11 @@ def main(argv=None):
     joined.add_argument("startup")
     joined.add_argument("output")
     joined.set_defaults(run=cmd_layout_bias)
+
+    wells = commands.add_parser("wells", help="area and perimeter of bootstrap_switch's wells, for its bench")
+    wells.add_argument("gds")
+    wells.add_argument("output")
+    wells.set_defaults(run=cmd_wells)
 
     build = commands.add_parser("tables", help="build the gm/ID tables from ngspice sweeps")
     build.add_argument("outdir")

@@ -46,7 +46,8 @@ SCHEMA = {
             "output_headroom_v": ("positive", 1), "vrefi_margin_mv": ("positive", MILLI)},
     "supply": {"limit_ua": ("positive", MICRO)},
     "switches": {"series_max_mohm": ("positive", 1e6), "source_kohm": ("positive", 1e3),
-                 "boost_ratio": ("fraction", 1), "boost_parasitic_ff": ("positive", FEMTO)},
+                 "boost_ratio": ("fraction", 1), "boost_parasitic_ff": ("positive", FEMTO),
+                 "closing_charge_fc": ("positive", FEMTO), "closing_level_v": ("positive", 1)},
 }
 TOP_KEYS = {"corners", "clock", *SCHEMA}
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}

@@ -53,6 +53,8 @@ def groups(design, choice, reference):
         ("bootstrap", "main", NFET, *main, 1),
         ("bootstrap", "dummy", NFET, *main, 1),
         *[("bootstrap", name, device, w, l, 1) for name, (device, w, l) in sizing.BOOTSTRAP_DEVICES.items()],
+        ("bootstrap", "pulldown", NFET, choice.pulldown_width, sizing.PULLDOWN_LENGTH_UM, 1),
+        ("bootstrap", "pulldown_cascode", NFET, choice.pulldown_width, sizing.PULLDOWN_LENGTH_UM, 1),
         ("bootstrap", "boost", MIM, choice.boost_side, choice.boost_side, 1),
         ("capacitors", "input", MIM, side, side, design["capacitors.input_units"]),
         ("capacitors", "feedback", MIM, side, side, design["capacitors.feedback_units"]),
@@ -62,7 +64,7 @@ def groups(design, choice, reference):
     return rows
 
 
-def values(design, choice, reference):
+def values(design, choice, reference, rows):
     """Bias figures at tt and 27 C and the loads that the benches take from the sizes."""
     sample_hold = design["load.sample_hold_pf"] / design.unit
     if not math.isclose(sample_hold, round(sample_hold)):
@@ -78,6 +80,7 @@ def values(design, choice, reference):
         "output_low_mv": round(design["ota.output_low_v"] * 1e3, 3),
         "output_headroom_mv": round(design["ota.output_headroom_v"] * 1e3, 3),
         "main_offset_mv": round(design["offsets.main_mv"] * 1e3, 3),
+        **{name: round(value, 3) for name, value in sizing.ota_output_model(design, rows).items()},
     }
 
 
@@ -86,9 +89,9 @@ def _number(value):
     return text if any(mark in text for mark in ".e") else text + ".0"
 
 
-def sizes_text(design, choice, reference):
+def sizes_text(design, choice, reference, rows):
     lines = [HEADER, f'kit = "{sizing.KIT}"', "", "[values]"]
-    lines += [f"{name} = {_number(value)}" for name, value in values(design, choice, reference).items()]
+    lines += [f"{name} = {_number(value)}" for name, value in values(design, choice, reference, rows).items()]
     for cell, name, device, w, l, units in groups(design, choice, reference):
         lines += ["", f"[{cell}.{name}]", f'device = "{device}"', f"w = {_number(w)}", f"l = {_number(l)}",
                   f"units = {units}"]
@@ -154,12 +157,15 @@ FIGURES = [
     ("Ron VREF transmission gate (kOhm)", lambda v: v["ron_vref"] / 1e3, "{:.1f}"),
     ("hold switch pole over offset-loop bandwidth", lambda v: v["hold_switch_pole"] / v["offset_loop_bandwidth"],
      "{:.1f}"),
+    ("PHI3 switch closing load per side (pF)", lambda v: v["switch_load"] * 1e12, "{:.3f}"),
+    ("pull-down pair over pass device current", lambda v: v["pulldown_drive"], "{:.2f}"),
 ]
 # figures whose worst is the least, the rest the greatest
 LEAST = {"GBW phase 2 (kHz)", "unity-gain frequency, phase-2 load (kHz)", "mirror pole (MHz)", "GBW phase 1 (kHz)",
          "A1", "output range from VREF (mV)", "output range from VTRI (mV)", "gm/ID of the pair times n UT",
          "hold switch pole over offset-loop bandwidth", "tail VSD (V)", "VREFI window high (V)",
-         "gate drive of the bootstrapped switch over VDD", "boost capacitor (fF)"}
+         "gate drive of the bootstrapped switch over VDD", "boost capacitor (fF)",
+         "pull-down pair over pass device current"}
 
 
 def worst(rows, name, get):

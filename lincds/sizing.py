@@ -80,23 +80,36 @@ DUMMY = (0.42, 0.15)
 MAIN_SWITCHES = ((0.42, 0.15), (0.84, 0.15), (0.42, 0.3), (0.84, 0.3), (0.84, 0.5))
 BOOTSTRAP_DEVICES = {
     "reset": (NFET, 0.42, 0.15),
+    "reset_series": (NFET, 0.42, 0.15),
     "track": (NFET, 0.42, 1.0),
     "hold": (NFET, 0.42, 4.0),
     "kick": (NFET, 0.42, 0.15),
-    "release": (NFET, 0.42, 1.0),
     "charge": (PFET, 0.42, 1.0),
     "pass": (PFET, 0.84, 0.3),
     "block": (PFET, 0.84, 0.3),
     "inverter_p": (PFET, 0.84, 0.15),
     "inverter_n": (NFET, 0.42, 0.15),
+    "delay_p": (PFET, 0.84, 0.5),
+    "delay_n": (NFET, 0.42, 0.5),
     "input_n": (NFET, 0.42, 0.15),
     "input_p": (PFET, 0.42, 0.15),
     "input_reset": (NFET, 0.42, 4.0),
+    "pulldown_hold": (PFET, 0.42, 0.15),
 }
+# The pair that pulls G down as the switch opens: two equal nfets in series, the upper
+# with its gate at VDD. It must sink more than the pass device gives while P still sits
+# at BOT, or it drags TOP and BOT down with G. While the switch is on, the pfet
+# pulldown_hold keeps the node between them at VDD, so that the upper one never sees
+# more than VDD from drain to source.
+PULLDOWN_WIDTHS_UM = (0.42, 0.84, 2.0, 4.0)
+PULLDOWN_LENGTH_UM = 0.15
+PULLDOWN_DRIVE = 2.0
 # gates on the boosted node besides the main device's: track, hold and charge
 BOOSTED_GATES = ("track", "hold", "charge")
 # the input sampling switches, the phase-2 shorting switch and the two PHI3 switches
 BOOTSTRAPPED = 5
+# bootstrapped switches that close onto each OTA output: the PHI3 switch, in phases 1 and 3
+PHI3_SWITCHES = 1
 
 # reference (2), VREFI, VTRI and the two cascode bias branches, each at the unit current
 BIAS_BRANCHES = 6
@@ -131,6 +144,7 @@ class Choice:
     switch_width: float = MAIN_SWITCHES[0][0]
     switch_length: float = MAIN_SWITCHES[0][1]
     boost_side: float = 10.0
+    pulldown_width: float = PULLDOWN_WIDTHS_UM[-1]
 
 
 @dataclass
@@ -434,10 +448,13 @@ def evaluate(design, tables, corner, choice, reference):
     branch = feedback * (summing - feedback) / summing
     own = design["load.ota_output_pf"]
     v["load_phase2"] = sample_hold + design["load.adc_pf"] + design["load.wiring_pf"] + cmfb + branch + own
-    # in phases 1 and 3 each output also drives its own auxiliary gate
+    # In phases 1 and 3 each output also drives its own auxiliary gate, and the PHI3 switch
+    # that closes onto it draws the charge that restarts its BOT and boosted nodes from VSS.
     aux_gate = point["m13"]["cgg"] + design["load.ota_aux_pf"]
-    v["load_phase1"] = hold + cmfb + design["load.wiring_pf"] + own + aux_gate
+    v["switch_load"] = design["switches.closing_charge_fc"] / design["switches.closing_level_v"]
+    v["load_phase1"] = hold + cmfb + design["load.wiring_pf"] + own + aux_gate + PHI3_SWITCHES * v["switch_load"]
     v["noise_gain"] = summing / feedback
+    v["sample_hold"] = sample_hold
     v["hold"] = hold
     v["sampling"] = sampling
 
@@ -460,6 +477,7 @@ def evaluate(design, tables, corner, choice, reference):
     v["ron_vrefi"] = on_resistance(vrefi_table, VREFI_SWITCH[1], VREFI_SWITCH[0], corner.vdd - v["vrefi"],
                                    v["vrefi"], notes, "VREFI switch")
     v["ron_series"] = v["ron_sampling"] + v["ron_vrefi"]
+    v["pulldown_drive"] = pulldown_drive(tables, corner, choice, boost["boost_ratio"], notes)
     n_table, p_table = tables.get(NFET, corner, SWITCH[0]), tables.get(PFET, corner, SWITCH[0])
     vref = corner.vdd / 2
     n_gate = on_resistance(n_table, SWITCH[1], SWITCH[0], corner.vdd - vref, vref, notes, "VREF gate nfet")
@@ -530,6 +548,24 @@ def evaluate(design, tables, corner, choice, reference):
     return figures
 
 
+def ota_output_model(design, rows):
+    """The OTA output as the switch bench drives the switch from it, at tt: the closed-loop
+    output resistance and the output node's own capacitance. In phase 2 the loop gain is
+    gm_out over beta, and the node carries the load without the S/H and the ADC. In phases
+    1 and 3 the offset loop has a noise gain of 1 + A1/A3, and the node carries the phase-1
+    load without C_H and the PHI3 switch itself."""
+    tt = nominal(design)
+    found = [row for row in rows if row.corner.name == tt.name]
+    if not found:
+        raise SizingError(f"no figures at {tt.name} for the model of the OTA output")
+    v = found[0].values
+    gm = v["point"]["gm_out"]
+    return {"ota_output_phase2_kohm": v["noise_gain"] / gm / 1e3,
+            "ota_output_phase2_pf": (v["load_phase2"] - v["sample_hold"] - design["load.adc_pf"]) * 1e12,
+            "ota_output_phase1_kohm": (1 + v["ratio"]) / gm / 1e3,
+            "ota_output_phase1_pf": (v["load_phase1"] - v["hold"] - PHI3_SWITCHES * v["switch_load"]) * 1e12}
+
+
 def input_levels(vdd):
     """Input levels at which a switch that carries the input common mode is held: both ends
     of the range and mid-supply."""
@@ -584,6 +620,28 @@ def boost_figures(design, tables, corner, choice):
             "boost_ratio": capacitance / (capacitance + parasitic)}
 
 
+def pulldown_drive(tables, corner, choice, ratio, notes):
+    """What the pair that pulls G down sinks, over what the pass device gives into G at the
+    gate drive of the boost. The two equal devices in series are taken as one of twice the
+    length, and the pass device at half its gate drive across it."""
+    device, width, length = BOOTSTRAP_DEVICES["pass"]
+    gate = ratio * corner.vdd
+    given = current_at(tables.get(device, corner, width), length, width, gate, gate / 2, 0.0, notes, "pass device")
+    sunk = current_at(tables.get(NFET, corner, choice.pulldown_width), 2 * PULLDOWN_LENGTH_UM, choice.pulldown_width,
+                      corner.vdd, corner.vdd, 0.0, notes, "pull-down pair")
+    return sunk / given
+
+
+def pick_pulldown(drives, least):
+    """The narrowest pull-down width whose drives, a list over the corners, all reach least."""
+    for width in sorted(drives):
+        if min(drives[width]) >= least:
+            return width
+    best = max(drives, key=lambda width: min(drives[width]))
+    raise SizingError(f"no pull-down pair sinks {least:g} times what the pass device gives at every corner "
+                      f"(at best {min(drives[best]):.2f} times, {best:g} um wide)")
+
+
 def check_series_ron(ron, limit, where):
     if ron > limit:
         raise SizingError(f"{where}: the sampling and VREFI switches give {ron / 1e3:.0f} kOhm in series, "
@@ -619,7 +677,12 @@ def size_switch(design, tables, choice, reference):
         return True
 
     pick_switch(MAIN_SWITCHES, meets)
-    return chosen["choice"]
+    choice = chosen["choice"]
+    notes = Notes()
+    ratios = [boost_figures(design, tables, corner, choice)["boost_ratio"] for corner in design.corners]
+    drives = {width: [pulldown_drive(tables, corner, replace(choice, pulldown_width=width), ratio, notes)
+                      for corner, ratio in zip(design.corners, ratios)] for width in PULLDOWN_WIDTHS_UM}
+    return replace(choice, pulldown_width=pick_pulldown(drives, PULLDOWN_DRIVE))
 
 
 def unity_gain_frequency(gbw, pole):
@@ -1070,6 +1133,9 @@ def check(design, rows):
         check_a1(row["a1"], design["ota.a1_min"], where)
         check_series_ron(row["ron_series"], design["switches.series_max_mohm"] - design["switches.source_kohm"],
                          where)
+        if row["pulldown_drive"] < PULLDOWN_DRIVE:
+            raise SizingError(f"{where}: the pull-down pair sinks {row['pulldown_drive']:.2f} times what the pass "
+                              f"device gives, under {PULLDOWN_DRIVE:g}")
         for name, (gbw_key, floor_key) in FLOORS.items():
             if row[gbw_key] < row[floor_key]:
                 raise SizingError(f"{where}: GBW of {row[gbw_key] / 1e3:.0f} kHz is below the {name} floor "

@@ -49,6 +49,6 @@ build/benches/bias_startup.spice: xschem/bias_startup_tb.sch xschem/bias_core.sy
 	$(call XSCHEM,)
 
 build/benches/bootstrap_switch.spice: xschem/bootstrap_switch_tb.sch xschem/bootstrap_switch.sym xschem/bias.sym \
-		xschem/xschemrc $(SIZES_TCL)
+		xschem/xschemrc $(SIZES_TCL) $(WELLS_TCL)
 	mkdir -p $(dir $@)
-	$(call XSCHEM,)
+	$(call XSCHEM,source $(WELLS_TCL);)

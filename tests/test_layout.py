@@ -1,6 +1,7 @@
 from pathlib import Path
 from types import SimpleNamespace
 
+import klayout.db as db
 import pytest
 
 from lincds import sizes
@@ -277,12 +278,23 @@ def test_bootstrap_places_every_device_with_its_nets():
 def test_bootstrap_rings_are_tied_to_their_bulks():
     plan = bootstrap_plan(bootstrap_sizes())
     rings = {group.name: [(kind, net) for _, kind, _, net in group.rings] for group in plan.groups}
-    assert rings == {"bootstrap_isolated": [("ptap", "BOT"), ("dnwell", "VDD")],
+    assert rings == {"bootstrap_cascode": [("ptap", "X"), ("dnwell", "VDD")],
+                     "bootstrap_nmos_low": [("ptap", "VSS")],
+                     "bootstrap_isolated": [("ptap", "BOT"), ("dnwell", "VDD")],
                      "bootstrap_nmos": [("ptap", "VSS")],
                      "bootstrap_pmos": [("ntap", "VDD")],
                      "bootstrap_boost": [("ntap", "TOP")]}
-    assert {net for net, _, _ in plan.ring_taps} == {"BOT", "VDD", "VSS", "TOP"}
+    assert {net for net, _, _ in plan.ring_taps} == {"X", "BOT", "VDD", "VSS", "TOP"}
     assert place.ring_cells(plan)["lincds_ring_dnwell_bootstrap_isolated"][0] == "dnwell"
+    assert place.ring_cells(plan)["lincds_ring_dnwell_bootstrap_cascode"][0] == "dnwell"
+
+
+def test_bootstrap_pulldown_cascode_sits_in_its_own_well():
+    plan = bootstrap_plan(bootstrap_sizes())
+    wells = {group.name: {unit.device for row in group.rows for unit in row.units} for group in plan.groups}
+    assert wells["bootstrap_cascode"] == {"MN8"}
+    assert wells["bootstrap_isolated"] == {"MN2", "MN3", "MN4"}
+    assert "MN5" not in bootstrap.DEVICES
 
 
 def test_bootstrap_capacitor_is_strapped_to_its_trunks():
@@ -345,17 +357,80 @@ def test_shielded_net_has_a_shield_on_each_side():
     assert place.shielded(["G", "IN"], {"OUT": "VSS"}) == ["G", "IN"]
 
 
-def test_bootstrap_out_tracks_lie_between_vss_shields():
+@pytest.mark.parametrize("net", ["OUT", "IN", "Y"])
+def test_bootstrap_quiet_tracks_lie_between_vss_shields(net):
     plan = bootstrap_plan(bootstrap_sizes())
+    seen = 0
     for tracks in plan.channels:
-        if "OUT" not in tracks:
+        if net not in tracks:
             continue
+        seen += 1
         order = sorted(tracks, key=tracks.get)
-        index = order.index("OUT")
+        index = order.index(net)
         assert order[index - 1].startswith("VSS~") and order[index + 1].startswith("VSS~")
-    assert min(plan.trunks, key=plan.trunks.get) == "OUT"
+    assert seen
+
+
+def test_bootstrap_input_trunk_sits_between_supplies():
+    plan = bootstrap_plan(bootstrap_sizes())
+    order = sorted(plan.trunks, key=plan.trunks.get)
+    assert order[0] == "OUT"
+    index = order.index("IN")
+    assert {order[index - 1], order[index + 1]} == {"VSS", "VDD"}
 
 
 def test_first_trunks_must_be_nets_of_the_floorplan():
     with pytest.raises(place.PlacementError, match="first trunks NOPE are not nets"):
         bootstrap_plan(bootstrap_sizes(), first=("NOPE",))
+
+
+# well junctions of the drawn switch, which its bench adds
+
+def _wells_gds(path, rings):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("bootstrap_switch")
+    nwell = layout.layer(64, 20)
+    dnwell = layout.layer(64, 18)
+    # an n-well of 6 x 4 um, and a deep n-well of 10 x 8 um whose n-well ring is 1 um wide
+    top.shapes(nwell).insert(db.DBox(0, 20, 6, 24))
+    top.shapes(dnwell).insert(db.DBox(0, 0, 10, 8))
+    for box in (db.DBox(0, 0, 10, 1), db.DBox(0, 7, 10, 8), db.DBox(0, 1, 1, 7), db.DBox(9, 1, 10, 7)):
+        top.shapes(nwell).insert(box)
+    for name, box in rings.items():
+        ring = layout.create_cell(name)
+        ring.shapes(layout.layer(66, 44)).insert(box)
+        top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
+    layout.write(str(path))
+    return path
+
+
+WELL_RINGS = {"lincds_ring_ntap_bootstrap_boost": db.DBox(0.5, 20.5, 5.5, 23.5),
+              "lincds_ring_ptap_bootstrap_isolated": db.DBox(2, 2, 8, 6)}
+
+
+def test_well_junctions_by_hand(tmp_path):
+    path = _wells_gds(tmp_path / "wells.gds", WELL_RINGS)
+    wells = {"TOP": bootstrap.WELLS["TOP"], "BOT": bootstrap.WELLS["BOT"]}
+    found = bootstrap.well_junctions(path, wells)
+    # the n-well is 6 x 4 um; the p-well is the 8 x 6 um inside the ring
+    assert found["TOP"] == pytest.approx((24.0, 20.0))
+    assert found["BOT"] == pytest.approx((48.0, 28.0))
+    text = bootstrap.wells_tcl(found)
+    assert "set ::bootstrap_well_bot_area 48" in text and "set ::bootstrap_well_top_perimeter 20" in text
+
+
+def test_well_junctions_refuse_missing_garbled_or_unringed_layouts(tmp_path):
+    with pytest.raises(place.PlacementError, match="no layout"):
+        bootstrap.well_junctions(tmp_path / "none.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    with pytest.raises(place.PlacementError, match="garbled.gds"):
+        bootstrap.well_junctions(garbled)
+    path = _wells_gds(tmp_path / "wells.gds", {"lincds_ring_ntap_bootstrap_boost": WELL_RINGS[
+        "lincds_ring_ntap_bootstrap_boost"]})
+    with pytest.raises(place.PlacementError, match="BOT needs one guard ring"):
+        bootstrap.well_junctions(path)
+    path = _wells_gds(tmp_path / "far.gds", {"lincds_ring_ntap_bootstrap_boost": db.DBox(30, 30, 31, 31)})
+    with pytest.raises(place.PlacementError, match="no nwell at the guard ring"):
+        bootstrap.well_junctions(path, {"TOP": bootstrap.WELLS["TOP"]})

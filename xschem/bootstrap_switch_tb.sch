@@ -216,8 +216,8 @@ N 60 680 60 720 {}
 C {devices/gnd.sym} 60 720 0 0 {name=l63 lab=0}
 N 90 680 140 680 {}
 C {devices/lab_pin.sym} 140 680 0 1 {name=l64 sig_type=std_logic lab=vrefi_t}
-T {Charge injection. xq samples VTRI onto CQ, and the
-step on out_q as it opens gives the charge.} 360 480 0 0 0.4 0.4 {}
+T {Charge injection. xq samples VTRI onto CQ from a stiff
+source, and the step on out_q as it opens gives the charge.} 360 480 0 0 0.4 0.4 {}
 C {devices/lab_pin.sym} 400 680 0 0 {name=l65 sig_type=std_logic lab=in_q}
 C {bootstrap_switch.sym} 560 700 0 0 {name=xq}
 N 400 680 480 680 {}
@@ -232,28 +232,291 @@ C {devices/lab_wire.sym} 710 680 0 0 {name=l69 sig_type=std_logic lab=out_q}
 C {devices/capa.sym} 720 710 0 0 {name=cq value=2p footprint=1206 device=capacitor m=1}
 N 720 740 720 760 {}
 C {devices/gnd.sym} 720 760 0 0 {name=l70 lab=0}
-T {Charge with a weak input. xw samples VTRI through 1 MOhm
-with 1 pF on in_w, a model of the OTA output node.} 820 480 0 0 0.4 0.4 {}
-C {devices/lab_pin.sym} 820 680 0 0 {name=l90 sig_type=std_logic lab=in_q}
-N 820 680 870 680 {}
-C {devices/res.sym} 900 680 3 0 {name=rweak value=1Meg footprint=1206 device=resistor m=1}
-N 930 680 1040 680 {}
-C {devices/lab_wire.sym} 1010 680 0 0 {name=l91 sig_type=std_logic lab=in_w}
-C {devices/capa.sym} 980 710 0 0 {name=cw value=1p footprint=1206 device=capacitor m=1}
-N 980 740 980 760 {}
-C {devices/gnd.sym} 980 760 0 0 {name=l92 lab=0}
-C {bootstrap_switch.sym} 1120 700 0 0 {name=xw}
-N 1040 720 1020 720 {}
-C {devices/lab_pin.sym} 1020 720 0 0 {name=l93 sig_type=std_logic lab=ck}
-N 1120 620 1120 600 {}
-C {devices/lab_pin.sym} 1120 600 0 0 {name=l94 sig_type=std_logic lab=vdd}
-N 1120 780 1120 800 {}
-C {devices/gnd.sym} 1120 800 0 0 {name=l95 lab=0}
-N 1200 680 1280 680 {}
-C {devices/lab_wire.sym} 1270 680 0 0 {name=l96 sig_type=std_logic lab=out_w}
-C {devices/capa.sym} 1280 710 0 0 {name=cwh value=2p footprint=1206 device=capacitor m=1}
-N 1280 740 1280 760 {}
-C {devices/gnd.sym} 1280 760 0 0 {name=l97 lab=0}
+T {Opening charge into 2 pF from a model of the OTA output, the closed-loop output resistance
+and the output node's capacitance of the sizes at tt: phase 2 at 0.3 V, VDD/2 and VDD - 0.3 V,
+phase 1 at VTRI. VC1 to VC4 read the charge each draws as it closes.} -880 940 0 0 0.4 0.4 {}
+C {devices/lab_pin.sym} -880 1160 0 0 {name=l_c1_s sig_type=std_logic lab=in_1}
+N -880 1160 -840 1160 {}
+C {devices/vsource.sym} -810 1160 1 0 {name=VC1 value=0 savecurrent=false}
+N -780 1160 -750 1160 {}
+C {devices/res.sym} -720 1160 3 0 {name=rc1 value=\{ota_r2\} footprint=1206 device=resistor m=1}
+N -690 1160 -640 1160 {}
+N -640 1160 -580 1160 {}
+C {devices/lab_wire.sym} -590 1160 0 0 {name=l_c1_i sig_type=std_logic lab=in_c1}
+C {devices/capa.sym} -640 1190 0 0 {name=cc1 value=\{ota_c2\} footprint=1206 device=capacitor m=1}
+N -640 1220 -640 1240 {}
+C {devices/gnd.sym} -640 1240 0 0 {name=l_c1_g1 lab=0}
+C {bootstrap_switch.sym} -500 1180 0 0 {name=xc1}
+N -500 1100 -500 1080 {}
+C {devices/lab_pin.sym} -500 1080 0 0 {name=l_c1_v sig_type=std_logic lab=vdd}
+N -500 1260 -500 1280 {}
+C {devices/gnd.sym} -500 1280 0 0 {name=l_c1_g2 lab=0}
+N -580 1200 -600 1200 {}
+C {devices/lab_pin.sym} -600 1200 0 0 {name=l_c1_c sig_type=std_logic lab=ck}
+N -420 1160 -340 1160 {}
+C {devices/lab_wire.sym} -350 1160 0 0 {name=l_c1_o sig_type=std_logic lab=out_c1}
+C {devices/capa.sym} -340 1190 0 0 {name=chc1 value=2p footprint=1206 device=capacitor m=1}
+N -340 1220 -340 1240 {}
+C {devices/gnd.sym} -340 1240 0 0 {name=l_c1_g3 lab=0}
+C {devices/lab_pin.sym} -240 1160 0 0 {name=l_c2_s sig_type=std_logic lab=in_2}
+N -240 1160 -200 1160 {}
+C {devices/vsource.sym} -170 1160 1 0 {name=VC2 value=0 savecurrent=false}
+N -140 1160 -110 1160 {}
+C {devices/res.sym} -80 1160 3 0 {name=rc2 value=\{ota_r2\} footprint=1206 device=resistor m=1}
+N -50 1160 0 1160 {}
+N 0 1160 60 1160 {}
+C {devices/lab_wire.sym} 50 1160 0 0 {name=l_c2_i sig_type=std_logic lab=in_c2}
+C {devices/capa.sym} 0 1190 0 0 {name=cc2 value=\{ota_c2\} footprint=1206 device=capacitor m=1}
+N 0 1220 0 1240 {}
+C {devices/gnd.sym} 0 1240 0 0 {name=l_c2_g1 lab=0}
+C {bootstrap_switch.sym} 140 1180 0 0 {name=xc2}
+N 140 1100 140 1080 {}
+C {devices/lab_pin.sym} 140 1080 0 0 {name=l_c2_v sig_type=std_logic lab=vdd}
+N 140 1260 140 1280 {}
+C {devices/gnd.sym} 140 1280 0 0 {name=l_c2_g2 lab=0}
+N 60 1200 40 1200 {}
+C {devices/lab_pin.sym} 40 1200 0 0 {name=l_c2_c sig_type=std_logic lab=ck}
+N 220 1160 300 1160 {}
+C {devices/lab_wire.sym} 290 1160 0 0 {name=l_c2_o sig_type=std_logic lab=out_c2}
+C {devices/capa.sym} 300 1190 0 0 {name=chc2 value=2p footprint=1206 device=capacitor m=1}
+N 300 1220 300 1240 {}
+C {devices/gnd.sym} 300 1240 0 0 {name=l_c2_g3 lab=0}
+C {devices/lab_pin.sym} 400 1160 0 0 {name=l_c3_s sig_type=std_logic lab=in_3}
+N 400 1160 440 1160 {}
+C {devices/vsource.sym} 470 1160 1 0 {name=VC3 value=0 savecurrent=false}
+N 500 1160 530 1160 {}
+C {devices/res.sym} 560 1160 3 0 {name=rc3 value=\{ota_r2\} footprint=1206 device=resistor m=1}
+N 590 1160 640 1160 {}
+N 640 1160 700 1160 {}
+C {devices/lab_wire.sym} 690 1160 0 0 {name=l_c3_i sig_type=std_logic lab=in_c3}
+C {devices/capa.sym} 640 1190 0 0 {name=cc3 value=\{ota_c2\} footprint=1206 device=capacitor m=1}
+N 640 1220 640 1240 {}
+C {devices/gnd.sym} 640 1240 0 0 {name=l_c3_g1 lab=0}
+C {bootstrap_switch.sym} 780 1180 0 0 {name=xc3}
+N 780 1100 780 1080 {}
+C {devices/lab_pin.sym} 780 1080 0 0 {name=l_c3_v sig_type=std_logic lab=vdd}
+N 780 1260 780 1280 {}
+C {devices/gnd.sym} 780 1280 0 0 {name=l_c3_g2 lab=0}
+N 700 1200 680 1200 {}
+C {devices/lab_pin.sym} 680 1200 0 0 {name=l_c3_c sig_type=std_logic lab=ck}
+N 860 1160 940 1160 {}
+C {devices/lab_wire.sym} 930 1160 0 0 {name=l_c3_o sig_type=std_logic lab=out_c3}
+C {devices/capa.sym} 940 1190 0 0 {name=chc3 value=2p footprint=1206 device=capacitor m=1}
+N 940 1220 940 1240 {}
+C {devices/gnd.sym} 940 1240 0 0 {name=l_c3_g3 lab=0}
+C {devices/lab_pin.sym} 1040 1160 0 0 {name=l_c4_s sig_type=std_logic lab=in_q}
+N 1040 1160 1080 1160 {}
+C {devices/vsource.sym} 1110 1160 1 0 {name=VC4 value=0 savecurrent=false}
+N 1140 1160 1170 1160 {}
+C {devices/res.sym} 1200 1160 3 0 {name=rc4 value=\{ota_r1\} footprint=1206 device=resistor m=1}
+N 1230 1160 1280 1160 {}
+N 1280 1160 1340 1160 {}
+C {devices/lab_wire.sym} 1330 1160 0 0 {name=l_c4_i sig_type=std_logic lab=in_c4}
+C {devices/capa.sym} 1280 1190 0 0 {name=cc4 value=\{ota_c1\} footprint=1206 device=capacitor m=1}
+N 1280 1220 1280 1240 {}
+C {devices/gnd.sym} 1280 1240 0 0 {name=l_c4_g1 lab=0}
+C {bootstrap_switch.sym} 1420 1180 0 0 {name=xc4}
+N 1420 1100 1420 1080 {}
+C {devices/lab_pin.sym} 1420 1080 0 0 {name=l_c4_v sig_type=std_logic lab=vdd}
+N 1420 1260 1420 1280 {}
+C {devices/gnd.sym} 1420 1280 0 0 {name=l_c4_g2 lab=0}
+N 1340 1200 1320 1200 {}
+C {devices/lab_pin.sym} 1320 1200 0 0 {name=l_c4_c sig_type=std_logic lab=ck}
+N 1500 1160 1580 1160 {}
+C {devices/lab_wire.sym} 1570 1160 0 0 {name=l_c4_o sig_type=std_logic lab=out_c4}
+C {devices/capa.sym} 1580 1190 0 0 {name=chc4 value=2p footprint=1206 device=capacitor m=1}
+N 1580 1220 1580 1240 {}
+C {devices/gnd.sym} 1580 1240 0 0 {name=l_c4_g3 lab=0}
+T {Held error of 2.2 pF, the S/H and the ADC, from the same models} -880 1340 0 0 0.4 0.4 {}
+C {devices/lab_pin.sym} -880 1480 0 0 {name=l_h1_s sig_type=std_logic lab=in_1}
+N -880 1480 -750 1480 {}
+C {devices/res.sym} -720 1480 3 0 {name=rh1 value=\{ota_r2\} footprint=1206 device=resistor m=1}
+N -690 1480 -640 1480 {}
+N -640 1480 -580 1480 {}
+C {devices/lab_wire.sym} -590 1480 0 0 {name=l_h1_i sig_type=std_logic lab=in_h1}
+C {devices/capa.sym} -640 1510 0 0 {name=ch1 value=\{ota_c2\} footprint=1206 device=capacitor m=1}
+N -640 1540 -640 1560 {}
+C {devices/gnd.sym} -640 1560 0 0 {name=l_h1_g1 lab=0}
+C {bootstrap_switch.sym} -500 1500 0 0 {name=xh1}
+N -500 1420 -500 1400 {}
+C {devices/lab_pin.sym} -500 1400 0 0 {name=l_h1_v sig_type=std_logic lab=vdd}
+N -500 1580 -500 1600 {}
+C {devices/gnd.sym} -500 1600 0 0 {name=l_h1_g2 lab=0}
+N -580 1520 -600 1520 {}
+C {devices/lab_pin.sym} -600 1520 0 0 {name=l_h1_c sig_type=std_logic lab=ck}
+N -420 1480 -340 1480 {}
+C {devices/lab_wire.sym} -350 1480 0 0 {name=l_h1_o sig_type=std_logic lab=out_h1}
+C {devices/capa.sym} -340 1510 0 0 {name=chh1 value=2.2p footprint=1206 device=capacitor m=1}
+N -340 1540 -340 1560 {}
+C {devices/gnd.sym} -340 1560 0 0 {name=l_h1_g3 lab=0}
+C {devices/lab_pin.sym} -240 1480 0 0 {name=l_h2_s sig_type=std_logic lab=in_2}
+N -240 1480 -110 1480 {}
+C {devices/res.sym} -80 1480 3 0 {name=rh2 value=\{ota_r2\} footprint=1206 device=resistor m=1}
+N -50 1480 0 1480 {}
+N 0 1480 60 1480 {}
+C {devices/lab_wire.sym} 50 1480 0 0 {name=l_h2_i sig_type=std_logic lab=in_h2}
+C {devices/capa.sym} 0 1510 0 0 {name=ch2 value=\{ota_c2\} footprint=1206 device=capacitor m=1}
+N 0 1540 0 1560 {}
+C {devices/gnd.sym} 0 1560 0 0 {name=l_h2_g1 lab=0}
+C {bootstrap_switch.sym} 140 1500 0 0 {name=xh2}
+N 140 1420 140 1400 {}
+C {devices/lab_pin.sym} 140 1400 0 0 {name=l_h2_v sig_type=std_logic lab=vdd}
+N 140 1580 140 1600 {}
+C {devices/gnd.sym} 140 1600 0 0 {name=l_h2_g2 lab=0}
+N 60 1520 40 1520 {}
+C {devices/lab_pin.sym} 40 1520 0 0 {name=l_h2_c sig_type=std_logic lab=ck}
+N 220 1480 300 1480 {}
+C {devices/lab_wire.sym} 290 1480 0 0 {name=l_h2_o sig_type=std_logic lab=out_h2}
+C {devices/capa.sym} 300 1510 0 0 {name=chh2 value=2.2p footprint=1206 device=capacitor m=1}
+N 300 1540 300 1560 {}
+C {devices/gnd.sym} 300 1560 0 0 {name=l_h2_g3 lab=0}
+C {devices/lab_pin.sym} 400 1480 0 0 {name=l_h3_s sig_type=std_logic lab=in_3}
+N 400 1480 530 1480 {}
+C {devices/res.sym} 560 1480 3 0 {name=rh3 value=\{ota_r2\} footprint=1206 device=resistor m=1}
+N 590 1480 640 1480 {}
+N 640 1480 700 1480 {}
+C {devices/lab_wire.sym} 690 1480 0 0 {name=l_h3_i sig_type=std_logic lab=in_h3}
+C {devices/capa.sym} 640 1510 0 0 {name=ch3 value=\{ota_c2\} footprint=1206 device=capacitor m=1}
+N 640 1540 640 1560 {}
+C {devices/gnd.sym} 640 1560 0 0 {name=l_h3_g1 lab=0}
+C {bootstrap_switch.sym} 780 1500 0 0 {name=xh3}
+N 780 1420 780 1400 {}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l_h3_v sig_type=std_logic lab=vdd}
+N 780 1580 780 1600 {}
+C {devices/gnd.sym} 780 1600 0 0 {name=l_h3_g2 lab=0}
+N 700 1520 680 1520 {}
+C {devices/lab_pin.sym} 680 1520 0 0 {name=l_h3_c sig_type=std_logic lab=ck}
+N 860 1480 940 1480 {}
+C {devices/lab_wire.sym} 930 1480 0 0 {name=l_h3_o sig_type=std_logic lab=out_h3}
+C {devices/capa.sym} 940 1510 0 0 {name=chh3 value=2.2p footprint=1206 device=capacitor m=1}
+N 940 1540 940 1560 {}
+C {devices/gnd.sym} 940 1560 0 0 {name=l_h3_g3 lab=0}
+C {devices/lab_pin.sym} 1040 1480 0 0 {name=l_h4_s sig_type=std_logic lab=in_q}
+N 1040 1480 1170 1480 {}
+C {devices/res.sym} 1200 1480 3 0 {name=rh4 value=\{ota_r1\} footprint=1206 device=resistor m=1}
+N 1230 1480 1280 1480 {}
+N 1280 1480 1340 1480 {}
+C {devices/lab_wire.sym} 1330 1480 0 0 {name=l_h4_i sig_type=std_logic lab=in_h4}
+C {devices/capa.sym} 1280 1510 0 0 {name=ch4 value=\{ota_c1\} footprint=1206 device=capacitor m=1}
+N 1280 1540 1280 1560 {}
+C {devices/gnd.sym} 1280 1560 0 0 {name=l_h4_g1 lab=0}
+C {bootstrap_switch.sym} 1420 1500 0 0 {name=xh4}
+N 1420 1420 1420 1400 {}
+C {devices/lab_pin.sym} 1420 1400 0 0 {name=l_h4_v sig_type=std_logic lab=vdd}
+N 1420 1580 1420 1600 {}
+C {devices/gnd.sym} 1420 1600 0 0 {name=l_h4_g2 lab=0}
+N 1340 1520 1320 1520 {}
+C {devices/lab_pin.sym} 1320 1520 0 0 {name=l_h4_c sig_type=std_logic lab=ck}
+N 1500 1480 1580 1480 {}
+C {devices/lab_wire.sym} 1570 1480 0 0 {name=l_h4_o sig_type=std_logic lab=out_h4}
+C {devices/capa.sym} 1580 1510 0 0 {name=chh4 value=2.2p footprint=1206 device=capacitor m=1}
+N 1580 1540 1580 1560 {}
+C {devices/gnd.sym} 1580 1560 0 0 {name=l_h4_g3 lab=0}
+C {devices/code_shown.sym} 1700 940 0 0 {name=WELLS
+only_toplevel=false
+value="tcleval(* Well junctions that extraction leaves out: the n-well at TOP to the substrate, and
+* the isolated p-wells at BOT and X to their deep n-wells at VDD. The kit's diode models
+* stop the transient here (timestep too small), so each copy gets the leakage and the
+* capacitance that those models give at the well's reverse bias, from the probes below,
+* each with its cathode at the bias and its anode at ground.
+.param top_area=$::bootstrap_well_top_area top_perimeter=$::bootstrap_well_top_perimeter
+.param bot_area=$::bootstrap_well_bot_area bot_perimeter=$::bootstrap_well_bot_perimeter
+.param x_area=$::bootstrap_well_x_area x_perimeter=$::bootstrap_well_x_perimeter
+.param leak_top=0 leak_bot=0 leak_x=0 cap_top=1e-15 cap_bot=1e-15 cap_x=1e-15
+VWT wt 0 dc '1.5*vdd' ac 1
+XWT 0 wt sky130_fd_pr__model__parasitic__diode_pd2nw area='top_area' perim='top_perimeter'
+VWB wb 0 dc '0.5*vdd' ac 1
+XWB 0 wb sky130_fd_pr__model__parasitic__diode_pw2dn area='bot_area' perim='bot_perimeter'
+VWX wx 0 dc '0.25*vdd' ac 1
+XWX 0 wx sky130_fd_pr__model__parasitic__diode_pw2dn area='x_area' perim='x_perimeter'
+ITxr1 xr1.top 0 'leak_top'
+CTxr1 xr1.top 0 'cap_top'
+IBxr1 vdd xr1.bot 'leak_bot'
+CBxr1 xr1.bot vdd 'cap_bot'
+IXxr1 vdd xr1.x 'leak_x'
+CXxr1 xr1.x vdd 'cap_x'
+ITxr2 xr2.top 0 'leak_top'
+CTxr2 xr2.top 0 'cap_top'
+IBxr2 vdd xr2.bot 'leak_bot'
+CBxr2 xr2.bot vdd 'cap_bot'
+IXxr2 vdd xr2.x 'leak_x'
+CXxr2 xr2.x vdd 'cap_x'
+ITxr3 xr3.top 0 'leak_top'
+CTxr3 xr3.top 0 'cap_top'
+IBxr3 vdd xr3.bot 'leak_bot'
+CBxr3 xr3.bot vdd 'cap_bot'
+IXxr3 vdd xr3.x 'leak_x'
+CXxr3 xr3.x vdd 'cap_x'
+ITxr4 xr4.top 0 'leak_top'
+CTxr4 xr4.top 0 'cap_top'
+IBxr4 vdd xr4.bot 'leak_bot'
+CBxr4 xr4.bot vdd 'cap_bot'
+IXxr4 vdd xr4.x 'leak_x'
+CXxr4 xr4.x vdd 'cap_x'
+ITxt xt.top 0 'leak_top'
+CTxt xt.top 0 'cap_top'
+IBxt vdd xt.bot 'leak_bot'
+CBxt xt.bot vdd 'cap_bot'
+IXxt vdd xt.x 'leak_x'
+CXxt xt.x vdd 'cap_x'
+ITxq xq.top 0 'leak_top'
+CTxq xq.top 0 'cap_top'
+IBxq vdd xq.bot 'leak_bot'
+CBxq xq.bot vdd 'cap_bot'
+IXxq vdd xq.x 'leak_x'
+CXxq xq.x vdd 'cap_x'
+ITxc1 xc1.top 0 'leak_top'
+CTxc1 xc1.top 0 'cap_top'
+IBxc1 vdd xc1.bot 'leak_bot'
+CBxc1 xc1.bot vdd 'cap_bot'
+IXxc1 vdd xc1.x 'leak_x'
+CXxc1 xc1.x vdd 'cap_x'
+ITxc2 xc2.top 0 'leak_top'
+CTxc2 xc2.top 0 'cap_top'
+IBxc2 vdd xc2.bot 'leak_bot'
+CBxc2 xc2.bot vdd 'cap_bot'
+IXxc2 vdd xc2.x 'leak_x'
+CXxc2 xc2.x vdd 'cap_x'
+ITxc3 xc3.top 0 'leak_top'
+CTxc3 xc3.top 0 'cap_top'
+IBxc3 vdd xc3.bot 'leak_bot'
+CBxc3 xc3.bot vdd 'cap_bot'
+IXxc3 vdd xc3.x 'leak_x'
+CXxc3 xc3.x vdd 'cap_x'
+ITxc4 xc4.top 0 'leak_top'
+CTxc4 xc4.top 0 'cap_top'
+IBxc4 vdd xc4.bot 'leak_bot'
+CBxc4 xc4.bot vdd 'cap_bot'
+IXxc4 vdd xc4.x 'leak_x'
+CXxc4 xc4.x vdd 'cap_x'
+ITxh1 xh1.top 0 'leak_top'
+CTxh1 xh1.top 0 'cap_top'
+IBxh1 vdd xh1.bot 'leak_bot'
+CBxh1 xh1.bot vdd 'cap_bot'
+IXxh1 vdd xh1.x 'leak_x'
+CXxh1 xh1.x vdd 'cap_x'
+ITxh2 xh2.top 0 'leak_top'
+CTxh2 xh2.top 0 'cap_top'
+IBxh2 vdd xh2.bot 'leak_bot'
+CBxh2 xh2.bot vdd 'cap_bot'
+IXxh2 vdd xh2.x 'leak_x'
+CXxh2 xh2.x vdd 'cap_x'
+ITxh3 xh3.top 0 'leak_top'
+CTxh3 xh3.top 0 'cap_top'
+IBxh3 vdd xh3.bot 'leak_bot'
+CBxh3 xh3.bot vdd 'cap_bot'
+IXxh3 vdd xh3.x 'leak_x'
+CXxh3 xh3.x vdd 'cap_x'
+ITxh4 xh4.top 0 'leak_top'
+CTxh4 xh4.top 0 'cap_top'
+IBxh4 vdd xh4.bot 'leak_bot'
+CBxh4 xh4.bot vdd 'cap_bot'
+IXxh4 vdd xh4.x 'leak_x'
+CXxh4 xh4.x vdd 'cap_x'
+* the OTA output models
+.param ota_r2='$::ota_output_phase2_kohm * 1e3' ota_c2='$::ota_output_phase2_pf * 1e-12'
+.param ota_r1='$::ota_output_phase1_kohm * 1e3' ota_c1='$::ota_output_phase1_pf * 1e-12')"}
+T {Well junctions of every copy, from the drawn wells, which extraction leaves out} 1700 880 0 0 0.4 0.4 {}
 C {devices/code_shown.sym} 1700 -640 0 0 {name=MEASURE
 only_toplevel=false
 value=".param vdd=1.8
@@ -262,6 +525,30 @@ value=".param vdd=1.8
 .control
 set wr_vecnames
 set wr_singlescale
+
+* well junctions from the kit's diode models at their reverse bias
+op
+let leak = abs(i(vwt))
+set leak_top = "$&leak"
+let leak = abs(i(vwb))
+set leak_bot = "$&leak"
+let leak = abs(i(vwx))
+set leak_x = "$&leak"
+ac lin 1 1k 1k
+let cap = abs(imag(i(vwt))) / (2 * pi * 1e3)
+set cap_top = "$&cap"
+let cap = abs(imag(i(vwb))) / (2 * pi * 1e3)
+set cap_bot = "$&cap"
+let cap = abs(imag(i(vwx))) / (2 * pi * 1e3)
+set cap_x = "$&cap"
+echo well leakage top $leak_top bot $leak_bot x $leak_x A, capacitance top $cap_top bot $cap_bot x $cap_x F
+alterparam leak_top = $leak_top
+alterparam leak_bot = $leak_bot
+alterparam leak_x = $leak_x
+alterparam cap_top = $cap_top
+alterparam cap_bot = $cap_bot
+alterparam cap_x = $cap_x
+reset
 tran 5n 210u
 
 * figures in the second on phase, 23 us after it rose
@@ -318,9 +605,63 @@ let tracking_ppm = abs((top_t - bottom_t) - (step_t - vrefi_at)) / (supply - 0.6
 meas tran qbefore find v(out_q) at=80.4u
 meas tran qafter find v(out_q) at=81.5u
 let charge_fc = (qafter - qbefore) * 2e-12 * 1e15
-meas tran wbefore find v(out_w) at=80.4u
-meas tran wafter find v(out_w) at=81.5u
-let charge_weak_fc = (wafter - wbefore) * 2e-12 * 1e15
+
+* the same from the OTA output models, and the held error of 2.2 pF against the input
+* just before the edge
+meas tran c1before find v(out_c1) at=80.4u
+meas tran c1after find v(out_c1) at=81.5u
+meas tran c2before find v(out_c2) at=80.4u
+meas tran c2after find v(out_c2) at=81.5u
+meas tran c3before find v(out_c3) at=80.4u
+meas tran c3after find v(out_c3) at=81.5u
+meas tran c4before find v(out_c4) at=80.4u
+meas tran c4after find v(out_c4) at=81.5u
+let charge_low_fc = (c1after - c1before) * 2e-12 * 1e15
+let charge_mid_fc = (c2after - c2before) * 2e-12 * 1e15
+let charge_high_fc = (c3after - c3before) * 2e-12 * 1e15
+let charge_vtri_fc = (c4after - c4before) * 2e-12 * 1e15
+meas tran h1before find v(in_h1) at=80.4u
+meas tran h1after find v(out_h1) at=81.5u
+meas tran h2before find v(in_h2) at=80.4u
+meas tran h2after find v(out_h2) at=81.5u
+meas tran h3before find v(in_h3) at=80.4u
+meas tran h3after find v(out_h3) at=81.5u
+meas tran h4before find v(in_h4) at=80.4u
+meas tran h4after find v(out_h4) at=81.5u
+let held_low_mv = (h1after - h1before) * 1e3
+let held_mid_mv = (h2after - h2before) * 1e3
+let held_high_mv = (h3after - h3before) * 1e3
+let held_vtri_mv = (h4after - h4before) * 1e3
+
+* charge drawn from each model's source as the switch closes again at 127 us
+meas tran q1close integ i(vc1) from=126.9u to=146.9u
+meas tran q2close integ i(vc2) from=126.9u to=146.9u
+meas tran q3close integ i(vc3) from=126.9u to=146.9u
+meas tran q4close integ i(vc4) from=126.9u to=146.9u
+let closing_low_fc = abs(q1close) * 1e15
+let closing_mid_fc = abs(q2close) * 1e15
+let closing_high_fc = abs(q3close) * 1e15
+let closing_vtri_fc = abs(q4close) * 1e15
+
+* gate level at the end of the longest on time, PHI1D's 78.5 us, just before CK falls at 205.5 us
+meas tran e1 find v(xr1.g) at=205.4u
+meas tran e2 find v(xr2.g) at=205.4u
+meas tran e3 find v(xr3.g) at=205.4u
+meas tran e4 find v(xr4.g) at=205.4u
+let end1 = (e1 - 0.3) / supply
+let end2 = (e2 - supply / 2) / supply
+let end3 = (e3 - supply + 0.3) / supply
+let end4 = (e4 - l4) / supply
+let gate_end_ratio = end1
+if end2 < gate_end_ratio
+  let gate_end_ratio = end2
+end
+if end3 < gate_end_ratio
+  let gate_end_ratio = end3
+end
+if end4 < gate_end_ratio
+  let gate_end_ratio = end4
+end
 
 * every gate 1 us after the first opening edge
 meas tran off_t find v(xt.g) at=81.5u
@@ -339,6 +680,9 @@ if off_q > gate_off_v
 end
 print gate_off_v
 print ron_low_kohm ron_mid_kohm ron_high_kohm ron_vtri_kohm ron_vrefi_kohm series_kohm
-print gate_drive_ratio vgs_max_v tracking_ppm charge_fc charge_weak_fc vtri_v
-wrdata stress.txt v(vdd) v(ck) v(step) v(in_t) v(out_t) v(xt.ckb) v(xt.g) v(xt.p) v(xt.top) v(xt.bot) v(xt.y) v(in_3) v(out_3) v(xr3.ckb) v(xr3.g) v(xr3.p) v(xr3.top) v(xr3.bot) v(xr3.y) v(in_q) v(out_q) v(xq.ckb) v(xq.g) v(xq.p) v(xq.top) v(xq.bot) v(xq.y)
+print gate_drive_ratio gate_end_ratio vgs_max_v tracking_ppm charge_fc vtri_v
+print charge_low_fc charge_mid_fc charge_high_fc charge_vtri_fc
+print held_low_mv held_mid_mv held_high_mv held_vtri_mv
+print closing_low_fc closing_mid_fc closing_high_fc closing_vtri_fc
+wrdata stress.txt v(vdd) v(ck) v(step) v(in_t) v(out_t) v(xt.ck1) v(xt.ck2) v(xt.ckb) v(xt.ckd) v(xt.ckdb) v(xt.cke) v(xt.ckeb) v(xt.g) v(xt.p) v(xt.top) v(xt.bot) v(xt.y) v(xt.x) v(xt.r) v(in_3) v(out_3) v(xr3.ck1) v(xr3.ck2) v(xr3.ckb) v(xr3.ckd) v(xr3.ckdb) v(xr3.cke) v(xr3.ckeb) v(xr3.g) v(xr3.p) v(xr3.top) v(xr3.bot) v(xr3.y) v(xr3.x) v(xr3.r) v(in_q) v(out_q) v(xq.ck1) v(xq.ck2) v(xq.ckb) v(xq.ckd) v(xq.ckdb) v(xq.cke) v(xq.ckeb) v(xq.g) v(xq.p) v(xq.top) v(xq.bot) v(xq.y) v(xq.x) v(xq.r)
 .endc"}

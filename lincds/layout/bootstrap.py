@@ -14,42 +14,62 @@ PORTS = ["VDD", "VSS", "IN", "OUT", "CK"]
 
 # device: (sizes group, drain, gate, source); the bulk is the net of the device's ring
 DEVICES = {
-    "MPI": ("inverter_p", "CKB", "CK", "VDD"),
-    "MNI": ("inverter_n", "CKB", "CK", "VSS"),
+    "MPI": ("inverter_p", "CK1", "CK", "VDD"),
+    "MNI": ("inverter_n", "CK1", "CK", "VSS"),
+    "MPJ": ("inverter_p", "CK2", "CK1", "VDD"),
+    "MNJ": ("inverter_n", "CK2", "CK1", "VSS"),
+    "MPK": ("inverter_p", "CKB", "CK2", "VDD"),
+    "MNK": ("inverter_n", "CKB", "CK2", "VSS"),
+    "MPD": ("delay_p", "CKD", "CKB", "VDD"),
+    "MND": ("delay_n", "CKD", "CKB", "VSS"),
+    "MPE": ("delay_p", "CKDB", "CKD", "VDD"),
+    "MNE": ("delay_n", "CKDB", "CKD", "VSS"),
+    "MPF": ("delay_p", "CKE", "CKDB", "VDD"),
+    "MNF": ("delay_n", "CKE", "CKDB", "VSS"),
+    "MPG": ("delay_p", "CKEB", "CKE", "VDD"),
+    "MNG": ("delay_n", "CKEB", "CKE", "VSS"),
     "MS": ("main", "OUT", "G", "IN"),
     "MD": ("dummy", "OUT", "P", "OUT"),
-    "MN1": ("reset", "BOT", "CKB", "VSS"),
+    "MN1": ("reset", "BOT", "CKEB", "R"),
+    "MN10": ("reset_series", "R", "CKB", "VSS"),
     "MN2": ("track", "Y", "G", "BOT"),
     "MN3": ("hold", "P", "G", "BOT"),
-    "MN4": ("kick", "P", "CK", "BOT"),
-    "MN5": ("release", "G", "P", "BOT"),
+    "MN4": ("kick", "P", "CKE", "BOT"),
+    "MN8": ("pulldown_cascode", "G", "VDD", "X"),
+    "MN9": ("pulldown", "X", "CKB", "VSS"),
+    "MP5": ("pulldown_hold", "X", "CKB", "VDD"),
     "MP1": ("charge", "VDD", "G", "TOP"),
     "MP2": ("pass", "G", "P", "TOP"),
-    "MP3": ("block", "P", "CK", "VDD"),
-    "MN6": ("input_n", "IN", "CK", "Y"),
-    "MP4": ("input_p", "IN", "CKB", "Y"),
-    "MN7": ("input_reset", "Y", "CKB", "VSS"),
+    "MP3": ("block", "P", "CKE", "VDD"),
+    "MN6": ("input_n", "IN", "CKD", "Y"),
+    "MP4": ("input_p", "IN", "CKDB", "Y"),
+    "MN7": ("input_reset", "Y", "CKDB", "VSS"),
 }
 
 # the boost capacitor: (name, sizes group, top plate, bottom plate)
 BOOST = ("CB", "boost", "TOP", "BOT")
 
 # Groups from the bottom up: (name, ring, ring nets other than the rails, rows).
-# The deep n-well keeps 4.5 um from every other n-well, so the isolated group sits
-# at the bottom with the substrate group between it and the n-well groups.
+# A deep n-well keeps 4.5 um from every other n-well, so each isolated group has a
+# substrate group above it, between it and the next well.
 GROUPS = [
-    ("bootstrap_isolated", "isolated", {"ptap": "BOT"}, [["MN2", "MN3"], ["MN5", "MN4"]]),
-    ("bootstrap_nmos", "ptap", {}, [["MS", "MD"], ["MN1", "MNI", "MN6", "MN7"]]),
-    ("bootstrap_pmos", "ntap", {}, [["MPI", "MP3", "MP4"]]),
+    ("bootstrap_cascode", "isolated", {"ptap": "X"}, [["MN8"]]),
+    ("bootstrap_nmos_low", "ptap", {}, [["MNG", "MN1"], ["MNI", "MNJ"], ["MNK"]]),
+    ("bootstrap_isolated", "isolated", {"ptap": "BOT"}, [["MN2", "MN3"], ["MN4"]]),
+    ("bootstrap_nmos", "ptap", {}, [["MS", "MD"], ["MN10", "MND", "MN9"], ["MNE", "MN6", "MNF", "MN7"]]),
+    ("bootstrap_pmos", "ntap", {}, [["MPI", "MPJ"], ["MPK", "MPD", "MP5"], ["MPE", "MPF", "MP4"], ["MPG", "MP3"]]),
     ("bootstrap_boost", "ntap", {"ntap": "TOP"}, [["MP1", "MP2"]]),
 ]
 POLARITY = {"ptap": "n", "isolated": "n", "ntap": "p"}
 
-# OUT runs beside quiet wires only: its trunk next to the rings and the VSS trunk, and
-# its tracks between VSS shields. Next to the wires of G, P or CK it picked up their
-# swing at the opening edge (2.3 fC into 2 pF against 0.4 fC allowed).
-FIRST_TRUNKS = ("OUT", "VSS", "IN")
-SHIELDS = {"OUT": "VSS"}
+# OUT and IN run beside quiet wires only. Next to the wires of G, P or the clocks OUT
+# picked up their swing at the opening edge (2.3 fC into 2 pF against 0.4 fC allowed),
+# and IN, which the OTA output drives, passed what it picked up to OUT before MS was
+# off: 3 fF from IN to the G trunk alone gave -3 fC. Y and BOT join IN through the
+# transmission gate and MN2 until G is down, so their trunks sit next to quiet ones
+# too, and CKEB moves only after that.
+FIRST_TRUNKS = ("OUT", "VSS", "IN", "VDD", "Y", "CKEB", "BOT", "TOP")
+SHIELDS = {"OUT": "VSS", "IN": "VSS", "Y": "VSS"}
 
 CAP_CLEARANCE = 2.0     # other met3 to a plate, above the 1.34 um of capm.11
 CAP_GAP = 1.2           # between the plates of stacked units
@@ -215,3 +235,60 @@ def floorplan(sizes, device_dir):
     plan = place.Floorplan(geometries).place(groups(sizes), FIRST_TRUNKS)
     name, _, top_net, bottom_net = BOOST
     return add_capacitor(plan, capacitors[cell_of(sizes, name)], group(sizes, name)["units"], top_net, bottom_net)
+
+
+# Well junctions that extraction does not report: net -> (well, guard ring of the well).
+# The n-well at TOP meets the substrate, and each isolated p-well meets its deep n-well,
+# which sits at VDD.
+WELLS = {
+    "TOP": ("nwell", "lincds_ring_ntap_bootstrap_boost"),
+    "BOT": ("pwell", "lincds_ring_ptap_bootstrap_isolated"),
+    "X": ("pwell", "lincds_ring_ptap_bootstrap_cascode"),
+}
+
+
+def well_junctions(path, wells=WELLS):
+    """Area (um^2) and perimeter (um) of each well of WELLS, from the drawn GDS: the n-well
+    shapes that touch the well's guard ring, or the deep n-well less the n-well (the
+    isolated p-well) inside its ring."""
+    path = Path(path)
+    if not path.is_file():
+        raise place.PlacementError(f"{path}: no layout to take the wells from")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise place.PlacementError(f"{path}: {error}") from None
+    top = layout.top_cells()
+    if len(top) != 1:
+        raise place.PlacementError(f"{path}: expected one top cell, found {len(top)}")
+    top = top[0]
+
+    def region(name):
+        index = layout.find_layer(*place.L[name])
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index)).merged()
+
+    nwell, dnwell = region("nwell"), region("dnwell")
+    pwell = (dnwell - nwell).merged()
+    out = {}
+    for net, (kind, ring) in wells.items():
+        boxes = [instance.dbbox() for instance in top.each_inst() if instance.cell.name == ring]
+        if len(boxes) != 1:
+            raise place.PlacementError(f"{path}: {net} needs one guard ring {ring}, found {len(boxes)}")
+        probe = db.Region(boxes[0].to_itype(layout.dbu))
+        shapes = (nwell if kind == "nwell" else pwell).interacting(probe)
+        if shapes.is_empty():
+            raise place.PlacementError(f"{path}: no {kind} at the guard ring {ring} of {net}")
+        dbu = layout.dbu
+        out[net] = (shapes.area() * dbu * dbu, shapes.perimeter() * dbu)
+    return out
+
+
+def wells_tcl(junctions):
+    lines = ["# generated by lincds from the drawn wells of bootstrap_switch; do not edit"]
+    for net, (area, perimeter) in junctions.items():
+        lines.append(f"set ::bootstrap_well_{net.lower()}_area {area:.4g}")
+        lines.append(f"set ::bootstrap_well_{net.lower()}_perimeter {perimeter:.4g}")
+    return "\n".join(lines) + "\n"

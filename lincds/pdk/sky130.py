@@ -69,7 +69,7 @@ def xschem_rcfile():
 
 # GDS layers (layer, datatype)
 LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "li_label": (67, 5), "li_pin": (67, 16),
     "mcon": (67, 44), "met1": (68, 20), "met1_label": (68, 5), "met1_pin": (68, 16),
     "via1": (68, 44), "met2": (69, 20), "met2_label": (69, 5), "met2_pin": (69, 16),

@@ -36,12 +36,6 @@ w = 0.42
 l = 0.15
 units = 1
 
-[bootstrap.release]
-device = "nfet_01v8"
-w = 0.42
-l = 1.0
-units = 1
-
 [bootstrap.charge]
 device = "pfet_01v8"
 w = 0.42
@@ -94,4 +88,40 @@ units = 1
 device = "nfet_01v8"
 w = 0.42
 l = 4.0
+units = 1
+
+[bootstrap.reset_series]
+device = "nfet_01v8"
+w = 0.42
+l = 0.15
+units = 1
+
+[bootstrap.pulldown]
+device = "nfet_01v8"
+w = 0.84
+l = 0.15
+units = 1
+
+[bootstrap.pulldown_cascode]
+device = "nfet_01v8"
+w = 0.84
+l = 0.15
+units = 1
+
+[bootstrap.pulldown_hold]
+device = "pfet_01v8"
+w = 0.42
+l = 0.15
+units = 1
+
+[bootstrap.delay_p]
+device = "pfet_01v8"
+w = 0.84
+l = 0.5
+units = 1
+
+[bootstrap.delay_n]
+device = "nfet_01v8"
+w = 0.42
+l = 0.5
 units = 1

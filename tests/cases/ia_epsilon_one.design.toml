@@ -69,3 +69,5 @@ series_max_mohm = 1.5
 source_kohm = 100
 boost_ratio = 0.9
 boost_parasitic_ff = 15
+closing_charge_fc = 155
+closing_level_v = 1.2

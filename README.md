@@ -14,9 +14,12 @@ weak-inversion beta multiplier with its start-up circuit, giving VBP, the cascod
 the triode bias VTRI) is drawn and laid out the same way as three cells, bias_core, bias_startup and
 bias, and biases the OTA bench; its start-up bench runs on the extracted cells (doc/bias.rst,
 doc/bias_layout.rst). The bootstrapped switch of the input sampling, shorting and PHI3 switches
-is the cell bootstrap_switch, sized by the tool, drawn and laid out the same way, with a switch
-bench on the extracted cell for Ron, tracking, injected charge and the largest voltage across any
-device, which `lincds stress` reads from the bench's waveforms (doc/switch.rst,
+is the cell bootstrap_switch, sized by the tool, drawn and laid out the same way. Its cascoded
+pull-down opens the main device before anything else moves. A switch bench on the extracted cell
+gives Ron, tracking, the gate level over the longest on time, the charge at the opening and
+closing edges from a model of the OTA output that the tool writes, and the largest voltage across
+any device, which `lincds stress` reads from the bench's waveforms. The bench adds the wells'
+junctions from the areas that `lincds wells` reads off the layout (doc/switch.rst,
 doc/bootstrap_layout.rst). The sizing stands on gm/ID
 tables of nfet_01v8 and pfet_01v8 at every unit width it draws, built from ngspice sweeps at every
 process corner, supply end and temperature end (doc/gmid.rst). `lincds check ia` holds the tool's
