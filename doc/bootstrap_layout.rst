@@ -52,8 +52,8 @@ order below.
      - the next inverter, and CKB also MN9, MP5 and MN10
    * - CKD, CKDB, CKE, CKEB
      - the delay inverters MPD and MND, MPE and MNE, MPF and MNF, MPG and MNG
-     - the next inverter, MN6 (CKD), MP4 and MN7 (CKDB), MP3 and MN4 (CKE),
-       MN1 (CKEB)
+     - the next inverter, MN6, MP3 and MN4 (CKD), MP4 and MN7 (CKDB), MN1
+       (CKEB)
    * - G
      - the boosted gate
      - MS, MN2, MN3 and MP1

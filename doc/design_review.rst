@@ -21,8 +21,8 @@ as their work is taken up, findings 16 to 18 of the review of the change as
 S16 to S18, and the comparison of the tool with the extracted OTA added E9 to
 E13. The bias block added E14 to E16, the bootstrapped switch E17 to E19, and
 the review of the switch W1 to W7. The plan's fourth review (findings 27 to 30)
-is carried as rows F27 and F29 as their work is taken up. Every one is a row
-below.
+is carried as rows F27 and F29 as their work is taken up, and one fresh review
+of the switch repair added V1 to V9. Every one is a row below.
 
 A row stays open until its last column names a run that CI makes. When that
 run lands, the row is updated and its pending key leaves signoff/pending in
@@ -512,7 +512,7 @@ the same change.
      - Fixed. A transmission gate (MN6, MP4) cut IN from MN2 within the
        clock edge, which left -0.40 to -1.15 fC from the weak input. Since
        F27 the cascoded pair MN8 and MN9 pulls G down before anything else
-       moves, and the gate and MN1 follow one and two inverter delays later.
+       moves, and the gate, P and MN1 follow one to four inverter delays later.
      - Row switch_charge_ota in ``signoff run`` (F27).
    * - W2
      - The charge row is one switch's common-mode step, while the offset
@@ -577,18 +577,19 @@ the same change.
      - As CK fell, the transmission gate's pfet stayed on at the top of the
        range while the clock, coupled onto BOT and its neighbours, pulled
        them down, and IN refilled them while MS was still closed. From a
-       model of the OTA output the cell left -3.26 fC on 2 pF at VDD - 0.3 V
-       and -0.49 fC at VTRI at tt (one plain deck on the extracted cell of
+       model of the OTA output the cell left -3.23 fC on 2 pF at VDD - 0.3 V
+       and -0.50 fC at VTRI at tt (one plain deck on the extracted cell of
        b84883f, doc/switch.rst), and the review's S/H error was 0.98 mV.
      - high
      - Fixed. CK drives only the cell's first inverter. The cascoded pair
        MN8 (gate at VDD, in a p-well of its own tied to X) and MN9 (gate on
        CKB) pulls G to VSS first, and MP5 holds X at VDD while the switch is
-       on. The transmission gate opens one and two inverter delays later, then
-       MP3 lifts P and MN1 with MN10 pull BOT down. The trunks and tracks of
-       IN and Y sit between quiet wires. The same plain deck gives -1.16 fC
-       and -0.20 fC on the new cell, and weak and stiff inputs now differ by
-       under 0.1 fC at VTRI.
+       on. One inverter delay later the transmission gate's nfet opens and MP3
+       lifts P, then its pfet opens and MN1 with MN10 pull BOT down. The
+       trunks and tracks of IN and Y sit between quiet wires. The same plain
+       deck gives -1.16 fC and -0.21 fC on the new cell, and weak and stiff
+       inputs now differ by at most 0.112 fC at VTRI on the bench, because
+       the OTA's node takes what BOT and Y draw before MS is off (V5).
      - Rows switch_charge_ota (binding, VTRI from the phase-1 model) and
        switch_charge_low, _mid, _high and switch_held_* (printed) in
        ``signoff run``. The S/H's sampling-error row comes with the S/H.
@@ -598,13 +599,89 @@ the same change.
        The phase loads left it out.
      - medium
      - Fixed for the PHI3 switches. design/ia.toml records the charge from
-       the switch bench (95.6 fC at VTRI at tt, with the well junctions), and
-       the tool adds it as 0.129 pF per side to the phase-1 load in eq. 7a
+       the switch bench (91.4 fC at VTRI at tt, with the well junctions), and
+       the tool adds it as 0.124 pF per side to the phase-1 load in eq. 7a
        and 8. The S/H's switch enters phase 2 with the S/H. The tool has no
        CMFB step yet, so it enters that with the CMFB.
      - Rows switch_closing_* (printed) in ``signoff run``; the sizing report's
        closing-load row at every corner;
        test_phase1_load_holds_the_closing_switch in tests/test_sizing.py.
+   * - V1
+     - The S/H's switches close onto the OTA outputs in phase 2 and draw
+       127 fC at 0.99 V and 236 fC at 1.68 V (ff, 1.98 V, -40 C, res high),
+       about 0.135 pF per side, which the phase-2 load leaves out. The review's
+       probe put the least phase-2 margin near 1.46 against 1.5. The tool has
+       no CMFB step to count it in.
+     - high
+     - Open. The term comes with the S/H's sizing, and the CMFB step with the
+       CMFB (lincds:miss:sh_switch_phase2_load).
+     - The sizing report's phase-2 load, and the IA's transient bench with
+       the S/H cell as its load.
+   * - V2
+     - With P lifted on CKE, four stages after the pair, the pair dragged TOP
+       through MP2 at every opening. At 0.3 V TOP fell to 0.87 V below VDD,
+       forward-biasing MP1's drain to its n-well (11.5 fC at tt, 80 fC at ff,
+       125 C), and BOT fell 0.64 V below VSS. The doc placed this at the top
+       of the range.
+     - medium
+     - Fixed in part. MP3 and MN4 now switch on CKD, one stage after the pair.
+       TOP still falls up to 0.58 V below VDD at 0.3 V (ff, 125 C), 0.29 V at
+       VTRI, and the doc says so (lincds:miss:switch_well_forward).
+     - Printed row switch_well_forward in ``signoff run``.
+   * - V3
+     - At the closing edge MP5 lifts X and MN8 passes it to G, so MS and MN2
+       conduct before TOP is connected, and between CKD rising and CKDB
+       falling the transmission gate and MN7 tie IN towards VSS (17 to 51 fC).
+       The doc said IN is never tied to VSS.
+     - low
+     - None in the circuit. The charge leaves IN at the closing edge and is
+       part of the closing charge that the tool counts, and the held sample
+       does not see it. The doc now states the order.
+     - Rows switch_closing_* in ``signoff run``.
+   * - V4
+     - The held rows are per side at 0.3 V and VDD - 0.3 V against 0.59 mV, the
+       S/H's differential budget, while the S/H works at VREF +- 0.3 V. The
+       review's copies there gave at most 0.385 mV differential.
+     - medium
+     - None here. The rows are printed, as the issue asked, and the S/H's
+       sampling-error row holds the differential error at its own levels.
+     - The S/H's sampling bench.
+   * - V5
+     - The doc said nothing moves BOT or Y before MS is off. BOT falls 170 to
+       360 mV first, and IN gives 0.3 to 2.3 fC through the transmission gate.
+       Stiff and weak inputs still differ by at most 0.112 fC, because the OTA's
+       node takes that charge with a dip of a few millivolts.
+     - low
+     - Fixed in doc/switch.rst and row F27.
+     - Rows switch_charge and switch_charge_ota in ``signoff run``.
+   * - V6
+     - The closing load is one secant at tt (Q/V = 0.124 pF), while the
+       closing charge rises 159 to 186 fF per volt, and the doc said 130.
+     - low
+     - The secant is kept, because the nodes restart from VSS at every closing
+       and the loop settles the whole charge. The doc gives the slope.
+     - test_phase1_load_holds_the_closing_switch.
+   * - V7
+     - The phase-1 model put the auxiliary gate (about 0.055 pF) on the OTA
+       side of the PHI3 switch, where it sits beside C_H.
+     - low
+     - Fixed. ota_output_phase1_pf leaves it out (0.635 pF).
+     - test_ota_output_model_by_hand.
+   * - V8
+     - The well stand-in is not needed: a plain level-1 diode with the kit's
+       parameters runs the whole bench.
+     - low
+     - None. That would copy the kit's model card into the project, which our
+       rules exclude, so the kit's own models give the figures through the
+       operating-point run (lincds:miss:well_diode_transient).
+     - The switch bench's well probes.
+   * - V9
+     - doc/switch.rst named a release-corner run that did not exist, and
+       design/ia.toml still gave the ΔV3 step as 0.149 mV.
+     - low
+     - Fixed. The 25-corner run is recorded in doc/switch.rst, and the
+       comment gives the new step.
+     - ``signoff sim signoff/ia_pvt.toml switch``, outside CI.
    * - T19
      - A1/A3 spreads from 4.7 to 42.4 over the 25 corners with the triode
        gates at VREF = VDD/2, so phase 1 binds and eq. 3 exceeds twice eq. 5

@@ -126,7 +126,7 @@ the diode and mirror (2/2, ratio 3) are fixed, and so are the cascode offsets
    gate drive for Ron, and Ron at VTRI gives the PHI3 switch's pole with C_H.
    The pull-down pair that opens the switch is the narrowest that sinks twice
    what the pass device gives at every corner. The charge that the PHI3 switch
-   draws as it closes (design/ia.toml) enters the phase-1 load as 0.129 pF per
+   draws as it closes (design/ia.toml) enters the phase-1 load as 0.124 pF per
    side, and the tool writes the model of the OTA output that the switch bench
    uses into the sizes file.
    After the search, C_H gives way one unit at a time while phase 1 binds at
@@ -245,10 +245,10 @@ added the bootstrapped switch (build/sizes/ia.sizing.md). The report gives
 
 The switch repair (doc/switch.rst) moved these. With the PHI3 switch's
 closing load in phase 1, eq. 7a binds at ff_1v98_m40c_rchigh with a margin of
-1.508, the current per unit is 197.0 nA, the reference resistor 9 segments of
+1.511, the current per unit is 197.0 nA, the reference resistor 9 segments of
 0.35/39.14 um (359.1 kOhm), the VTRI and NMOS cascode resistors 20 and 35
 segments, the boost capacitor 15.53 by 15.53 um and the pull-down pair
-0.84/0.15 um (``make sizes`` in that change, 130.3 s). The rest of this section
+0.84/0.15 um (``make sizes`` in that change). The rest of this section
 gives the change that added the bootstrapped switch.
 
 Phase 2 binds, at ff, 1.98 V, -40 C with res and cap high

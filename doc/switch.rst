@@ -17,22 +17,32 @@ transmission gate MN6 and MP4, so CB stands between IN and G and the gate rides
 on the input. MN3, driven from G, holds P at BOT while the switch is on, which
 MN4 cannot do near the top of the input range.
 
-The switch turns MS off before anything else moves. CK drives only the first of
-seven inverters, and every device of the switch works from their outputs, which
-switch within a fraction of a nanosecond while CK itself takes 10 ns. On the
-falling clock, CKB turns on MN9 and the pair pulls G to VSS through MN8, whose
-gate sits at VDD. MS and MN2 open together. One and two delay stages later
-(CKD, CKDB) the transmission gate releases Y and with it BOT, then CKE lifts P
-through MP3, which turns MP2 off and the dummy MD on, and CKEB lets MN1 pull
-BOT to VSS. MN1 sits in series with MN10 on CKB, so that on the rising clock BOT
-is let go before G rises and IN is never tied to VSS through MN2.
+The switch turns MS off first. CK drives only the first of seven inverters, and
+every device of the switch works from their outputs, which switch within a
+fraction of a nanosecond while CK itself takes 10 ns. On the falling clock, CKB
+turns on MN9 and the pair pulls G to VSS through MN8, whose gate sits at VDD.
+MS and MN2 open together. One delay stage later CKD falls: the transmission
+gate's nfet MN6 opens, MN4 lets P go and MP3 lifts it to VDD, which turns MP2
+off and the dummy MD on. A stage after that CKDB opens the pfet MP4 and MN7
+ties Y to VSS, and two stages later CKEB lets MN1 pull BOT to VSS. MN1 sits in
+series with MN10 on CKB, so that on the rising clock BOT is let go at the same
+edge as G.
+
+The rising clock is not the mirror of this. When CKB falls, MN9 lets go and MP5
+lifts X to VDD, and MN8 passes it on to G, so MS and MN2 conduct weakly before
+CKD rises one stage later, MN4 pulls P to BOT and MP2 connects TOP. From CKD
+rising to CKDB falling the transmission gate's nfet is on while MN7 still holds
+Y at VSS, so IN is tied towards VSS for a fraction of a nanosecond. The design
+review's probe put that at 17 to 51 fC (V3). The charge leaves IN at the closing
+edge, when the loop has a whole phase to restore it. It is part of the closing
+charge that the tool counts (Sizing), and the held sample does not see it.
 
 In the first cell the transmission gate opened first, on CK directly, and MN1
 pulled BOT down at the same edge. At the top of the range the gate's pfet stayed
 on while the slow clock edge, coupled onto BOT, P and Y, pulled them down, and
 IN refilled them while MS was still closed (design review F27). That charge
 came from the driving node, so a stiff source hid it. From a model of the OTA
-output the first cell left -3.3 fC on 2 pF at VDD - 0.3 V (table below).
+output the first cell left -3.2 fC on 2 pF at VDD - 0.3 V (table below).
 
 MN8 is the cascode that keeps the boosted gate off MN9. While the switch is on,
 MP5 holds the node X between them at VDD, so that MN8 sees at most the gate
@@ -114,17 +124,18 @@ The tool also writes the model of the OTA output that the switch bench drives
 the switch from, at tt: in phase 2 the closed-loop output resistance (1/beta
 over the output transconductance, 882 kOhm) and the output node's capacitance
 without the S/H and the ADC (1.09 pF), and in phases 1 and 3 (1 + A1/A3) over
-the output transconductance (1923 kOhm) on the phase-1 load without C_H and the
-PHI3 switch (0.69 pF).
+the output transconductance (1923 kOhm) on the phase-1 load without C_H, the
+auxiliary gate and the PHI3 switch (0.635 pF), since the auxiliary gate sits
+beside C_H on the far side of the switch.
 
 A switch that closes restarts its BOT and boosted nodes from VSS, and its
-driving node recharges them. The bench measures this charge, 95.6 fC at VTRI
+driving node recharges them. The bench measures this charge, 91.4 fC at VTRI
 (0.739 V) at tt, and design/ia.toml records it. The tool counts it as
-95.6 fC / 0.739 V = 0.129 pF per side in the phase-1 load, for the PHI3 switch
+91.4 fC / 0.739 V = 0.124 pF per side in the phase-1 load, for the PHI3 switch
 that each output drives in phases 1 and 3, in eq. 7a and 8. The S/H's switches
 enter the phase-2 load with the S/H. With this load eq. 7a binds at ff, 1.98 V,
--40 C, res high, where phase 2 bound before, and the current per unit rises
-from 195 to 197 nA (lincds:miss:phase1_binds).
+-40 C, res high, with a margin of 1.511 where phase 2 bound before, and the
+current per unit rises from 195 to 197 nA (lincds:miss:phase1_binds).
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +269,10 @@ The bench prints:
        edge
    * - gate_off_v
      - the highest G of four copies 1 us after the opening edge
+   * - well_forward_v
+     - the largest forward bias over the run of MP1's drain to its n-well
+       (VDD - TOP) and of MN1's drain to the substrate (VSS - BOT), on the
+       step copy, the VDD - 0.3 V copy and the stiff VTRI copy
    * - device_v_ratio, device_v_edge_ratio
      - the largest voltage across any two terminals of any device over VDD,
        outside the edges and at every point (``lincds stress``)
@@ -272,9 +287,10 @@ is printed to 0.1 % of VDD, the simulator's relative tolerance.
 Results
 -------
 
-All figures below are from the switch bench in ``signoff run signoff/ia.toml``
-(``make check``) on the extracted cell and bias block at the five CI corners,
-with the sizes of design/ia.sizes.toml in this change.
+All figures below are from one run of the switch bench,
+``signoff sim signoff/ia.toml switch`` (the bench of ``signoff run`` alone), on
+the extracted cell and bias block at the five CI corners, with the sizes of
+design/ia.sizes.toml in this change.
 
 .. list-table::
    :header-rows: 1
@@ -286,29 +302,29 @@ with the sizes of design/ia.sizes.toml in this change.
      - fs, 1.62 V, -40 C
      - ff, 1.98 V, 125 C
    * - Ron at 0.3 V (kOhm)
-     - 2.57
-     - 4.68
-     - 2.07
-     - 2.89
-     - 2.47
+     - 2.58
+     - 4.71
+     - 2.08
+     - 2.90
+     - 2.48
    * - Ron at VDD/2 (kOhm)
      - 2.90
-     - 5.41
-     - 2.30
-     - 3.44
-     - 2.69
+     - 5.45
+     - 2.31
+     - 3.46
+     - 2.70
    * - Ron at VDD - 0.3 V (kOhm)
-     - 3.18
-     - 6.11
-     - 2.51
-     - 4.05
-     - 2.84
+     - 3.19
+     - 6.16
+     - 2.52
+     - 4.07
+     - 2.85
    * - Ron at VTRI (kOhm)
-     - 2.81
-     - 5.33
-     - 2.25
-     - 3.42
-     - 2.61
+     - 2.82
+     - 5.36
+     - 2.26
+     - 3.43
+     - 2.62
    * - Ron of the VREFI switch (kOhm)
      - 3.70
      - 9.85
@@ -316,29 +332,29 @@ with the sizes of design/ia.sizes.toml in this change.
      - 4.38
      - 3.55
    * - series Ron, row at most 1400 (kOhm)
-     - 6.88
-     - 15.97
-     - 5.43
-     - 8.43
-     - 6.39
+     - 6.89
+     - 16.01
+     - 5.44
+     - 8.45
+     - 6.40
    * - gate drive over VDD, 23 us in
-     - 0.902
-     - 0.911
-     - 0.914
+     - 0.901
      - 0.908
-     - 0.890
+     - 0.912
+     - 0.906
+     - 0.887
    * - gate drive over VDD at 78.5 us, row at least 0.85
-     - 0.902
-     - 0.908
-     - 0.914
-     - 0.908
-     - 0.882
+     - 0.900
+     - 0.905
+     - 0.912
+     - 0.906
+     - 0.878
    * - largest G - IN at 0.3 V (V)
      - 1.73
-     - 1.56
      - 1.55
      - 1.55
-     - 1.93
+     - 1.55
+     - 1.95
    * - tracking error of 5 pF, row at most 100 (ppm)
      - 1.7
      - 1.9
@@ -346,83 +362,83 @@ with the sizes of design/ia.sizes.toml in this change.
      - 1.0
      - 8.0
    * - charge into 2 pF at VTRI, stiff input, row within 0.4 (fC)
-     - -0.209
-     - -0.354
-     - -0.227
-     - -0.378
-     - -0.078
-   * - charge at 0.3 V, phase-2 model, printed (fC)
-     - 0.421
-     - 0.316
-     - 0.247
-     - 0.374
-     - 0.457
-   * - charge at VDD/2, phase-2 model, printed (fC)
-     - -0.470
-     - -0.431
-     - -0.482
-     - -0.407
-     - -0.511
-   * - charge at VDD - 0.3 V, phase-2 model, printed (fC)
-     - -1.150
-     - -0.984
-     - -1.088
-     - -0.928
-     - -1.364
-   * - charge at VTRI, phase-1 model, row within 0.4 (fC)
-     - -0.214
+     - -0.206
      - -0.351
-     - -0.322
-     - -0.380
-     - -0.140
+     - -0.225
+     - -0.376
+     - -0.073
+   * - charge at 0.3 V, phase-2 model, printed (fC)
+     - 0.416
+     - 0.314
+     - 0.223
+     - 0.365
+     - 0.466
+   * - charge at VDD/2, phase-2 model, printed (fC)
+     - -0.464
+     - -0.425
+     - -0.478
+     - -0.402
+     - -0.506
+   * - charge at VDD - 0.3 V, phase-2 model, printed (fC)
+     - -1.148
+     - -0.980
+     - -1.086
+     - -0.928
+     - -1.358
+   * - charge at VTRI, phase-1 model, row within 0.4 (fC)
+     - -0.213
+     - -0.343
+     - -0.337
+     - -0.372
+     - -0.142
    * - held error of 2.2 pF at 0.3 V (mV)
-     - 0.191
-     - 0.143
-     - 0.111
-     - 0.170
-     - 0.207
+     - 0.188
+     - 0.142
+     - 0.100
+     - 0.166
+     - 0.211
    * - held error at VDD/2 (mV)
-     - -0.214
-     - -0.196
-     - -0.220
-     - -0.185
-     - -0.233
+     - -0.212
+     - -0.194
+     - -0.218
+     - -0.183
+     - -0.231
    * - held error at VDD - 0.3 V (mV)
-     - -0.523
-     - -0.448
-     - -0.496
+     - -0.522
+     - -0.446
+     - -0.495
      - -0.422
-     - -0.620
+     - -0.618
    * - held error at VTRI (mV)
      - -0.098
-     - -0.160
-     - -0.148
-     - -0.173
-     - -0.064
+     - -0.156
+     - -0.155
+     - -0.169
+     - -0.065
    * - closing charge at 0.3 V (fC)
-     - 20.3
-     - 28.4
-     - 21.8
-     - 31.7
-     - 11.6
+     - 15.9
+     - 26.2
+     - 17.6
+     - 26.5
+     - 10.3
    * - closing charge at VDD/2 (fC)
-     - 125.7
-     - 124.0
-     - 103.0
-     - 125.2
-     - 130.0
+     - 121.5
+     - 121.7
+     - 100.2
+     - 121.1
+     - 127.0
    * - closing charge at VDD - 0.3 V (fC)
-     - 227.3
-     - 217.0
-     - 181.6
-     - 217.9
-     - 241.3
+     - 224.4
+     - 215.7
+     - 179.7
+     - 215.0
+     - 239.5
    * - closing charge at VTRI (fC)
-     - 95.6
-     - 110.2
-     - 81.9
-     - 117.5
-     - 82.8
+     - 91.4
+     - 108.2
+     - 79.0
+     - 113.7
+     - 80.1
    * - VTRI (V)
      - 0.739
      - 0.752
@@ -435,6 +451,12 @@ with the sizes of design/ia.sizes.toml in this change.
      - 5e-09
      - 8e-09
      - 2e-05
+   * - largest forward bias of a well junction, printed, at most 0.4 (V)
+     - 0.43
+     - 0.37
+     - 0.32
+     - 0.31
+     - 0.58
    * - device voltage over VDD, settled, row at most 1
      - 1.000
      - 1.000
@@ -442,34 +464,39 @@ with the sizes of design/ia.sizes.toml in this change.
      - 1.000
      - 1.000
    * - device voltage over VDD, at the edges (printed)
-     - 1.357
-     - 1.326
-     - 1.319
-     - 1.316
-     - 1.288
+     - 1.254
+     - 1.249
+     - 1.286
+     - 1.296
+     - 1.193
 
+The charge at VTRI from the phase-1 model, the binding row, is at most -0.372 fC
+(fs, 1.62 V, -40 C), 7 % inside the 0.4 fC of ΔV3, and the stiff copy gives
+-0.376 fC there. The two differ by at most 0.112 fC (sf, -40 C). BOT falls by
+some hundreds of millivolts before MS is off (design review V5), and IN gives a
+few femtocoulombs into it through the transmission gate, which the OTA's node
+takes with a dip of a few millivolts. Away from VTRI the dummy no longer matches
+the main device, and the charge follows the level: +0.22 to +0.47 fC at 0.3 V
+and -0.93 to -1.36 fC at VDD - 0.3 V. Those are printed rows
+(``lincds:miss:switch_charge_levels``), and the S/H's differential error row
+will hold their difference. The gate drive falls by at most 0.009 of VDD over
+the 78.5 us on time (ff, 1.98 V, 125 C, with the well leakage), and the series
+Ron stays 87 times under its limit.
 
-The charge at VTRI from the phase-1 model, the binding row, is at most -0.380 fC
-(fs, 1.62 V, -40 C), 5 % inside the 0.4 fC of ΔV3, and the stiff copy gives
--0.378 fC there. The two differ by under 0.07 fC at every corner, because
-nothing moves BOT or Y before MS is off. Away from VTRI the dummy no longer
-matches the main device, and the charge follows the level: +0.25 to +0.46 fC at
-0.3 V and -0.93 to -1.36 fC at VDD - 0.3 V. Those are printed rows, and the S/H's
-differential error row will hold their difference. The gate drive falls by at
-most 0.009 of VDD over the 78.5 us on time (ff, 1.98 V, 125 C, with the well
-leakage), and the series Ron stays 88 times under its limit.
-
-The closing charge grows with the level, from 12 to 32 fC at 0.3 V to 182 to
-241 fC at VDD - 0.3 V, about 130 fF per volt. Most of it charges BOT's own
+The closing charge grows with the level, from 10 to 27 fC at 0.3 V to 180 to
+240 fC at VDD - 0.3 V, 159 to 186 fF per volt. Most of it charges BOT's own
 capacitance, its well junction and the parasitics of TOP and G, which move up
 with BOT.
 
 Before and after
 ~~~~~~~~~~~~~~~~
 
-The opening charge of the first cell and of this one, both extracted, from one
-plain deck outside CI (2 pF loads, the OTA output models of this change's sizes,
-VTRI at each corner's value above, no well junctions):
+The opening charge of the first cell (b84883f) and of this one, both extracted,
+from one plain deck outside CI (2 pF loads, the OTA output models of this
+change's sizes, VTRI at each corner's value above, no well junctions, relative
+tolerance 1e-4). Two runs of the first cell that differed only in the VTRI
+copy's model moved the other copies by up to 0.08 fC, which is the deck's
+numerical spread.
 
 .. list-table::
    :header-rows: 1
@@ -481,35 +508,36 @@ VTRI at each corner's value above, no well junctions):
      - fs, 1.62 V, -40 C
      - ff, 1.98 V, 125 C
    * - 0.3 V
-     - -1.011 / +0.428
-     - -0.119 / +0.317
-     - -0.991 / +0.295
-     - +0.100 / +0.388
-     - -0.644 / +0.485
+     - -0.927 / +0.420
+     - -0.144 / +0.312
+     - -0.999 / +0.277
+     - +0.136 / +0.374
+     - -0.660 / +0.488
    * - VDD/2
-     - -1.016 / -0.480
-     - -0.630 / -0.434
-     - -0.525 / -0.474
-     - -0.587 / -0.404
-     - -1.876 / -0.516
+     - -0.985 / -0.478
+     - -0.645 / -0.431
+     - -0.526 / -0.473
+     - -0.609 / -0.401
+     - -1.887 / -0.518
    * - VDD - 0.3 V
-     - -3.258 / -1.160
-     - -1.880 / -0.990
-     - -3.654 / -1.082
-     - -2.706 / -0.928
-     - -2.692 / -1.376
+     - -3.232 / -1.160
+     - -1.898 / -0.988
+     - -3.666 / -1.082
+     - -2.724 / -0.930
+     - -2.710 / -1.378
    * - VTRI
-     - -0.492 / -0.201
-     - -0.401 / -0.336
-     - -0.512 / -0.266
-     - -0.414 / -0.352
-     - -1.303 / -0.104
+     - -0.502 / -0.209
+     - -0.415 / -0.334
+     - -0.516 / -0.285
+     - -0.427 / -0.350
+     - -1.307 / -0.112
 
 The first cell missed 0.4 fC at VTRI at every corner, and by three times at ff,
-125 C. At VDD - 0.3 V the charge fell by about three times.
+125 C. At VDD - 0.3 V the charge fell by two to three times.
 
 The charge at VDD - 0.3 V can be estimated from the square law and the model's
-overlap, because there the gate's overlap dominates. At tt the gate drive is 0.902 x 1.8 V = 1.62 V. With Cox of
+overlap, because there the gate's overlap dominates. At tt the gate drive is
+0.901 x 1.8 V = 1.62 V. With Cox of
 8.3 fF/um² and a threshold of about 0.70 V at 1.5 V of body bias, the channel of
 the 0.42/0.15 um main device holds 0.063 um² x 8.3 fF/um² x 0.92 V = 0.48 fC,
 of which half reaches OUT, -0.24 fC. Once MS is off, G falls the remaining
@@ -517,14 +545,75 @@ of which half reaches OUT, -0.24 fC. Once MS is off, G falls the remaining
 extracted 0.27 fF from OUT to G, another -0.81 fC. P then rises by 0.3 V, from
 the input to VDD, through the dummy's two overlaps and the extracted 0.51 fF
 from OUT to P, +0.21 fC, and the dummy's channel stays off. That gives
--0.84 fC against -1.06 fC on the bench. The threshold and the split of the
+-0.84 fC against -1.15 fC from the phase-2 model on the bench (Results). The threshold and the split of the
 channel charge are assumed, so this only bounds the size and the sign. Near
 VTRI the terms cancel to within their uncertainty, and no such estimate is
 useful there.
 
-One run outside CI, ``signoff sim signoff/ia_pvt.toml switch`` on the
-extracted cell at the 25 corners of the release configuration, is listed in
-Release corners below.
+The bench runs at ngspice's default relative tolerance of 1e-3. The fs and sf
+decks of the run above, run again outside CI at 1e-4, moved the charges by at
+most 0.032 fC (the charge at 0.3 V at sf) and the binding figure at fs from
+-0.372 to -0.370 fC.
+
+Release corners
+~~~~~~~~~~~~~~~
+
+One run outside CI, ``signoff sim signoff/ia_pvt.toml switch`` on the same
+extracted cell at the 25 corners of the release configuration (16 min on this
+machine), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst of 25
+     - At
+   * - switch_charge_ota, within 0.4 fC
+     - -0.372 fC
+     - fs, 1.62 V, -40 C
+   * - switch_charge (stiff), within 0.4 fC
+     - -0.379 fC
+     - fs, 1.62 V, 125 C
+   * - switch_gate_end, at least 0.85
+     - 0.878
+     - ff, 1.98 V, 125 C
+   * - switch_series_ron, at most 1400 kOhm
+     - 16.4 kOhm
+     - ss, 1.62 V, 125 C, res low
+   * - switch_tracking, at most 100 ppm
+     - 8.8 ppm
+     - sf, 1.62 V, 125 C
+   * - switch_opens, at most 0.1 V
+     - 2.9e-05 V
+     - fs, 1.62 V, 125 C
+   * - switch_device_voltage, at most 1
+     - 1.000
+     - all
+   * - switch_charge_low, printed
+     - +0.538 fC (11 of 25 outside 0.4)
+     - fs, 1.98 V, -40 C
+   * - switch_charge_mid, printed
+     - -0.595 fC (24 outside)
+     - sf, 1.98 V, -40 C
+   * - switch_charge_high, printed
+     - -1.454 fC (25 outside)
+     - sf, 1.98 V, -40 C
+   * - switch_held_high, printed, 0.59 mV
+     - -0.663 mV (9 outside)
+     - sf, 1.98 V, -40 C
+   * - switch_closing_vtri, printed
+     - 71.2 to 116.4 fC
+     -
+   * - switch_well_forward, printed, 0.4 V
+     - 0.579 V (15 outside)
+     - ff, 1.98 V, 125 C
+   * - switch_device_voltage_edge, printed
+     - 1.302 (25 outside)
+     - ss, 1.62 V, -40 C
+
+Every row that signoff holds is met at all 25 corners. The charge away from
+VTRI, the held error at VDD - 0.3 V, the well's forward bias and the edge
+voltage are the misses named in Limits and in the pending list.
 
 Limits
 ------
@@ -532,17 +621,24 @@ Limits
 The settled device voltage holds, but the edges do not. At the closing edge MS
 turns on while OUT still holds its old level, so its gate to drain sees the gate
 drive plus the step between IN and OUT until OUT follows, for a few
-nanoseconds, and MP1 sees G rise before TOP. At the opening edge at the top of
-the range the pull-down pair drags TOP through MP2 before P has risen, and BOT
-and P follow it to about 0.64 V below VSS, so MP3 carries more than VDD and
-MN1's drain junction is briefly forward-biased. The printed row
-switch_device_voltage_edge gives 1.288 to 1.357 VDD at the CI corners, against
+nanoseconds, and MP1 sees G rise before TOP. MP1's gate to source there is the
+largest edge figure of the step copy and of the VDD - 0.3 V copy at fs, 1.62 V,
+-40 C (``lincds stress`` in the run of Results). The printed row
+switch_device_voltage_edge gives 1.193 to 1.296 VDD at the CI corners, against
 1.070 to 1.132 for the first cell, and ``lincds:miss:switch_edge_overstress``
-carries it. Lifting P before the pair pulls G would keep TOP in place at
-mid-range, but P's rise would then couple into BOT while the transmission gate
-is still closed, and that order was not tried on the layout. A version that
-opened the transmission gate first and pulled G down after it left more charge
-at VTRI than this one at four of the five CI corners (up to -0.62 fC against
+carries it.
+
+At the opening edge the pull-down pair pulls G for one delay stage before P
+rises, and in that time it drags TOP through MP2. In the same run TOP fell up to
+0.58 V below VDD at 0.3 V (ff, 1.98 V, 125 C) and 0.29 V at VTRI, which
+forward-biases MP1's drain to its n-well at TOP, and BOT followed through CB to
+0.38 V below VSS. The printed row switch_well_forward gives 0.31 to 0.58 V
+against 0.4 V (``lincds:miss:switch_well_forward``). With P lifted on CKE, four
+stages after the pair, TOP fell 0.87 V (design review V2). Lifting P on CKB,
+with the pair, would couple P's rise into BOT while the transmission gate is
+still closed, and that order was not tried. A version that opened the
+transmission gate first and pulled G down after it left more charge at VTRI than
+the cell with P on CKE at four of the five CI corners (up to -0.62 fC against
 -0.47 fC at sf, -40 C, in one plain deck on an earlier layout of this change).
 
 The kit's well diode models cannot run in this transient, so the junctions

@@ -452,6 +452,7 @@ def evaluate(design, tables, corner, choice, reference):
     # that closes onto it draws the charge that restarts its BOT and boosted nodes from VSS.
     aux_gate = point["m13"]["cgg"] + design["load.ota_aux_pf"]
     v["switch_load"] = design["switches.closing_charge_fc"] / design["switches.closing_level_v"]
+    v["aux_gate_load"] = aux_gate
     v["load_phase1"] = hold + cmfb + design["load.wiring_pf"] + own + aux_gate + PHI3_SWITCHES * v["switch_load"]
     v["noise_gain"] = summing / feedback
     v["sample_hold"] = sample_hold
@@ -553,7 +554,7 @@ def ota_output_model(design, rows):
     output resistance and the output node's own capacitance. In phase 2 the loop gain is
     gm_out over beta, and the node carries the load without the S/H and the ADC. In phases
     1 and 3 the offset loop has a noise gain of 1 + A1/A3, and the node carries the phase-1
-    load without C_H and the PHI3 switch itself."""
+    load without C_H, the auxiliary gate beside it and the PHI3 switch itself."""
     tt = nominal(design)
     found = [row for row in rows if row.corner.name == tt.name]
     if not found:
@@ -563,7 +564,8 @@ def ota_output_model(design, rows):
     return {"ota_output_phase2_kohm": v["noise_gain"] / gm / 1e3,
             "ota_output_phase2_pf": (v["load_phase2"] - v["sample_hold"] - design["load.adc_pf"]) * 1e12,
             "ota_output_phase1_kohm": (1 + v["ratio"]) / gm / 1e3,
-            "ota_output_phase1_pf": (v["load_phase1"] - v["hold"] - PHI3_SWITCHES * v["switch_load"]) * 1e12}
+            "ota_output_phase1_pf": (v["load_phase1"] - v["hold"] - v["aux_gate_load"]
+                                     - PHI3_SWITCHES * v["switch_load"]) * 1e12}
 
 
 def input_levels(vdd):

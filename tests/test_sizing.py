@@ -531,7 +531,7 @@ def test_phase1_load_holds_the_closing_switch(sized):
     row = tt_row(sized)
     closing = inputs["switches.closing_charge_fc"] / inputs["switches.closing_level_v"]
     assert row["switch_load"] == pytest.approx(closing)
-    assert closing == pytest.approx(95.6e-15 / 0.739)
+    assert closing == pytest.approx(91.4e-15 / 0.739)
     without = row["load_phase1"] - closing
     assert without == pytest.approx(row["hold"] + inputs.unit * inputs["capacitors.cmfb_units"]
                                     + inputs["load.wiring_pf"] + inputs["load.ota_output_pf"]
@@ -549,5 +549,8 @@ def test_ota_output_model_by_hand(sized):
     assert model["ota_output_phase2_pf"] == pytest.approx((row["load_phase2"] - 2.2e-12) * 1e12, abs=0.05)
     assert model["ota_output_phase1_kohm"] == pytest.approx((1 + row["ratio"]) / gm / 1e3)
     assert model["ota_output_phase1_kohm"] > model["ota_output_phase2_kohm"]
+    # the auxiliary gate sits beside C_H, on the switch's far side
+    assert model["ota_output_phase1_pf"] == pytest.approx(
+        (row["load_phase1"] - row["hold"] - row["aux_gate_load"] - row["switch_load"]) * 1e12)
     with pytest.raises(sizing.SizingError, match="no figures at tt"):
         sizing.ota_output_model(inputs, [r for r in rows if r.corner.name != "tt"])

@@ -245,8 +245,8 @@ N 1340 -540 1340 -510 {}
 N 1340 -510 1340 -440 {}
 N 1300 -880 1300 -720 {}
 N 1300 -720 1300 -540 {}
-N 1160 -720 1160 -220 {}
-N 1160 -720 1300 -720 {}
+N 1280 -720 1300 -720 {}
+C {devices/lab_pin.sym} 1280 -720 0 0 {name=l93 sig_type=std_logic lab=CKD}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -860 2 0 {name=MP1
 W=tcleval($::bootstrap_charge_w)
 L=tcleval($::bootstrap_charge_l)
@@ -458,5 +458,5 @@ N 2760 -680 2840 -680 {}
 C {devices/iopin.sym} 2840 -680 0 0 {name=p5 lab=OUT}
 N 2680 -680 2680 0 {}
 C {devices/lab_pin.sym} 2680 -720 1 0 {name=l22 sig_type=std_logic lab=P}
-T {When CK falls, MN8 and MN9 pull G to VSS before anything else moves. The transmission gate then releases Y, and MP3 lifts P while MN1 and MN10 pull BOT down.
+T {When CK falls, MN8 and MN9 pull G to VSS before anything else moves. The transmission gate then releases Y, MP3 lifts P, and MN1 with MN10 pull BOT down.
 MP5 holds X at VDD while the switch is on. MN8 sits in an isolated p-well tied to X, MN2 to MN4 in one tied to BOT, and MP1 and MP2 in an n-well tied to TOP.} -60 -1120 0 0 0.4 0.4 {}

@@ -680,7 +680,31 @@ if off_q > gate_off_v
 end
 print gate_off_v
 print ron_low_kohm ron_mid_kohm ron_high_kohm ron_vtri_kohm ron_vrefi_kohm series_kohm
-print gate_drive_ratio gate_end_ratio vgs_max_v tracking_ppm charge_fc vtri_v
+* The wells' junctions forward-biased at the edges: TOP below VDD (MP1's drain to its
+* n-well) and BOT below VSS (MN1's drain to the substrate), on the three copies written
+let forward_top = vecmax(v(vdd) - v(xt.top))
+let forward_r3 = vecmax(v(vdd) - v(xr3.top))
+let forward_q = vecmax(v(vdd) - v(xq.top))
+let well_forward_v = forward_top
+if forward_r3 > well_forward_v
+  let well_forward_v = forward_r3
+end
+if forward_q > well_forward_v
+  let well_forward_v = forward_q
+end
+let bot_t = vecmax(-v(xt.bot))
+let bot_r3 = vecmax(-v(xr3.bot))
+let bot_q = vecmax(-v(xq.bot))
+if bot_t > well_forward_v
+  let well_forward_v = bot_t
+end
+if bot_r3 > well_forward_v
+  let well_forward_v = bot_r3
+end
+if bot_q > well_forward_v
+  let well_forward_v = bot_q
+end
+print gate_drive_ratio gate_end_ratio vgs_max_v tracking_ppm charge_fc vtri_v well_forward_v
 print charge_low_fc charge_mid_fc charge_high_fc charge_vtri_fc
 print held_low_mv held_mid_mv held_high_mv held_vtri_mv
 print closing_low_fc closing_mid_fc closing_high_fc closing_vtri_fc
