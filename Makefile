@@ -12,9 +12,11 @@ SIZES_TCL := build/sizes/ia.sizes.tcl
 PREDICTIONS := build/sizes/ia.predictions.csv
 WELLS_TCL := build/layout/bootstrap_switch.wells.tcl
 LINCDS := $(wildcard lincds/*.py lincds/*/*.py)
-SIZES_SOURCES := design/ia.toml signoff/ia.limits.toml signoff/ia_pvt.limits.toml $(LINCDS)
+# the sizing imports nothing from lincds/layout, so a layout change does not resize
+SIZING_CODE := $(wildcard lincds/*.py lincds/pdk/*.py)
+SIZES_SOURCES := design/ia.toml signoff/ia.limits.toml signoff/ia_pvt.limits.toml $(SIZING_CODE)
 
-.PHONY: all tables tables-check sizes netlist layout lef signoff predictions offset-bound test check clean
+.PHONY: all tables tables-check sizes bench-sizes netlist layout lef signoff predictions offset-bound test check clean
 
 all: tables sizes netlist layout lef
 
@@ -35,6 +37,17 @@ sizes: $(SIZES) $(SIZES_TCL)
 $(SIZES) $(SIZES_TCL) $(PREDICTIONS) &: $(TABLES) $(SIZES_SOURCES)
 	$(PYTHON) -m lincds size ia --design design/ia.toml --tables build/gmid --outdir build/sizes
 	cat build/sizes/ia.sizing.md
+
+# One sizing run timed from start to end, into a folder of its own. This is a benchmark,
+# which make check leaves out. It reads the tables as they are and never builds them, so
+# that a change to the table code is not timed as a rebuild, and it fails without them.
+BENCH_SIZES := build/bench/sizes
+
+bench-sizes:
+	rm -rf $(BENCH_SIZES)
+	@start=$$(date +%s%N); \
+	$(PYTHON) -m lincds size ia --design design/ia.toml --tables build/gmid --outdir $(BENCH_SIZES) && \
+	echo "$$start $$(date +%s%N)" | awk '{ printf "bench-sizes: %.1f s from start to end\n", ($$2 - $$1) / 1e9 }'
 
 # netlists
 include mk/xschem.mk
@@ -80,29 +93,20 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 signoff: all
 	signoff run signoff/ia.toml
 
-# The tool against the OTA bench on the extracted netlist. A1 and GBW come from the
-# sign-off run's rows, so predictions runs after signoff; A3, A1/A3 and the currents,
-# which no row holds, from signoff sim.
-# signoff sim exits 1 when a row is missed, so its exit code is not used here. The two
-# checks refuse a file that lacks any figure at any corner or the line of an extracted run.
-OTA_SIM := build/check/ota.sim.txt
-
-$(OTA_SIM): $(SIZES) build/gds/ota.gds build/gds/bias.gds build/netlists/ota.spice build/netlists/bias.spice \
-		build/benches/ota_ac.spice signoff/ia.toml \
-		signoff/ia.cells.toml
-	mkdir -p $(dir $@)
-	echo "sizes sha256 $$(sha256sum $(SIZES) | cut -d' ' -f1)" > $@.part
-	signoff sim signoff/ia.toml ota >> $@.part || true
-	mv $@.part $@
-
-predictions: $(OTA_SIM) $(PREDICTIONS)
+# The tool against the OTA bench of the sign-off run just made: both read its rows on the
+# extracted netlist (build/signoff/ia/spec/values.csv) and refuse a run of other sizes.
+predictions: $(PREDICTIONS)
 	$(PYTHON) -m lincds check ia
 
-offset-bound: $(OTA_SIM)
+offset-bound: $(SIZES)
 	$(PYTHON) -m lincds offset-bound ia
 
+# The tests run on TEST_WORKERS processes, each module on one of them, so that a
+# module's fixtures are built once.
+TEST_WORKERS ?= 2
+
 test: $(TABLES)
-	$(PYTHON) -m pytest -q -rx tests
+	$(PYTHON) -m pytest -q -rx -n $(TEST_WORKERS) --dist loadfile tests
 
 check: test tables-check signoff predictions offset-bound
 

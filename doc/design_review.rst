@@ -392,9 +392,14 @@ the same change.
        units leave A1 at 2809 at ff, 1.98 V, 125 C and 11358 at ss, 1.62 V,
        125 C (faults check of ``signoff run``). The offset-bound check is not
        run on the faulted copy. It still guards A1/A3 against a mis-sized
-       VTRI drop, which is now what sets it, and no planted fault tests that
-       yet (``lincds:miss:planted_offset_bound_fault``).
-     - The fault ``aux_pair_five_times`` (spec:ota_a1) in signoff's faults
+       VTRI drop, which is now what sets it. The fault
+       ``aux_pair_breaks_offset_bound`` gives the pair six times the triode
+       length, which breaks the bound at every CI corner (3.5 to 75 times on a
+       faulted copy outside CI), while eight and twelve times the units stay
+       within 1.13 to 1.3 times at 125 C.
+     - The faults ``aux_pair_five_times`` (spec:ota_a1) and
+       ``aux_pair_breaks_offset_bound`` (``make offset-bound`` after the
+       OTA's spec alone, signoff/ia_ota.toml) in signoff's faults
        check. One run of ``lincds offset-bound ia`` on the faulted copy,
        outside CI, with the sizes of the change that built the bias block
        (ratios 1.10 to 1.53). With the present sizes, eq. 3 was computed

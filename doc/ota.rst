@@ -143,12 +143,11 @@ The GDS stays under build/gds/.
 Open-loop bench
 ---------------
 
-The bench (xschem/ota_ac.sch) holds four copies of the OTA. In each, the outputs
+The bench (xschem/ota_ac.sch) holds three copies of the OTA. In each, the outputs
 drive their own auxiliary gates through 1 TOhm with 1 F to ground, so the
 operating point has the auxiliary loop closed while the AC analysis sees the gates
 held, as in phase 2. One copy carries the phase-2 load, one carries C_H, and one
-is driven at its auxiliary inputs for A3. The fourth is swept in input common mode
-at DC for the VREFI window. The loads are built from the kit's MIM unit, so they
+is driven at its auxiliary inputs for A3. The loads are built from the kit's MIM unit, so they
 follow the capacitor corner. Per side, the phase-2 load is the S/H (4 units) and
 the CMFB sensing capacitor (1 unit) to ground, the feedback unit in series with
 the 10 input units, and 0.3 pF of ADC and wiring. The C_H load is 4 hold units,
@@ -156,13 +155,22 @@ the CMFB unit and 0.1 pF of wiring. At tt that is 3.26 pF and 2.60 pF.
 
 The bench biases the OTA from one instance of the bias block (xbias, cell
 bias), so no ideal source is left but the supplies, VREF and the inputs. xbias
-gives VBP, VBNC, VBPC and VTRI to all four copies, and the input sources are
+gives VBP, VBNC, VBPC and VTRI to all three copies, and the input sources are
 referred to its VREFI. A bench pfet of the bias sources' size (4/4 um), on a
 supply of its own with its drain at VREF, senses the bias current per unit.
 
+The VREFI window has a bench of its own, ota_window (xschem/ota_window_tb.sch):
+one copy of the OTA on the bias block, each output on its own auxiliary gate,
+swept in input common mode at DC. In the AC deck, under the simulator settings
+that signoff uses, every point of that sweep needed gmin stepping with the other
+three copies in the circuit, and the sweep took 70 s of the deck's 75 s at tt
+(one run of the tt deck outside CI). Alone it gives the same window edges, to
+the printed digits, in a few seconds.
+
 To run it on the schematic while designing, use
-``signoff sim signoff/ia.toml ota --schematic --corner tt``, which adds the
-models, the temperature and the cells to the deck. The figures are these:
+``signoff sim signoff/ia.toml ota --schematic --corner tt`` (and ``ota_window``),
+which adds the models, the temperature and the cells to the deck. The figures are
+these:
 
 .. list-table::
    :header-rows: 1
@@ -183,8 +191,8 @@ models, the temperature and the cells to the deck. The figures are these:
    * - vrefi, vtri
      - VREFI and VTRI from the bias block, at the operating point
    * - vrefi_margin
-     - the nearer distance of VREFI to an edge of its window (row
-       ota_vrefi_margin, at least 50 mV)
+     - the nearer distance of VREFI to an edge of its window, from ota_window
+       (row ota_vrefi_margin, at least 50 mV)
    * - vtri_margin
      - the output range left at the nearer end (0.4 V and VDD - 0.3 V) when
        the phase-1 output at 3 sigma, A1/A3 times 5 mV, sits about VTRI (row
@@ -192,7 +200,7 @@ models, the temperature and the cells to the deck. The figures are these:
    * - tail_vsd
      - source-drain voltage of the tail at the bench's VREFI
    * - vrefi_min, vrefi_max
-     - the input common modes at which an input transistor, or the tail,
+     - from ota_window, the input common modes at which an input transistor, or the tail,
        has 0.15 V left across it. The input pair keeps more than 0.15 V down
        to 0 V at every corner, so vrefi_min is printed as its floor of 0 V.
 

@@ -305,18 +305,15 @@ Predictions against the OTA bench
 
 ``lincds check ia`` holds the tool's figures to the OTA bench on the extracted
 netlist at the five CI corners, and CI runs it after sign-off (``make
-predictions``). It runs no deck of its own. A1 and GBW come from the ota_a1 and
-ota_gbw rows of ``signoff run signoff/ia.toml`` (spec/values.csv, after
-report.json has shown that the run was made from the same sizes file), and A3,
-A1/A3, the OTA's supply current and the bias current per unit, which no row
-holds, from ``signoff sim signoff/ia.toml ota`` (build/check/ota.sim.txt). The
-sim's own A1 and GBW must agree with the run's within 0.1 %, its last line must
-say that it ran the extracted netlists, and its first line, which the Makefile
-writes, must give the sha256 of the sizes file. The tool's side is
-build/sizes/ia.predictions.csv, which ``lincds size ia`` writes beside the
-sizes. A figure more than 20 % off fails the command unless signoff/pending
-lists it as
-``lincds:miss:prediction_FIGURE_CORNER`` with its reason, and a listed row
+predictions``). It runs no deck of its own. A1, GBW, A3, A1/A3, the OTA's
+supply current and the bias current per unit come from the rows ota_a1,
+ota_gbw, ota_a3, ota_a1_over_a3, ota_supply and ota_bias_current of ``signoff
+run signoff/ia.toml`` (spec/values.csv), after report.json has shown that the run
+was made from the same sizes file. Every row must come from the extracted
+netlist, and the last four are printed rows bounded only by zero. The tool's
+side is build/sizes/ia.predictions.csv, which ``lincds size ia`` writes beside
+the sizes. A figure more than 20 % off fails the command unless signoff/pending
+lists it as ``lincds:miss:prediction_FIGURE_CORNER`` with its reason, and a listed row
 whose figure is within 20 % fails it too. Our own aim is 5 %, which CI does not
 hold.
 
@@ -394,8 +391,8 @@ Offset-bound check
 ------------------
 
 ``lincds offset-bound ia`` computes eq. 3 from the simulated A1 and A3 of the OTA
-bench (build/check/ota.sim.txt, with the same provenance checks as above) at each
-CI corner, with the design's α (5 mV over 0.2 mV) and a = 10, and fails when it
+bench (the rows ota_a1 and ota_a3 of the sign-off run, with the same checks as
+above) at each CI corner, with the design's α (5 mV over 0.2 mV) and a = 10, and fails when it
 is more than twice the eq. 5 bound, naming the corner and both values. Pending
 rows ``lincds:miss:offset_bound_CORNER`` are read as in the prediction check. CI
 runs it (``make offset-bound``). With ΔV3 of 0.2 mV, α is 25, and in the
@@ -434,6 +431,14 @@ change that added the bootstrapped switch it gave:
      - 13.1
      - 10.5
      - 1.24
+
+The planted fault ``aux_pair_breaks_offset_bound`` gives the auxiliary pair
+six times the triode length. Its copy runs the OTA's spec alone
+(signoff/ia_ota.toml, the OTA and the bias block under the IA's name) and then
+``make offset-bound``, which must fail. On a faulted copy outside CI the
+check's own function gave eq. 3 at 3.5 (sf, 1.62 V, -40 C) to 75 times eq. 5.
+More units do not do it, because A3 hardly follows them and A1 falls with A3
+at 125 C (tests/faults/aux_pair_long.patch gives the figures).
 
 With ΔV3 of 0.1 mV (α of 50) and the sizes of the change that built the bias
 block, the ratio ran from 1.10 to 1.15. Before that, with the triode gates at

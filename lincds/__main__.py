@@ -110,7 +110,7 @@ def cmd_check(args):
     from lincds import check, design
     inputs = design.load(args.design)
     corners = [corner.name for corner in inputs.ci_corners]
-    comparisons = check.predictions(args.predictions, args.sizes, args.sim, args.values, args.report, corners)
+    comparisons = check.predictions(args.predictions, args.sizes, args.values, args.report, corners)
     pending = check.read_pending(args.pending, check.PREDICTION_ROW)
     misses = {comparison.row: comparison for comparison in comparisons if comparison.miss}
     unlisted, stale = check.sort_misses(misses, pending)
@@ -149,7 +149,7 @@ def cmd_check(args):
 
 def cmd_offset_bound(args):
     from lincds import check, design
-    bounds = check.offset_bounds(args.sim, design.load(args.design), args.sizes)
+    bounds = check.offset_bounds(args.values, args.report, design.load(args.design), args.sizes)
     pending = check.read_pending(args.pending, check.OFFSET_ROW)
     fails = {bound.row: bound for bound in bounds if bound.fails}
     unlisted, stale = check.sort_misses(fails, pending)
@@ -259,11 +259,10 @@ def main(argv=None):
                        help="compare at lengths between the grid points instead, and print only")
     check.set_defaults(run=cmd_tables_check)
 
-    predicted = commands.add_parser("check", help="compare the sizing's predictions with the OTA bench")
+    predicted = commands.add_parser("check", help="compare the sizing's predictions with the sign-off run's OTA bench")
     predicted.add_argument("block", choices=["ia"])
     predicted.add_argument("--predictions", default="build/sizes/ia.predictions.csv")
     predicted.add_argument("--sizes", default="build/sizes/ia.sizes.toml")
-    predicted.add_argument("--sim", default="build/check/ota.sim.txt")
     predicted.add_argument("--values", default="build/signoff/ia/spec/values.csv")
     predicted.add_argument("--report", default="build/signoff/ia/report.json")
     predicted.add_argument("--design", default="design/ia.toml")
@@ -272,7 +271,8 @@ def main(argv=None):
 
     bound = commands.add_parser("offset-bound", help="compare eq. 3 from the simulated A1 and A3 with eq. 5")
     bound.add_argument("block", choices=["ia"])
-    bound.add_argument("--sim", default="build/check/ota.sim.txt")
+    bound.add_argument("--values", default="build/signoff/ia/spec/values.csv")
+    bound.add_argument("--report", default="build/signoff/ia/report.json")
     bound.add_argument("--sizes", default="build/sizes/ia.sizes.toml")
     bound.add_argument("--design", default="design/ia.toml")
     bound.add_argument("--pending", default="signoff/pending")

@@ -1,10 +1,9 @@
-"""Checks of the sized OTA against its simulation on the extracted netlist."""
+"""Checks of the sized OTA against the sign-off run's bench on the extracted netlist."""
 
 import csv
 import hashlib
 import json
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,30 +20,22 @@ FACTOR = 2.0
 AGREEMENT = 1e-3
 
 PREDICTION_COLUMNS = ("corner", "gbw_hz", "a1", "a3", "a1_over_a3", "supply_ua", "current_na")
-SIM_FIGURES = ("a1_ph2", "a3_ph2", "a1_over_a3", "gbw_ph2", "supply_ua", "bias_na")
 VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
-VALUES_ROWS = ("ota_a1", "ota_gbw")
+VALUES_ROWS = ("ota_a1", "ota_gbw", "ota_a3", "ota_a1_over_a3", "ota_supply", "ota_bias_current")
 SIZES_INPUT = "build/sizes/ia.sizes.toml"
 
-# figure -> (predicted column, simulated figure, unit)
+# figure -> (predicted column, sign-off row, unit)
 FIGURES = {
     "gbw": ("gbw_hz", "ota_gbw", "Hz"),
     "a1": ("a1", "ota_a1", ""),
-    "a3": ("a3", "a3_ph2", ""),
-    "a1_over_a3": ("a1_over_a3", "a1_over_a3", ""),
-    "supply": ("supply_ua", "supply_ua", "uA"),
-    "current": ("current_na", "bias_na", "nA"),
+    "a3": ("a3", "ota_a3", ""),
+    "a1_over_a3": ("a1_over_a3", "ota_a1_over_a3", ""),
+    "supply": ("supply_ua", "ota_supply", "uA"),
+    "current": ("current_na", "ota_bias_current", "nA"),
 }
-
-# The bench's own A1 and GBW and sign-off's ota_a1 and ota_gbw come from the same
-# bench on the same extracted netlist, so a difference means a file left from an older build.
-SAME_RUN = {"a1_ph2": "ota_a1", "gbw_ph2": "ota_gbw"}
 
 PREDICTION_ROW = "lincds:miss:prediction_"
 OFFSET_ROW = "lincds:miss:offset_bound_"
-
-SIM_LINE = re.compile(r"ota ([^\s:]+): (.+)")
-SIM_FIELD = re.compile(r"([A-Za-z_]\w*)=(\S+)")
 
 
 def _text(path, what):
@@ -79,61 +70,6 @@ def _every_corner(table, corners, path, what):
 
 
 # readers
-
-def read_sim(path, corners):
-    lines = {}
-    for number, line in enumerate(_text(path, "OTA bench output").splitlines(), 1):
-        if not line.startswith("ota "):
-            continue
-        where = f"{path}:{number}"
-        match = SIM_LINE.fullmatch(line.rstrip())
-        if not match:
-            raise CheckError(f"{where}: cannot read {line!r}")
-        corner, fields = match.groups()
-        if corner in lines:
-            raise CheckError(f"{where}: corner {corner} is printed a second time")
-        figures = {}
-        for field in fields.split(","):
-            parts = SIM_FIELD.fullmatch(field.strip())
-            if not parts or parts[1] in figures:
-                raise CheckError(f"{where}: cannot read {field.strip()!r} at {corner}")
-            figures[parts[1]] = _number(parts[2], f"{where}: {parts[1]} at {corner}")
-        lines[corner] = figures
-
-    table = {}
-    for corner, figures in _every_corner(lines, corners, path, "ota line").items():
-        missing = [name for name in SIM_FIGURES if name not in figures]
-        if missing:
-            raise CheckError(f"{path}: no {', '.join(missing)} at {corner}")
-        table[corner] = {name: _positive(figures[name], f"{path}: {name} at {corner}") for name in SIM_FIGURES}
-    return table
-
-
-# signoff sim's last line names the netlists it ran
-EXTRACTED = "Not a sign-off. Extracted netlists"
-# The Makefile writes the sha256 of the sizes file it simulated as the first line, so a
-# sim file made from other sizes shows there.
-SIZES_LINE = re.compile(r"sizes sha256 ([0-9a-f]{64})")
-
-
-def read_extracted_sim(path, corners, sizes_path):
-    """The bench's figures, refused unless signoff sim ran them on the extracted netlist
-    of the sizes file."""
-    sim = read_sim(path, corners)
-    lines = _text(path, "OTA bench output").splitlines()
-    if not any(line.startswith(EXTRACTED) for line in lines):
-        raise CheckError(f"{path}: signoff sim did not say that it ran the extracted netlists "
-                         f"(no line starting {EXTRACTED!r})")
-    stamp = SIZES_LINE.fullmatch(lines[0].strip()) if lines else None
-    if not stamp:
-        raise CheckError(f"{path}: the first line does not give the sha256 of the sizes it ran")
-    sizes = Path(sizes_path)
-    if not sizes.is_file():
-        raise CheckError(f"{sizes}: sizes file not found")
-    if hashlib.sha256(sizes.read_bytes()).hexdigest() != stamp[1]:
-        raise CheckError(f"{path}: it ran other sizes than {sizes}; the two come from different builds")
-    return sim
-
 
 def read_predictions(path, corners):
     lines = _text(path, "predictions file").splitlines()
@@ -181,7 +117,7 @@ def read_values(path, corners):
     except csv.Error as reason:
         raise CheckError(f"{path}: not valid CSV ({reason})") from None
 
-    table = _every_corner(table, corners, path, "ota_a1 or ota_gbw")
+    table = _every_corner(table, corners, path, "OTA row")
     for corner, values in table.items():
         missing = [name for name in VALUES_ROWS if name not in values]
         if missing:
@@ -267,25 +203,12 @@ def largest(comparisons):
     return max(comparisons, key=lambda comparison: abs(comparison.deviation))
 
 
-def predictions(predictions_path, sizes_path, sim_path, values_path, report_path, corners):
+def predictions(predictions_path, sizes_path, values_path, report_path, corners):
     check_report(report_path, sizes_path)
     predicted = read_predictions(predictions_path, corners)
-    sim = read_extracted_sim(sim_path, corners, sizes_path)
     values = read_values(values_path, corners)
-
-    for corner in corners:
-        for name, row in SAME_RUN.items():
-            if abs(sim[corner][name] / values[corner][row] - 1) > AGREEMENT:
-                raise CheckError(f"{sim_path} gives {name} = {sim[corner][name]:.6g} at {corner}, but "
-                                 f"{values_path} gives {row} = {values[corner][row]:.6g}; the two come "
-                                 f"from different builds")
-
-    comparisons = []
-    for corner in corners:
-        simulated = {**sim[corner], **values[corner]}
-        for figure, (column, source, _) in FIGURES.items():
-            comparisons.append(Comparison(corner, figure, predicted[corner][column], simulated[source]))
-    return comparisons
+    return [Comparison(corner, figure, predicted[corner][column], values[corner][row])
+            for corner in corners for figure, (column, row, _) in FIGURES.items()]
 
 
 # offset bound
@@ -321,10 +244,11 @@ def offset_bound(corner, a1, a3, gain, offset_main, feedthrough_aux):
                        equations.offset_bound(a1, offset_main, feedthrough_aux))
 
 
-def offset_bounds(sim_path, design, sizes_path):
+def offset_bounds(values_path, report_path, design, sizes_path):
     corners = [corner.name for corner in design.ci_corners]
-    sim = read_extracted_sim(sim_path, corners, sizes_path)
-    return [offset_bound(corner, sim[corner]["a1_ph2"], sim[corner]["a3_ph2"], design.gain,
+    check_report(report_path, sizes_path)
+    values = read_values(values_path, corners)
+    return [offset_bound(corner, values[corner]["ota_a1"], values[corner]["ota_a3"], design.gain,
                          design["offsets.main_mv"], design["offsets.aux_feedthrough_mv"])
             for corner in corners]
 

@@ -1,5 +1,6 @@
 """Operating points of single transistors from the gm/ID tables: saturated, triode and off."""
 
+import bisect
 import functools
 import math
 
@@ -46,8 +47,10 @@ def current_at(table, l, w, vgs, vds, vsb, notes, what):
     vds = clamp(vds, table.drain_voltages[0], table.drain_voltages[-1], notes, f"{what} VDS")
     vsb = clamp(vsb, table.body_biases[0], table.body_biases[-1], notes, f"{what} VSB")
     vgs = clamp(vgs, table.gate_voltages[0], table.gate_voltages[-1], notes, f"{what} VGS")
-    curve = table.curve(l, vds, vsb)
-    return w * math.exp(np.interp(vgs, curve["vgs"], np.log(curve["id_w"])))
+    gates = table.gate_voltages.tolist()
+    points = _grid_points(gates, vgs)
+    logs = np.log(table.at_gates("id_w", points, l, vds, vsb)).tolist()
+    return w * math.exp(_line(gates, points, logs, vgs))
 
 
 @functools.lru_cache(maxsize=512)
@@ -64,6 +67,15 @@ def _linear_region(table, l, vsb):
     return surface, surface.derivative()
 
 
+@functools.lru_cache(maxsize=512)
+def _origin_slope(table, l, vsb):
+    """gds/W at VDS = 0 on the table's VGS grid. The monotone cubic of _linear_region takes
+    its slope at the origin from the first two steps alone, so only they are interpolated."""
+    drains = np.concatenate([[0.0], table.drain_voltages[:2]])
+    rows = [np.zeros_like(table.gate_voltages)] + [table.curve(l, vds, vsb)["id_w"] for vds in drains[1:]]
+    return PchipInterpolator(drains, np.stack(rows), axis=0).derivative()(0.0)
+
+
 def _columns(table, l, vds, vsb):
     """ID/W, gm/W and gds/W over the VGS grid at one VDS."""
     surface, slope = _linear_region(table, float(l), float(vsb))
@@ -76,6 +88,53 @@ def _at_gate(table, values, vgs):
     return float(np.interp(vgs, table.gate_voltages, values))
 
 
+def _grid_points(gates, vgs):
+    """The VGS grid points that np.interp reads at a vgs within the grid: the one it sits on,
+    or the two around it."""
+    if vgs == gates[-1]:
+        return [len(gates) - 1]
+    below = bisect.bisect_right(gates, vgs) - 1
+    return [below] if gates[below] == vgs else [below, below + 1]
+
+
+def _line(gates, points, values, vgs):
+    """np.interp at vgs from the values at its grid points, in the same steps."""
+    if len(points) == 1:
+        return values[0]
+    below, above = points
+    slope = (values[1] - values[0]) / (gates[above] - gates[below])
+    return slope * (vgs - gates[below]) + values[0]
+
+
+def _gate_column(table, surface, vgs):
+    """ID/W against VDS at one VGS: the surface's grid columns beside vgs, each a cubic in
+    VDS, and linear in log ID/W between them.
+
+    The bisection in triode asks for 40 points, and a call into scipy costs far more than
+    the arithmetic, so the cubics are worked here in plain floats. Each takes the steps of
+    PPoly in the same order, which keeps the results to the last bit."""
+    gates = table.gate_voltages.tolist()
+    breaks = surface.x.tolist()
+    points = _grid_points(gates, vgs)
+    # per grid point and VDS interval, the coefficients from the constant term up
+    pieces = [surface.c[::-1, :, point].T.tolist() for point in points]
+
+    def current(column, vds):
+        interval = len(breaks) - 2 if vds == breaks[-1] else bisect.bisect_right(breaks, vds) - 1
+        step = vds - breaks[interval]
+        value, power = 0.0, 1.0
+        for coefficient in column[interval]:
+            value = value + coefficient * power
+            power = power * step
+        return max(value, 1e-30)
+
+    def carried(vds):
+        logs = np.log([current(column, vds) for column in pieces]).tolist()
+        return math.exp(_line(gates, points, logs, vgs))
+
+    return carried
+
+
 def triode(table, l, w, current, vgs, vsb, notes, what):
     """VDS, gm and gds of a device with its gate at vgs carrying current, in the linear region."""
     vsb = clamp(vsb, table.body_biases[0], table.body_biases[-1], notes, f"{what} VSB")
@@ -83,10 +142,7 @@ def triode(table, l, w, current, vgs, vsb, notes, what):
     target = current / w
 
     surface, _ = _linear_region(table, float(l), float(vsb))
-
-    def carried(vds):
-        id_w = np.maximum(surface(vds), 1e-30)
-        return math.exp(_at_gate(table, np.log(id_w), vgs))
+    carried = _gate_column(table, surface, vgs)
 
     low, high = 0.0, float(table.drain_voltages[-1])
     if target >= carried(high):
@@ -132,8 +188,7 @@ def on_resistance(table, l, w, vgs, vsb, notes, what):
     """Channel resistance (ohm) at VDS = 0."""
     vsb = clamp(vsb, table.body_biases[0], table.body_biases[-1], notes, f"{what} VSB")
     vgs = clamp(vgs, table.gate_voltages[0], table.gate_voltages[-1], notes, f"{what} VGS")
-    _, _, gds_w = _columns(table, l, 0.0, vsb)
-    conductance = _at_gate(table, gds_w, vgs)
+    conductance = _at_gate(table, _origin_slope(table, float(l), float(vsb)), vgs)
     if conductance <= 0:
         raise DeviceError(f"{what}: no conduction at VGS = {vgs:.3f} V")
     return 1.0 / (w * conductance)

@@ -1,5 +1,7 @@
 """gm/ID tables of the kit's transistors: names, reading and lookup."""
 
+import bisect
+import functools
 import gzip
 import itertools
 import math
@@ -7,7 +9,6 @@ from pathlib import Path
 
 import numpy as np
 import pandas as pd
-from scipy.interpolate import RegularGridInterpolator
 
 from lincds import pdk
 from lincds.units import positive_number, thermal_voltage
@@ -149,10 +150,12 @@ class Table:
         if len(frame) != math.prod(shape):
             raise TableError(f"{source}: {len(frame)} rows do not fill the grid of "
                              f"{' x '.join(map(str, shape))} points")
-        frame = frame.sort_values(list(GRID))
-        mesh = np.meshgrid(*axes, indexing="ij")
+        mesh = [grid.ravel() for grid in np.meshgrid(*axes, indexing="ij")]
+        # tables are written in grid order, so only a table from elsewhere needs the sort
+        if not all(np.array_equal(frame[name].to_numpy(), grid) for name, grid in zip(GRID, mesh)):
+            frame = frame.sort_values(list(GRID))
         for name, grid in zip(GRID, mesh):
-            if not np.array_equal(frame[name].to_numpy(), grid.ravel()):
+            if not np.array_equal(frame[name].to_numpy(), grid):
                 raise TableError(f"{source}: column {name} does not form a full grid")
         self.lengths, self.body_biases, self.drain_voltages, self.gate_voltages = axes
         for name, axis, least in zip(GRID, axes, (2, 2, 2, 3)):
@@ -165,45 +168,71 @@ class Table:
                 raise TableError(f"{source}: {name} must be positive in every row")
             layers.append(np.log(values) if name in LOG_QUANTITIES else values)
         self._values = np.stack(layers, axis=-1)
-        # lengths on a log scale, since ID/W goes as 1/L
-        self._axes = (np.log(self.lengths), self.body_biases, self.drain_voltages)
-        self._interpolate = RegularGridInterpolator(self._axes, self._values)
+        # the grid curves in a row, L first, then VSB, then VDS
+        self._curves = self._values.reshape(-1, *self._values.shape[3:])
+        self._gate_indices = np.arange(len(self.gate_voltages))
+        # lengths on a log scale, since ID/W goes as 1/L, and plain floats, which are quicker
+        # to search one point at a time
+        self._axes = tuple(axis.tolist() for axis in (np.log(self.lengths), self.body_biases, self.drain_voltages))
         try:
             kit = pdk.load(meta["kit"])
         except pdk.KitError as error:
             raise TableError(f"{source}: {error}") from None
         self._length_edges = np.log(kit.LENGTH_BINS_UM)
         self._grid_only_below = kit.GRID_LENGTHS_ONLY_BELOW_UM
+        self._lengths_met = {}
+        self._references()
+
+    def _references(self):
+        """The peak of gm/ID, n and the current at IC = 1 on every grid curve, which every
+        lookup needs. A curve that never falls to IC = 1 keeps NaN, and a lookup that
+        reaches it fails."""
+        transconductance = self._curves[:, :, QUANTITIES.index("gm_id")]
+        peaks = np.argmax(transconductance, axis=1)
+        top = transconductance[np.arange(len(peaks)), peaks]
+        rows, _, reached = self._cross(self._curves, "gm_id", top * IC_ONE_RATIO, peaks, True)
+        self._peaks = peaks
+        self._slopes = 1.0 / (thermal_voltage(self.meta["temp"]) * top)
+        self._log_current_at_ic1 = np.where(reached, rows[:, QUANTITIES.index("id_w")], np.nan)
 
     def _check_range(self, name, value, axis, unit):
         if not math.isfinite(value) or value < axis[0] - 1e-12 or value > axis[-1] + 1e-12:
             raise TableError(f"{self.source}: {name} = {value:g} {unit} is outside the table "
                              f"({axis[0]:g} to {axis[-1]:g} {unit})")
 
+    def _length(self, l):
+        """log L, checked and within the table, and its stencil. A search meets the same few
+        lengths over and over, so both are kept."""
+        if l not in self._lengths_met:
+            self._check_range("L", l, self.lengths, "um")
+            if l < self._grid_only_below and not np.isclose(self.lengths, l, rtol=1e-9, atol=0).any():
+                short = ", ".join(f"{length:g}" for length in self.lengths if length <= self._grid_only_below)
+                raise TableError(f"{self.source}: L = {l:g} um lies between grid lengths below "
+                                 f"{self._grid_only_below:g} um, where the model moves too fast to "
+                                 f"interpolate (use {short} um)")
+            axis = self._axes[0]
+            log_length = min(max(math.log(l), axis[0]), axis[-1])
+            self._lengths_met[l] = log_length, self._stencil(log_length, axis, 3, self._length_edges)
+        return self._lengths_met[l]
+
     def _coordinates(self, l, vds, vsb):
-        self._check_range("L", l, self.lengths, "um")
-        if l < self._grid_only_below and not np.isclose(self.lengths, l, rtol=1e-9, atol=0).any():
-            short = ", ".join(f"{length:g}" for length in self.lengths if length <= self._grid_only_below)
-            raise TableError(f"{self.source}: L = {l:g} um lies between grid lengths below "
-                             f"{self._grid_only_below:g} um, where the model moves too fast to "
-                             f"interpolate (use {short} um)")
+        log_length, _ = self._length(l)
         self._check_range("VDS", vds, self.drain_voltages, "V")
         self._check_range("VSB", vsb, self.body_biases, "V")
-        return [min(max(value, axis[0]), axis[-1])
-                for value, axis in zip((math.log(l), vsb, vds), self._axes)]
+        return [log_length] + [min(max(value, axis[0]), axis[-1]) for value, axis in zip((vsb, vds), self._axes[1:])]
 
     @staticmethod
     def _stencil(value, axis, points, edges=None):
         """Lagrange weights of the grid points nearest to value, points of them at most, within
         the pair of edges that holds value."""
-        below = min(int(np.searchsorted(axis, value, side="right")) - 1, len(axis) - 2)
+        below = min(bisect.bisect_right(axis, value) - 1, len(axis) - 2)
         low, high = 0, len(axis) - 1
         if edges is not None:
             inside = [i for i in range(len(edges) - 1) if edges[i] <= axis[below] < edges[i + 1]]
             if inside:
                 start, end = edges[inside[0]], edges[inside[0] + 1]
-                low = int(np.searchsorted(axis, start - 1e-9))
-                high = int(np.searchsorted(axis, end + 1e-9)) - 1
+                low = bisect.bisect_left(axis, start - 1e-9)
+                high = bisect.bisect_left(axis, end + 1e-9) - 1
         first, last = below, below + 1
         while last - first + 1 < points and (first > low or last < high):
             if first == low:
@@ -224,55 +253,84 @@ class Table:
         return result
 
     def _neighbours(self, l, vds, vsb):
-        """Grid curves around a point and their weights: quadratic in L and VSB, linear in VDS."""
-        stencils = [self._stencil(value, axis, points, edges) for value, axis, points, edges
-                    in zip(self._coordinates(l, vds, vsb), self._axes, (3, 3, 2), (self._length_edges, None, None))]
-        return [((i, j, k), wi * wj * wk) for (i, wi), (j, wj), (k, wk) in itertools.product(*stencils)]
+        """Grid curves around a point, by their places in _curves, and their weights:
+        quadratic in L and VSB, linear in VDS."""
+        _, vsb, vds = self._coordinates(l, vds, vsb)
+        stencils = [self._length(l)[1], self._stencil(vsb, self._axes[1], 3), self._stencil(vds, self._axes[2], 2)]
+        _, biases, drains = self._values.shape[:3]
+        places, weights = [], []
+        for (i, wi), (j, wj), (k, wk) in itertools.product(*stencils):
+            places.append((i * biases + j) * drains + k)
+            weights.append(wi * wj * wk)
+        return np.array(places), np.array(weights)
+
+    def _corners(self, l, vds, vsb):
+        """The eight grid curves around a point, linear between grid points in log L, VSB
+        and VDS, and their weights. They come in the order in which RegularGridInterpolator,
+        which this replaces, sums them, so that the sizes stay the same to the last bit."""
+        sides = []
+        for value, axis in zip(self._coordinates(l, vds, vsb), self._axes):
+            below = min(bisect.bisect_right(axis, value) - 1, len(axis) - 2)
+            fraction = (value - axis[below]) / (axis[below + 1] - axis[below])
+            sides.append(((below, 1 - fraction), (below + 1, fraction)))
+        return [((i, j, k), 1.0 * wi * wj * wk) for (i, wi), (j, wj), (k, wk) in itertools.product(*sides)]
 
     def curve(self, l, vds, vsb=0.0):
         """Every quantity against VGS at one L, VDS and VSB, interpolated between grid points."""
-        curve = self._interpolate([self._coordinates(l, vds, vsb)])[0]
+        curve = sum(self._values[corner] * weight for corner, weight in self._corners(l, vds, vsb))
         result = {"vgs": self.gate_voltages.copy()}
         for index, name in enumerate(QUANTITIES):
             values = curve[:, index]
             result[name] = np.exp(values) if name in LOG_QUANTITIES else values.copy()
         return result
 
-    def _cross(self, curve, column, target, start, falling, what):
-        """The first point after start where the column reaches target, by linear interpolation."""
+    def at_gates(self, name, gates, l, vds, vsb=0.0):
+        """One quantity of curve() at a few of its VGS grid points, given by index, without
+        the rest of the curve."""
+        index = QUANTITIES.index(name)
+        corners = self._corners(l, vds, vsb)
+        blend = np.array([sum(self._values[corner + (gate, index)] * weight for corner, weight in corners)
+                          for gate in gates])
+        return np.exp(blend) if name in LOG_QUANTITIES else blend
+
+    def _cross(self, curves, column, targets, starts, falling):
+        """Where each curve first reaches its target at or after its start, by linear
+        interpolation between grid points: the quantities there, VGS, and whether the
+        curve got there at all."""
+        column = QUANTITIES.index(column)
+        values = curves[:, :, column]
+        rows = np.arange(len(curves))
+        first = values[rows, starts]
+        passed = values <= targets[:, None] if falling else values >= targets[:, None]
+        passed &= self._gate_indices >= starts[:, None]
+        reach = np.argmax(passed, axis=1)
+        reached = passed[rows, reach] & ~((first < targets) if falling else (first > targets))
+
+        below = np.maximum(reach - 1, 0)
+        low, high = curves[rows, below], curves[rows, below + 1]
+        gates = self.gate_voltages
+        # a curve that never gets there may divide by zero, and is dropped by the caller
+        with np.errstate(divide="ignore", invalid="ignore"):
+            fraction = (targets - low[:, column]) / (high[:, column] - low[:, column])
+            crossed = low + fraction[:, None] * (high - low)
+            gate = gates[below] + fraction * (gates[below + 1] - gates[below])
+
+        # a curve that starts right on its target
+        exact = reach == starts
+        if exact.any():
+            crossed[exact] = curves[rows[exact], reach[exact]]
+            gate[exact] = gates[reach[exact]]
+        return crossed, gate, reached
+
+    def _beyond(self, curve, column, target, start, falling, what):
+        """Why one curve never reaches its target."""
         values = curve[start:, QUANTITIES.index(column)]
         show = math.exp if column in LOG_QUANTITIES else float
         if (values[0] < target) if falling else (values[0] > target):
-            raise TableError(f"{self.source}: {what} is beyond the table, which starts at "
-                             f"{show(values[0]):.4g} at this L, VDS and VSB")
-        passed = values <= target if falling else values >= target
-        if not passed.any():
-            end = values.min() if falling else values.max()
-            raise TableError(f"{self.source}: {what} is beyond the table, which ends at "
-                             f"{show(end):.4g} at this L, VDS and VSB")
-        k = int(np.argmax(passed))
-        if k == 0:
-            return curve[start].copy(), float(self.gate_voltages[start])
-        below = start + k - 1
-        fraction = (target - values[k - 1]) / (values[k] - values[k - 1])
-        row = curve[below] + fraction * (curve[below + 1] - curve[below])
-        step = self.gate_voltages[below + 1] - self.gate_voltages[below]
-        return row, float(self.gate_voltages[below] + fraction * step)
-
-    def _point(self, curve, name, value):
-        """The bias on one grid curve: transformed quantities, VGS, log IC and n."""
-        transconductance = curve[:, QUANTITIES.index("gm_id")]
-        peak = int(np.argmax(transconductance))
-        slope = 1.0 / (thermal_voltage(self.meta["temp"]) * transconductance[peak])
-        reference, _ = self._cross(curve, "gm_id", transconductance[peak] * IC_ONE_RATIO, peak, True, "IC = 1")
-        log_current_at_ic1 = reference[QUANTITIES.index("id_w")]
-        if name == "gm_id":
-            row, vgs = self._cross(curve, "gm_id", value, peak, True, f"gm/ID = {value:g} /V")
-        elif name == "id_w":
-            row, vgs = self._cross(curve, "id_w", math.log(value), 0, False, f"ID/W = {value:g} A/um")
-        else:
-            row, vgs = self._cross(curve, "id_w", math.log(value) + log_current_at_ic1, 0, False, f"IC = {value:g}")
-        return np.concatenate([row, [vgs, row[QUANTITIES.index("id_w")] - log_current_at_ic1, slope]])
+            return (f"{self.source}: {what} is beyond the table, which starts at "
+                    f"{show(values[0]):.4g} at this L, VDS and VSB")
+        end = values.min() if falling else values.max()
+        return f"{self.source}: {what} is beyond the table, which ends at {show(end):.4g} at this L, VDS and VSB"
 
     def lookup(self, l, vds, vsb=0.0, *, gm_id=None, ic=None, id_w=None):
         """The bias point at one L, VDS and VSB given exactly one of gm/ID, IC or ID/W.
@@ -292,13 +350,46 @@ class Table:
         if not positive_number(value):
             raise TableError(f"{name} must be a positive number, got {value!r}")
         value = float(value)
-        blend = sum(weight * self._point(self._values[index], name, value)
-                    for index, weight in self._neighbours(l, vds, vsb))
+        blend = self._bias_point(l, vds, vsb, name, value).tolist()
         result = {"l_um": l, "vds": vds, "vsb": vsb}
         for index, quantity in enumerate(QUANTITIES):
-            result[quantity] = float(math.exp(blend[index]) if quantity in LOG_QUANTITIES else blend[index])
+            result[quantity] = math.exp(blend[index]) if quantity in LOG_QUANTITIES else blend[index]
         count = len(QUANTITIES)
-        result["vgs"] = float(blend[count])
-        result["ic"] = float(math.exp(blend[count + 1]))
-        result["n"] = float(blend[count + 2])
+        result["vgs"] = blend[count]
+        result["ic"] = math.exp(blend[count + 1])
+        result["n"] = blend[count + 2]
         return result
+
+    # A search asks for the same point many times over, from fixed-point loops and from
+    # candidates that share a bias, so the latest points are kept.
+    @functools.lru_cache(maxsize=65536)
+    def _bias_point(self, l, vds, vsb, name, value):
+        """The quantities (logarithms where the table keeps them), VGS, log IC and n, found
+        on every neighbouring grid curve at once and blended."""
+        places, weights = self._neighbours(l, vds, vsb)
+        curves = self._curves[places]
+        peaks, reference = self._peaks[places], self._log_current_at_ic1[places]
+        count = len(curves)
+        if name == "gm_id":
+            column, targets, starts, falling = "gm_id", np.full(count, value), peaks, True
+        elif name == "id_w":
+            column, targets, starts, falling = "id_w", np.full(count, math.log(value)), np.zeros(count, int), False
+        else:
+            column, targets, starts, falling = "id_w", math.log(value) + reference, np.zeros(count, int), False
+        rows, gate, reached = self._cross(curves, column, targets, starts, falling)
+
+        # the first curve that fails, and on it IC = 1 before the target
+        missing = np.isnan(reference)
+        failed = missing | ~reached
+        if failed.any():
+            first = int(np.argmax(failed))
+            if missing[first]:
+                top = curves[first, peaks[first], QUANTITIES.index("gm_id")]
+                raise TableError(self._beyond(curves[first], "gm_id", top * IC_ONE_RATIO, peaks[first], True,
+                                              "IC = 1"))
+            what = {"gm_id": f"gm/ID = {value:g} /V", "id_w": f"ID/W = {value:g} A/um", "ic": f"IC = {value:g}"}[name]
+            raise TableError(self._beyond(curves[first], column, targets[first], starts[first], falling, what))
+
+        points = np.column_stack([rows, gate, rows[:, QUANTITIES.index("id_w")] - reference, self._slopes[places]])
+        # the rows are added in order from zero, as a sum over the curves one at a time would be
+        return np.sum(weights[:, None] * points, axis=0, initial=0.0)

@@ -230,7 +230,13 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
-def build(outdir, kit_name="sky130", jobs=None, log=print):
+# Python buffers stdout when it is not a terminal, so a CI log would show the
+# progress only at the end.
+def progress(line):
+    print(line, flush=True)
+
+
+def build(outdir, kit_name="sky130", jobs=None, log=progress):
     """Every table of the kit, in parallel; all of them or none are left in outdir."""
     try:
         kit = pdk.load(kit_name)

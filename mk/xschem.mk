@@ -10,7 +10,8 @@ XSCHEM = mkdir -p $$HOME/.xschem && xschem --rcfile xschem/xschemrc -n -s -q -x 
 
 NETLISTS := build/netlists/ota.spice build/netlists/bias_core.spice build/netlists/bias_startup.spice \
 	build/netlists/bias.spice build/netlists/bootstrap_switch.spice \
-	build/benches/ota_ac.spice build/benches/bias_startup.spice build/benches/bootstrap_switch.spice
+	build/benches/ota_ac.spice build/benches/ota_window.spice build/benches/bias_startup.spice \
+	build/benches/bootstrap_switch.spice
 
 netlist: $(NETLISTS)
 
@@ -40,6 +41,10 @@ build/netlists/bias.spice: xschem/bias.sch xschem/bias.sym xschem/bias_core.sym 
 
 # benches
 build/benches/ota_ac.spice: xschem/ota_ac.sch xschem/ota.sym xschem/bias.sym xschem/xschemrc $(SIZES_TCL)
+	mkdir -p $(dir $@)
+	$(call XSCHEM,)
+
+build/benches/ota_window.spice: xschem/ota_window_tb.sch xschem/ota.sym xschem/bias.sym xschem/xschemrc $(SIZES_TCL)
 	mkdir -p $(dir $@)
 	$(call XSCHEM,)
 

@@ -15,7 +15,6 @@ CORNERS = ["tt", "ss_1v62_125c", "sf_1v62_m40c", "fs_1v62_m40c", "ff_1v98_125c"]
 
 PREDICTIONS = CASES / "ia.predictions.csv"
 SIZES = FIXTURES / "ia.sizes.toml"
-SIM = FIXTURES / "ota.sim.txt"
 CAPTURED_DESIGN = CASES / "ia_captured.design.toml"
 VALUES = FIXTURES / "values.csv"
 REPORT = FIXTURES / "report.json"
@@ -121,49 +120,16 @@ def test_largest_ratio_in_both_orders(order):
     assert check.largest_ratio(pair if order == 0 else pair[::-1]).corner == "ss"
 
 
-# simulated figures
-
-def test_sim_file_reads():
-    sim = check.read_sim(SIM, CORNERS)
-    assert list(sim) == CORNERS
-    assert sim["tt"]["a3_ph2"] == 3940.1
-    assert sim["ff_1v98_125c"]["gbw_ph2"] == 8.7553e5
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("\nota ff_1v98_125c:", "\nbench ff_1v98_125c:", "no ota line at ff_1v98_125c"),
-    (", a3_ph2=3940.1", "", "no a3_ph2 at tt"),
-    ("ota tt: vrefi", "ota tt vrefi", "cannot read 'ota tt vrefi"),
-    ("a3_ph2=3940.1", "a3_ph2=3940.1x", r"a3_ph2 at tt: '3940.1x' is not a number"),
-    ("vrefi_min=0\n", "vrefi_min=zero\n", r"vrefi_min at tt: 'zero' is not a number"),
-    (", tail_vsd=0.5234", ",, tail_vsd=0.5234", "cannot read '' at tt"),
-    ("a3_ph2=3940.1", "a3_ph2 = 3940.1", "cannot read 'a3_ph2 = 3940.1' at tt"),
-    ("row ota_a1", "ota tt: a1_ph2=1\nrow ota_a1", "corner tt is printed a second time"),
-    ("a3_ph2=3940.1", "a3_ph2=0", "a3_ph2 at tt: 0.0 is not a positive number"),
-    ("a3_ph2=3940.1", "a3_ph2=-3940.1", "a3_ph2 at tt: -3940.1 is not a positive number"),
-    ("a3_ph2=3940.1", "a3_ph2=nan", "a3_ph2 at tt: nan is not a positive number"),
-    ("a3_ph2=3940.1", "a3_ph2=inf", "a3_ph2 at tt: inf is not a positive number"),
-])
-def test_bad_sim_files_fail(tmp_path, old, new, message):
-    with pytest.raises(check.CheckError, match=message):
-        check.read_sim(edited(tmp_path, SIM, old, new), CORNERS)
-
-
-def test_missing_sim_file_fails(tmp_path):
-    with pytest.raises(check.CheckError, match="OTA bench output not found"):
-        check.read_sim(tmp_path / "ota.sim.txt", CORNERS)
-
-
 # predictions, values and report
 
 @pytest.mark.parametrize("old, new, message", [
     ("supply_ua,current_na", "supply_ua", "expected the header"),
-    ("\ntt,719000,54895,", "\ntt,719000,", "cannot read the row 'tt,719000,4123"),
+    ("\ntt,611284,39089.2,", "\ntt,611284,", "cannot read the row 'tt,611284,1655"),
     ("\nff_1v98_125c,", "\nff_1v98_125c_x,", "no prediction at ff_1v98_125c"),
     ("\nss_1v62_m40c,", "\ntt,", "corner tt appears a second time"),
-    ("719000", "719 kHz", "gbw_hz at tt: '719 kHz' is not a number"),
-    ("719000", "0", "gbw_hz at tt: '0' is not a positive number"),
-    ("719000", "nan", "gbw_hz at tt: 'nan' is not a positive number"),
+    ("611284", "611 kHz", "gbw_hz at tt: '611 kHz' is not a number"),
+    ("611284", "0", "gbw_hz at tt: '0' is not a positive number"),
+    ("611284", "nan", "gbw_hz at tt: 'nan' is not a positive number"),
 ])
 def test_bad_predictions_fail(tmp_path, old, new, message):
     with pytest.raises(check.CheckError, match=message):
@@ -175,19 +141,35 @@ def test_missing_predictions_fail(tmp_path):
         check.read_predictions(tmp_path / "ia.predictions.csv", CORNERS)
 
 
+def test_values_read_the_rows_of_the_ota_bench():
+    values = check.read_values(VALUES, CORNERS)
+    assert list(values) == CORNERS
+    assert values["tt"] == {"ota_a1": 37610.82, "ota_gbw": 591122.4, "ota_a3": 1671.432,
+                            "ota_a1_over_a3": 22.50216, "ota_supply": 1.5513779262,
+                            "ota_bias_current": 196.20472099}
+
+
 @pytest.mark.parametrize("old, new, message", [
-    ("ota_gbw,tt,686613.6,Hz,layout", "ota_gbw,tt,686613.6,Hz,schematic",
+    ("ota_gbw,tt,591122.4,Hz,layout", "ota_gbw,tt,591122.4,Hz,schematic",
      "ota_gbw at tt comes from the 'schematic' netlist, not the extracted layout"),
-    ("ota_a1,fs_1v62_m40c,67721.29,,layout\n", "", "no ota_a1 at fs_1v62_m40c"),
-    ("67721.29", "67721.29.1", "ota_a1 at fs_1v62_m40c: '67721.29.1' is not a number"),
-    ("ota_a1,tt,51767.65,,layout", "ota_a1,tt,51767.65,,layout\nota_a1,tt,51767.65,,layout",
+    ("ota_a1,fs_1v62_m40c,25967.92,,layout\n", "", "no ota_a1 at fs_1v62_m40c"),
+    ("ota_a3,fs_1v62_m40c,1039.711,,layout\n", "", "no ota_a3 at fs_1v62_m40c"),
+    ("ota_bias_current,ff_1v98_125c,283.73339781,nA,layout\n", "", "no ota_bias_current at ff_1v98_125c"),
+    ("25967.92", "25967.92.1", "ota_a1 at fs_1v62_m40c: '25967.92.1' is not a number"),
+    ("1.5513779262", "-1.5513779262", "ota_supply at tt: '-1.5513779262' is not a positive number"),
+    ("ota_a1,tt,37610.82,,layout", "ota_a1,tt,37610.82,,layout\nota_a1,tt,37610.82,,layout",
      "ota_a1 at tt appears a second time"),
-    ("ota_a1,tt,51767.65,,layout", "ota_a1,tt,51767.65,layout", "cannot read the row of ota_a1"),
+    ("ota_a1,tt,37610.82,,layout", "ota_a1,tt,37610.82,layout", "cannot read the row of ota_a1"),
     ("row,where,value,unit,netlist", "row,where,value,unit", "expected the columns"),
 ])
 def test_bad_values_fail(tmp_path, old, new, message):
     with pytest.raises(check.CheckError, match=message):
         check.read_values(edited(tmp_path, VALUES, old, new), CORNERS)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(check.CheckError, match="sign-off values not found"):
+        check.read_values(tmp_path / "values.csv", CORNERS)
 
 
 def write_report(tmp_path, change):
@@ -205,7 +187,7 @@ def test_report_of_these_sizes_passes(tmp_path):
 
 def test_report_of_other_sizes_fails(tmp_path):
     sizes = tmp_path / "ia.sizes.toml"
-    sizes.write_text(SIZES.read_text().replace("bias_current_na = 266.99", "bias_current_na = 267.5"))
+    sizes.write_text(SIZES.read_text().replace("bias_current_na = 196.999", "bias_current_na = 197.5"))
     with pytest.raises(check.CheckError, match="made from other sizes"):
         check.check_report(REPORT, sizes)
 
@@ -227,21 +209,6 @@ def test_garbled_or_missing_report_fails(tmp_path):
         check.check_report(tmp_path / "none.json", SIZES)
     with pytest.raises(check.CheckError, match="sizes file not found"):
         check.check_report(REPORT, tmp_path / "ia.sizes.toml")
-
-
-@pytest.mark.parametrize("old, new, passes", [
-    ("a1_ph2=51768", "a1_ph2=51818.9", True),
-    ("a1_ph2=51768", "a1_ph2=51820", False),
-    ("gbw_ph2=6.8661e+05", "gbw_ph2=685928", True),
-    ("gbw_ph2=6.8661e+05", "gbw_ph2=685926", False),
-])
-def test_sim_and_values_agree_to_a_thousandth(tmp_path, old, new, passes):
-    sim = edited(tmp_path, SIM, old, new)
-    if passes:
-        assert len(check.predictions(PREDICTIONS, SIZES, sim, VALUES, REPORT, CORNERS)) == 30
-    else:
-        with pytest.raises(check.CheckError, match="at tt, but .* the two come from different builds"):
-            check.predictions(PREDICTIONS, SIZES, sim, VALUES, REPORT, CORNERS)
 
 
 # pending rows
@@ -269,46 +236,58 @@ def at_root(monkeypatch):
     monkeypatch.chdir(ROOT)
 
 
-def run_check(tmp_path, rows="", predictions=PREDICTIONS, sim=SIM, values=VALUES, report=REPORT):
-    return main(["check", "ia", "--predictions", str(predictions), "--sizes", str(SIZES), "--sim", str(sim),
+def run_check(tmp_path, rows="", predictions=PREDICTIONS, values=VALUES, report=REPORT):
+    return main(["check", "ia", "--predictions", str(predictions), "--sizes", str(SIZES),
                  "--values", str(values), "--report", str(report), "--pending", str(pending(tmp_path, rows))])
 
 
-def run_offset_bound(tmp_path, rows="", sim=SIM):
-    return main(["offset-bound", "ia", "--sim", str(sim), "--sizes", str(SIZES), "--design", str(CAPTURED_DESIGN),
-                 "--pending", str(pending(tmp_path, rows))])
+def run_offset_bound(tmp_path, rows="", values=VALUES, report=REPORT):
+    return main(["offset-bound", "ia", "--values", str(values), "--report", str(report), "--sizes", str(SIZES),
+                 "--design", str(CAPTURED_DESIGN), "--pending", str(pending(tmp_path, rows))])
+
+
+# A3 raised at two corners, so that eq. 3 passes twice the eq. 5 bound there
+def raised_a3(tmp_path):
+    values = edited(tmp_path, VALUES, "ota_a3,ss_1v62_125c,1946.478,", "ota_a3,ss_1v62_125c,7785.9,")
+    return edited(tmp_path, values, "ota_a3,fs_1v62_m40c,1039.711,", "ota_a3,fs_1v62_m40c,4158.8,")
 
 
 def test_check_passes_on_the_captured_run(at_root, tmp_path, capsys):
     assert run_check(tmp_path) == 0
     out = capsys.readouterr().out
-    assert "tt           gbw         Hz      7.19e+05  6.8661e+05    +4.72 %\n" in out
-    assert "largest deviation of current: -4.17 % at ff_1v98_125c\n" in out
-    assert out.endswith("lincds check ia: 6 figures at 5 corners, largest deviation +8.5 % "
-                        "(gbw at ss_1v62_125c), within 20 %\n")
+    assert "tt           gbw         Hz    6.1128e+05  5.9112e+05    +3.41 %\n" in out
+    assert "largest deviation of current: -3.84 % at ff_1v98_125c\n" in out
+    assert out.endswith("lincds check ia: 6 figures at 5 corners, largest deviation +10.1 % "
+                        "(a1 at fs_1v62_m40c), within 20 %\n")
     assert "MISS" not in out and "listed" not in out
 
 
 def test_check_fails_on_an_unlisted_miss(at_root, tmp_path, capsys):
-    predictions = edited(tmp_path, PREDICTIONS, "tt,719000", "tt,900000")
+    predictions = edited(tmp_path, PREDICTIONS, "tt,611284", "tt,800000")
     assert run_check(tmp_path, predictions=predictions) == 1
     output = capsys.readouterr()
-    assert "+31.08 %  MISS" in output.out
-    assert "lincds: gbw at tt deviates +31.1 % from the simulation, beyond 20 %" in output.err
+    assert "+35.34 %  MISS" in output.out
+    assert "lincds: gbw at tt deviates +35.3 % from the simulation, beyond 20 %" in output.err
+
+
+def test_check_fails_below_the_simulation(at_root, tmp_path, capsys):
+    values = edited(tmp_path, VALUES, "ota_a3,tt,1671.432,", "ota_a3,tt,2100,")
+    assert run_check(tmp_path, values=values) == 1
+    assert "lincds: a3 at tt deviates -21.2 % from the simulation, beyond 20 %" in capsys.readouterr().err
 
 
 def test_listed_miss_passes_the_check(at_root, tmp_path, capsys):
-    predictions = edited(tmp_path, PREDICTIONS, "tt,719000", "tt,900000")
+    predictions = edited(tmp_path, PREDICTIONS, "tt,611284", "tt,800000")
     assert run_check(tmp_path, "lincds:miss:prediction_gbw_tt   a miss planted by the test\n",
                      predictions=predictions) == 0
     out = capsys.readouterr().out
-    assert "+31.08 %  listed" in out and "MISS" not in out
-    assert out.endswith("largest deviation +31.1 % (gbw at tt), 1 listed beyond 20 %\n")
+    assert "+35.34 %  listed" in out and "MISS" not in out
+    assert out.endswith("largest deviation +35.3 % (gbw at tt), 1 listed beyond 20 %\n")
 
 
 @pytest.mark.parametrize("row, message", [
     ("lincds:miss:prediction_a3_tt   a reason",
-     r"lincds:miss:prediction_a3_tt is listed in .*, but a3 at tt deviates only \+4.6 %; drop the row"),
+     r"lincds:miss:prediction_a3_tt is listed in .*, but a3 at tt deviates only -1.0 %; drop the row"),
     ("lincds:miss:prediction_a3_ss_1v62_m40c   a reason", "names no figure at a CI corner; drop the row"),
     ("lincds:miss:prediction_a3_tt", "lincds:miss:prediction_a3_tt gives no reason"),
 ])
@@ -317,96 +296,94 @@ def test_bad_listed_rows_fail_the_check(at_root, tmp_path, capsys, row, message)
     assert re.match("lincds: .*" + message, capsys.readouterr().err)
 
 
-@pytest.mark.parametrize("name", ["predictions", "sim", "values", "report"])
+@pytest.mark.parametrize("name", ["predictions", "values", "report"])
 def test_check_fails_without_an_input(at_root, tmp_path, capsys, name):
     assert run_check(tmp_path, **{name: tmp_path / "none"}) == 1
     assert "not found" in capsys.readouterr().err
 
 
 def test_check_fails_on_values_from_the_schematic(at_root, tmp_path, capsys):
-    values = edited(tmp_path, VALUES, "ota_a1,sf_1v62_m40c,51733.14,,layout", "ota_a1,sf_1v62_m40c,51733.14,,schematic")
+    values = edited(tmp_path, VALUES, "ota_a1,sf_1v62_m40c,25362.29,,layout", "ota_a1,sf_1v62_m40c,25362.29,,schematic")
     assert run_check(tmp_path, values=values) == 1
     assert "not the extracted layout" in capsys.readouterr().err
 
 
-def test_offset_bound_fails_on_the_captured_run(at_root, tmp_path, capsys):
-    assert run_offset_bound(tmp_path) == 1
+def test_check_fails_on_a_run_of_other_sizes(at_root, tmp_path, capsys):
+    report = write_report(tmp_path, lambda report: report["inputs"].update({"build/sizes/ia.sizes.toml": "0" * 64}))
+    assert run_check(tmp_path, report=report) == 1
+    assert "made from other sizes" in capsys.readouterr().err
+
+
+def test_offset_bound_passes_on_the_captured_run(at_root, tmp_path, capsys):
+    assert run_offset_bound(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "tt               37611    1671.4   22.50    13.067    10.313   1.27\n" in out
+    assert out.endswith("lincds offset-bound ia: eq. 3 within twice the eq. 5 bound at 5 of 5 corners, "
+                        "largest ratio 1.36 at ss_1v62_125c\n")
+
+
+def test_offset_bound_fails_above_twice_the_bound(at_root, tmp_path, capsys):
+    assert run_offset_bound(tmp_path, values=raised_a3(tmp_path)) == 1
     output = capsys.readouterr()
-    assert "tt               51768    3940.1   13.14     9.768     6.216   1.57\n" in output.out
-    assert "ss_1v62_125c     37952    6374.3    5.95    19.338     7.259   2.66  MISS\n" in output.out
-    assert output.err == ("lincds: offset bound: at ss_1v62_125c eq. 3 gives 19.3 uV, which is more than twice "
-                          "the eq. 5 bound of 7.3 uV (2.66 times); offset bound: at fs_1v62_m40c eq. 3 gives "
-                          "19.1 uV, which is more than twice the eq. 5 bound of 5.4 uV (3.52 times)\n")
+    assert "ss_1v62_125c     39355    7785.9    5.05    44.230    10.082   4.39  MISS\n" in output.out
+    assert output.err == ("lincds: offset bound: at ss_1v62_125c eq. 3 gives 44.2 uV, which is more than twice "
+                          "the eq. 5 bound of 10.1 uV (4.39 times); offset bound: at fs_1v62_m40c eq. 3 gives "
+                          "36.6 uV, which is more than twice the eq. 5 bound of 12.4 uV (2.95 times)\n")
 
 
 def test_offset_bound_passes_with_both_corners_listed(at_root, tmp_path, capsys):
-    assert run_offset_bound(tmp_path, BOTH_LISTED) == 0
+    assert run_offset_bound(tmp_path, BOTH_LISTED, values=raised_a3(tmp_path)) == 0
     out = capsys.readouterr().out
     assert out.count("  listed\n") == 2 and "MISS" not in out
     assert "is more than twice" not in out
-    assert ("offset bound: at fs_1v62_m40c eq. 3 is 3.52 times the eq. 5 bound, a listed miss "
+    assert ("offset bound: at fs_1v62_m40c eq. 3 is 2.95 times the eq. 5 bound, a listed miss "
             "(lincds:miss:offset_bound_fs_1v62_m40c)\n") in out
     assert out.endswith("lincds offset-bound ia: eq. 3 within twice the eq. 5 bound at 3 of 5 corners, "
-                        "2 listed beyond it, largest ratio 3.52 at fs_1v62_m40c\n")
+                        "2 listed beyond it, largest ratio 4.39 at ss_1v62_125c\n")
 
 
 def test_offset_bound_fails_at_an_unlisted_corner(at_root, tmp_path, capsys):
-    assert run_offset_bound(tmp_path, BOTH_LISTED.splitlines()[1] + "\n") == 1
+    assert run_offset_bound(tmp_path, BOTH_LISTED.splitlines()[1] + "\n", values=raised_a3(tmp_path)) == 1
     err = capsys.readouterr().err
-    assert "at fs_1v62_m40c eq. 3 gives 19.1 uV, which is more than twice the eq. 5 bound" in err
+    assert "at fs_1v62_m40c eq. 3 gives 36.6 uV, which is more than twice the eq. 5 bound" in err
     assert "ss_1v62_125c" not in err
 
 
 @pytest.mark.parametrize("row, message", [
     ("lincds:miss:offset_bound_tt   a reason",
-     "lincds:miss:offset_bound_tt is listed in .*, but eq. 3 at tt is only 1.57 times the eq. 5 bound; drop the row"),
+     "lincds:miss:offset_bound_tt is listed in .*, but eq. 3 at tt is only 1.27 times the eq. 5 bound; drop the row"),
     ("lincds:miss:offset_bound_ss_1v62_m40c   a reason", "names no CI corner; drop the row"),
     ("lincds:miss:offset_bound_tt", "lincds:miss:offset_bound_tt gives no reason"),
 ])
 def test_bad_listed_rows_fail_the_offset_bound(at_root, tmp_path, capsys, row, message):
-    assert run_offset_bound(tmp_path, BOTH_LISTED + row + "\n") == 1
+    assert run_offset_bound(tmp_path, BOTH_LISTED + row + "\n", values=raised_a3(tmp_path)) == 1
     assert re.match("lincds: .*" + message, capsys.readouterr().err)
 
 
-@pytest.mark.parametrize("old, new", [
-    ("\nota fs_1v62_m40c:", "\nbench fs_1v62_m40c:"),
-    ("a3_ph2=3940.1", "a3_ph2=nan"),
-    ("ota tt: vrefi", "ota tt vrefi"),
+@pytest.mark.parametrize("old, new, message", [
+    ("ota_a3,fs_1v62_m40c,1039.711,,layout\n", "", "no ota_a3 at fs_1v62_m40c"),
+    ("1039.711", "nan", "ota_a3 at fs_1v62_m40c: 'nan' is not a positive number"),
+    ("ota_a1,tt,37610.82,,layout", "ota_a1,tt,37610.82,,schematic", "not the extracted layout"),
 ])
-def test_offset_bound_fails_on_a_bad_sim_file(at_root, tmp_path, capsys, old, new):
-    assert run_offset_bound(tmp_path, BOTH_LISTED, sim=edited(tmp_path, SIM, old, new)) == 1
-    assert capsys.readouterr().err.startswith("lincds: ")
+def test_offset_bound_fails_on_bad_values(at_root, tmp_path, capsys, old, new, message):
+    assert run_offset_bound(tmp_path, values=edited(tmp_path, VALUES, old, new)) == 1
+    assert message in capsys.readouterr().err
 
 
-def test_offset_bound_fails_without_a_sim_file(at_root, tmp_path, capsys):
-    assert run_offset_bound(tmp_path, BOTH_LISTED, sim=tmp_path / "none") == 1
-    assert "OTA bench output not found" in capsys.readouterr().err
+@pytest.mark.parametrize("name, message", [("values", "sign-off values not found"),
+                                           ("report", "sign-off report not found")])
+def test_offset_bound_fails_without_an_input(at_root, tmp_path, capsys, name, message):
+    assert run_offset_bound(tmp_path, **{name: tmp_path / "none"}) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_offset_bound_fails_on_a_run_of_other_sizes(at_root, tmp_path, capsys):
+    report = write_report(tmp_path, lambda report: report["inputs"].update({"build/sizes/ia.sizes.toml": "0" * 64}))
+    assert run_offset_bound(tmp_path, report=report) == 1
+    assert "made from other sizes" in capsys.readouterr().err
 
 
 def test_offset_bound_fails_without_a_design_file(at_root, tmp_path, capsys):
     assert main(["offset-bound", "ia", "--design", str(tmp_path / "ia.toml"),
                  "--pending", str(pending(tmp_path, BOTH_LISTED))]) == 1
     assert "design file not found" in capsys.readouterr().err
-
-
-# the bench's output must come from the extracted netlist and the same sizes
-
-@pytest.mark.parametrize("old, new, message", [
-    ("Not a sign-off. Extracted netlists", "Not a sign-off. Schematic of ota", "did not say that it ran the extracted"),
-    ("sizes sha256 21b7", "sizes sha256 31b7", "it ran other sizes than"),
-    ("sizes sha256 21b7", "sizes sha256 21b", "does not give the sha256 of the sizes"),
-    ("sizes sha256 21b7", "ota sizes sha256 21b7", "cannot read"),
-])
-def test_a_sim_of_another_netlist_or_build_fails(at_root, tmp_path, capsys, old, new, message):
-    sim = edited(tmp_path, SIM, old, new)
-    assert run_offset_bound(tmp_path, BOTH_LISTED, sim=sim) == 1
-    assert re.search(message, capsys.readouterr().err)
-    assert run_check(tmp_path, sim=sim) == 1
-    assert re.search(message, capsys.readouterr().err)
-
-
-def test_a_sim_without_the_sizes_line_fails(at_root, tmp_path, capsys):
-    sim = tmp_path / SIM.name
-    sim.write_text("".join(SIM.read_text().splitlines(keepends=True)[1:]))
-    assert run_offset_bound(tmp_path, BOTH_LISTED, sim=sim) == 1
-    assert "does not give the sha256" in capsys.readouterr().err

@@ -1,5 +1,6 @@
 import os
 import stat
+import sys
 
 import numpy as np
 import pytest
@@ -289,3 +290,18 @@ def test_slowest_corner_is_the_least_drive():
     expected = [("nfet_01v8", 1.62, -40, "sf", "ff", "fs")]
     assert tables.slowest(summary) == expected
     assert tables.slowest(summary.iloc[::-1]) == expected
+
+
+def test_progress_is_flushed_line_by_line(monkeypatch):
+    written = []
+
+    class Log:
+        def write(self, text):
+            written.append(text)
+
+        def flush(self):
+            written.append(None)
+
+    monkeypatch.setattr(sys, "stdout", Log())
+    tables.progress("tables: [1/42] nfet_01v8_tt_1v62_125c, 4 widths, 19.2 s")
+    assert written == ["tables: [1/42] nfet_01v8_tt_1v62_125c, 4 widths, 19.2 s", "\n", None]

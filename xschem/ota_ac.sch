@@ -61,7 +61,7 @@ N 1100 -60 1100 -90 {}
 N 1100 -30 1100 -10 {}
 C {devices/lab_pin.sym} 1100 -10 0 1 {name=l19 sig_type=std_logic lab=vref}
 T {xbias is the bias block on its own supply VDD.
-It biases all four OTAs.} 640 -260 0 0 0.4 0.4 {}
+It biases all three OTAs.} 640 -260 0 0 0.4 0.4 {}
 C {devices/vsource.sym} -200 400 0 0 {name=VIP value="dc 0 ac 0.5"}
 N -200 370 -200 350 {}
 C {devices/lab_pin.sym} -200 350 0 0 {name=l28 sig_type=std_logic lab=inp}
@@ -379,37 +379,6 @@ C {devices/lab_pin.sym} 800 1250 0 0 {name=l110 sig_type=std_logic lab=outna}
 N 800 1330 800 1350 {}
 C {devices/lab_pin.sym} 800 1350 0 0 {name=l111 sig_type=std_logic lab=0}
 T {A3, from the auxiliary inputs} -200 1000 0 0 0.4 0.4 {}
-C {devices/vsource.sym} -80 1600 0 0 {name=VCMW value=0}
-N -80 1570 -80 1550 {}
-C {devices/lab_pin.sym} -80 1550 0 0 {name=l112 sig_type=std_logic lab=cmw}
-N -80 1630 -80 1650 {}
-C {devices/lab_pin.sym} -80 1650 0 0 {name=l113 sig_type=std_logic lab=0}
-C {ota.sym} 200 1600 0 0 {name=xotaw}
-N 200 1460 200 1440 {}
-C {devices/lab_pin.sym} 200 1440 0 0 {name=l114 sig_type=std_logic lab=vddc}
-N 200 1740 200 1760 {}
-C {devices/lab_pin.sym} 200 1760 0 0 {name=l115 sig_type=std_logic lab=0}
-N 100 1520 80 1520 {}
-C {devices/lab_pin.sym} 80 1520 0 0 {name=l116 sig_type=std_logic lab=cmw}
-N 100 1540 80 1540 {}
-C {devices/lab_pin.sym} 80 1540 0 0 {name=l117 sig_type=std_logic lab=cmw}
-N 300 1580 320 1580 {}
-C {devices/lab_pin.sym} 320 1580 0 1 {name=l118 sig_type=std_logic lab=outpw}
-N 300 1620 320 1620 {}
-C {devices/lab_pin.sym} 320 1620 0 1 {name=l119 sig_type=std_logic lab=outnw}
-N 100 1580 80 1580 {}
-C {devices/lab_pin.sym} 80 1580 0 0 {name=l120 sig_type=std_logic lab=outpw}
-N 100 1600 80 1600 {}
-C {devices/lab_pin.sym} 80 1600 0 0 {name=l121 sig_type=std_logic lab=outnw}
-N 100 1640 80 1640 {}
-C {devices/lab_pin.sym} 80 1640 0 0 {name=l122 sig_type=std_logic lab=vtri}
-N 100 1660 80 1660 {}
-C {devices/lab_pin.sym} 80 1660 0 0 {name=l123 sig_type=std_logic lab=vbp}
-N 100 1680 80 1680 {}
-C {devices/lab_pin.sym} 80 1680 0 0 {name=l124 sig_type=std_logic lab=vbnc}
-N 100 1700 80 1700 {}
-C {devices/lab_pin.sym} 80 1700 0 0 {name=l125 sig_type=std_logic lab=vbpc}
-T {VREFI window, DC sweep of VCMW with each output on its own auxiliary gate} -200 1400 0 0 0.4 0.4 {}
 C {devices/code_shown.sym} 1300 100 0 0 {name=LIMITS
 only_toplevel=false
 value="tcleval(.csparam output_low = [set ::output_low_mv]e-3
@@ -453,44 +422,4 @@ let above_vtri = supply - output_headroom - (\{$op_plot\}.vtri + phase1)
 let below_vtri = \{$op_plot\}.vtri - phase1 - output_low
 let vtri_margin = (above_vtri + below_vtri - abs(above_vtri - below_vtri)) / 2
 print vtri_margin
-
-* The window edges are taken only where the sweep brackets them. A figure
-* that lies outside 0 V to 1.4 V is left out rather than printed wrong.
-dc vcmw 0 1.4 0.02
-let tail_sd = v(vddc) - v(xotaw.tail)
-let pair_sd1 = v(xotaw.tail) - v(xotaw.d1)
-let pair_sd2 = v(xotaw.tail) - v(xotaw.d2)
-let pair_sd = (pair_sd1 + pair_sd2 - abs(pair_sd1 - pair_sd2)) / 2
-let last = length(tail_sd) - 1
-let found = 0
-if tail_sd[0] lt 0.15
-  echo no VREFI window, the tail is below 0.15 V at 0 V common mode
-else
-  if tail_sd[last] ge 0.15
-    echo vrefi_max lies above the 1.4 V sweep
-  else
-    meas dc vrefi_max when tail_sd=0.15 fall=last
-    let found = found + 1
-  end
-end
-if pair_sd[0] ge 0.15
-  echo vrefi_min = 0
-  let vrefi_min = 0
-  let found = found + 1
-else
-  if pair_sd[last] lt 0.15
-    echo no VREFI window, the input pair is below 0.15 V across the sweep
-  else
-    meas dc vrefi_min when pair_sd=0.15 rise=last
-    let found = found + 1
-  end
-end
-
-* margin of the bias cell's VREFI, only inside a window found at both edges
-if found eq 2
-  let above_min = \{$op_plot\}.vrefi - vrefi_min
-  let below_max = vrefi_max - \{$op_plot\}.vrefi
-  let vrefi_margin = (above_min + below_max - abs(above_min - below_max)) / 2
-  print vrefi_margin
-end
 .endc"}

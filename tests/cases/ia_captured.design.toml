@@ -1,4 +1,4 @@
-# Design inputs of the IA as they stood for the captured OTA run in tests/fixtures (ΔV3 of 0.1 mV).
+# Design inputs of the IA as they stood for the captured OTA run in tests/fixtures.
 
 # The corners come from the specification's own limits files.
 corners = ["signoff/ia.limits.toml", "signoff/ia_pvt.limits.toml"]
@@ -50,10 +50,14 @@ epsilon_phase1 = 0.01
 margin = 1.5
 
 # Expected 3-sigma offsets. The main one holds for input devices of at least
-# pair_area_um2 of gate each (1.4 mV sigma was measured at 20/2 um, 0.1 uA).
+# pair_area_um2 of gate each (1.4 mV sigma was measured at 20/2 um, 0.1 uA). The
+# auxiliary one is the step that a PHI3 switch leaves on 2 pF as it opens, taken whole:
+# the switch bench on the extracted cell gave at most 0.171 mV at the CI corners, then
+# 0.149 mV, and 0.188 mV (-0.376 fC at fs, -40 C) with the cascoded pull-down
+# (doc/switch.rst), and its row holds the bench to this figure.
 [offsets]
 main_mv = 5.0
-aux_feedthrough_mv = 0.1
+aux_feedthrough_mv = 0.2
 phase1_charge_mv = 0.01
 pair_area_um2 = 40.0
 
@@ -66,10 +70,19 @@ vrefi_margin_mv = 50.0
 [supply]
 limit_ua = 10.0
 
+# Bootstrapped switches. The sampling switch, the VREFI switch and the source are in
+# series while a C charges, and must stay under series_max_mohm over the input range
+# with the source unbalance of the stretch row. The boost capacitor is sized for
+# boost_ratio against the gates on the boosted node and boost_parasitic_ff of drains,
+# wells and wiring there, the figure that gives the switch bench's gate drive of 0.902
+# at tt (signoff run signoff/ia.toml, the extracted cell with its well junctions).
 [switches]
 series_max_mohm = 1.5
 source_kohm = 100
 boost_ratio = 0.9
-boost_parasitic_ff = 15
-closing_charge_fc = 155
-closing_level_v = 1.2
+boost_parasitic_ff = 34
+# A switch that closes restarts its BOT and boosted nodes from VSS, and its driving
+# node recharges them: closing_charge_fc at an input of closing_level_v, the switch
+# bench's closing_vtri_fc and VTRI at tt in the same run.
+closing_charge_fc = 91.4
+closing_level_v = 0.739

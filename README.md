@@ -37,11 +37,13 @@ Set up and run the main job (gm/ID tables, sizing, netlists, layout, views and s
 
 Run the tests (the tables, unit tests, the tables' check against a second simulation, then the
 whole build and sign-off, and after it the tool's predictions and the offset-bound check against
-the OTA bench, as CI does):
+the sign-off run's OTA bench, as CI does):
 
     make PYTHON=.venv/bin/python check
 
-CI runs `.ci/run`, which installs what it needs into .venv and then runs the second command.
+CI runs `.ci/run`, which installs what it needs into .venv and then runs the second command,
+with the seconds since its start in front of every line. The unit tests run on two processes
+(pytest-xdist, `TEST_WORKERS=2`), each test module on one of them.
 A test that stands for a listed miss (a lincds:miss row of signoff/pending) is marked as a strict
 expected failure and printed with its row. It fails the run once it starts to pass, and the row
 is then dropped.
@@ -49,7 +51,9 @@ is then dropped.
 The tables alone are `make PYTHON=.venv/bin/python tables` (about 7.5 minutes on 2 cores), and
 `.venv/bin/python -m lincds tables-check --survey build/gmid build/gmid/survey` measures the
 lookup between grid lengths. `make PYTHON=.venv/bin/python sizes` sizes the amplifier into
-build/sizes/ (about two minutes) and prints the sizing report. After a change that moves a size,
+build/sizes/ (about a minute on one core, of which reading the 189 tables takes more than half)
+and prints the sizing report. `make PYTHON=.venv/bin/python bench-sizes` times one such run into
+build/bench/sizes/ and never rebuilds the tables. After a change that moves a size,
 renew the committed record with `cp build/sizes/ia.sizes.toml design/ia.sizes.toml`, or sign-off's
 rebuilt check fails. `make PYTHON=.venv/bin/python predictions offset-bound`, after a sign-off
 run, makes the two checks against the OTA bench. A prediction more than 20 % off or an eq. 3 above
