@@ -59,6 +59,33 @@ rebuilt check fails. `make PYTHON=.venv/bin/python predictions offset-bound`, af
 run, makes the two checks against the OTA bench. A prediction more than 20 % off or an eq. 3 above
 twice eq. 5 fails them unless signoff/pending lists it as a lincds:miss row.
 
+## CI time
+
+CI must end within 60 minutes on a 2-core machine. These are the steps of `.ci/run` on a clean
+clone with an empty HOME, held to two cores with `taskset -c 0,1`, from the seconds that `.ci/run`
+now prints on each line (439bd17), against the same run of e558a9a, whose log gave only some of
+its steps.
+
+| Step | e558a9a | 439bd17 |
+|---|---|---|
+| install into .venv | 29 s | 30 s |
+| gm/ID tables (two workers) | 545 s | 500 s |
+| unit tests | 516 s on one core | 195 s on two processes |
+| tables-check | 290 s for these five rows together | 55 s |
+| sizing (`lincds size ia`) | 120 s | 56 s |
+| netlists, layout and LEF | (above) | 12 s |
+| drc, lvs, pex and lef checks | (above) | 10 s |
+| spec benches | 637 s | 537 s |
+| faults | 731 s (6 faults) | 435 s (7 faults) |
+| second OTA simulation, predictions and offset bound | (above) | 1 s, no second simulation |
+| all of `.ci/run` | 47 min 48 s | 30 min 23 s |
+
+The target of 30 minutes is missed by 23 s. Most of what is left is the tables, the switch bench
+and the bias block's start-up bench. The switch bench takes about 140 s of one core per corner at
+its 5 ns steps. In runs of its tt deck outside CI, 20 ns steps moved its charges by up to 0.04 fC,
+and 50 ns steps raised its settled device voltage to 1.001 VDD. The start-up bench runs in four
+of the faults, at 0.1 us steps over its 1.3 ms ramp, and coarser steps moved its fast delay.
+
 ## Tools
 
 The machine must have ngspice, xschem, Magic, Netgen and KLayout, the sky130A kit under
