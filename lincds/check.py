@@ -17,7 +17,6 @@ class CheckError(ValueError):
 
 LIMIT = 0.20
 FACTOR = 2.0
-AGREEMENT = 1e-3
 
 PREDICTION_COLUMNS = ("corner", "gbw_hz", "a1", "a3", "a1_over_a3", "supply_ua", "current_na")
 VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
