@@ -21,8 +21,9 @@ as their work is taken up, findings 16 to 18 of the review of the change as
 S16 to S18, and the comparison of the tool with the extracted OTA added E9 to
 E13. The bias block added E14 to E16, the bootstrapped switch E17 to E19, and
 the review of the switch W1 to W7. The plan's fourth review (findings 27 to 30)
-is carried as rows F27 and F29 as their work is taken up, and one fresh review
-of the switch repair added V1 to V9. Every one is a row below.
+is carried as rows F27 and F29 as their work is taken up, one fresh review
+of the switch repair added V1 to V9, and the OTA under mismatch added O1. Every
+one is a row below.
 
 A row stays open until its last column names a run that CI makes. When that
 run lands, the row is updated and its pending key leaves signoff/pending in
@@ -687,6 +688,12 @@ the same change.
      - Fixed. The 25-corner run is recorded in doc/switch.rst, and the
        comment gives the new step.
      - ``signoff sim signoff/ia_pvt.toml switch``, outside CI.
+   * - O1
+     - Under mismatch at -40 C the offset loop of some dies runs out of
+       range, and the 5 mV budget counts only the input pair.
+     - high
+     - Open, no circuit change yet.
+     - The IA's Monte Carlo, not built (ia:spec:offset*).
    * - T19
      - A1/A3 spreads from 4.7 to 42.4 over the 25 corners with the triode
        gates at VREF = VDD/2, so phase 1 binds and eq. 3 exceeds twice eq. 5

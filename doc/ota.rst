@@ -195,8 +195,9 @@ these:
        (row ota_vrefi_margin, at least 50 mV)
    * - vtri_margin
      - the output range left at the nearer end (0.4 V and VDD - 0.3 V) when
-       the phase-1 output at 3 sigma, A1/A3 times 5 mV, sits about VTRI (row
-       ota_vtri_margin, at least 0 V)
+       the phase-1 output at 3 sigma, A1/A3 times the design's 5 mV budget,
+       sits about VTRI (row ota_vtri_margin, at least 0 V). The bench has no
+       mismatch, and signoff/pending (ia:spec:offset*) gives what mismatch does
    * - tail_vsd
      - source-drain voltage of the tail at the bench's VREFI
    * - vrefi_min, vrefi_max
@@ -317,7 +318,9 @@ ota_vtri_margin the bias block's (doc/bias.rst).
      - 0.259
      - 0.203
 
-Every target is met at every CI corner. The tightest are A1 at sf and fs,
+Every target is met at every CI corner without mismatch, with the phase-1
+output taken at the design's 5 mV budget. What mismatch does to the offset
+loop is given in signoff/pending (ia:spec:offset*). The tightest are A1 at sf and fs,
 -40 C (25329 and 25938 against 2·10^4), and GBW at the same corners (387 and
 392 kHz against 280 kHz). A1 equals with both loads, so only the first is
 printed. With the triode gates at VTRI, A1/A3 lies between 20.3 and 25.2 at the

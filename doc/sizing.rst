@@ -65,9 +65,13 @@ that cannot be read.
      - ε of 0.13 % in phase 2 and 1 % in phase 1, margin 1.5 at the worst
        corner
    * - [offsets]
-     - 3-sigma Voff1 + ΔV1 of 5 mV (for input devices of at least 40 um² of
-       gate), ΔV3 of 0.2 mV (the switch bench's step, doc/switch.rst), and
-       0.01 mV of PHI1 charge step at the OTA input
+     - 3-sigma Voff1 + ΔV1 of 5 mV, ΔV3 of 0.2 mV (the switch bench's step,
+       doc/switch.rst), and 0.01 mV of PHI1 charge step at the OTA input.
+       The 5 mV is the plan's share of the input pair alone, for input devices
+       of at least 40 um² of gate. The mismatch of the mirrors, the sources
+       and the triode devices is not counted, and the OTA's Voff1 under
+       mismatch is larger. No run of the project gives it yet (signoff/pending,
+       ia:spec:offset*).
    * - [ota]
      - A1 of at least 2·10^4, output range 0.4 V to VDD - 0.3 V, VREFI at least
        50 mV inside its window

@@ -47,8 +47,7 @@ epsilon_phase2 = 0.0013
 epsilon_phase1 = 0.01
 margin = 1.5
 
-# Expected 3-sigma offsets. The main one holds for input devices of at least
-# pair_area_um2 of gate each (1.4 mV sigma was measured at 20/2 um, 0.1 uA).
+# Expected 3-sigma offsets
 [offsets]
 main_mv = 5.0
 aux_feedthrough_mv = 0.1
