@@ -320,9 +320,9 @@ ota_vtri_margin the bias block's (doc/bias.rst).
 
 Every target is met at every CI corner without mismatch, with the phase-1
 output taken at the design's 5 mV budget. What mismatch does to the offset
-loop is given in signoff/pending (ia:spec:offset*). The tightest are A1 at sf and fs,
--40 C (25329 and 25938 against 2·10^4), and GBW at the same corners (387 and
-392 kHz against 280 kHz). A1 equals with both loads, so only the first is
+loop is given in signoff/pending (ia:spec:offset*). The tightest are A1 at sf
+and fs, -40 C (25329 and 25938 against 2·10^4), and GBW at the same corners
+(387 and 392 kHz against 280 kHz). A1 equals with both loads, so only the first is
 printed. With the triode gates at VTRI, A1/A3 lies between 20.3 and 25.2 at the
 CI corners, a spread of 1.24, where it ran from 5.7 to 16.7 with the gates at
 VREF = VDD/2. The bias current follows the reference resistor, from 134 nA at

@@ -49,11 +49,11 @@ epsilon_phase2 = 0.0013
 epsilon_phase1 = 0.01
 margin = 1.5
 
-# Expected 3-sigma offsets. The auxiliary one is the step that a PHI3 switch leaves
-# on 2 pF as it opens, taken whole: the switch bench on the extracted cell gave at
-# most 0.171 mV at the CI corners, then 0.149 mV, and 0.188 mV (-0.376 fC at fs,
-# -40 C) with the cascoded pull-down (doc/switch.rst), and its row holds the bench
-# to this figure.
+# Expected 3-sigma offsets. The
+# auxiliary one is the step that a PHI3 switch leaves on 2 pF as it opens, taken whole:
+# the switch bench on the extracted cell gave at most 0.171 mV at the CI corners, then
+# 0.149 mV, and 0.188 mV (-0.376 fC at fs, -40 C) with the cascoded pull-down
+# (doc/switch.rst), and its row holds the bench to this figure.
 [offsets]
 main_mv = 5.0
 aux_feedthrough_mv = 0.2
